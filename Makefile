@@ -1,0 +1,67 @@
+# TATREC receive lane
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+PYTHON ?= python3
+CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac \
+         tatrec_ring tatrec_clkbuf tatrec_div2 tatrec_retimer
+NETLISTS := $(CELLS:%=build/%.sp)
+XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+
+.PHONY: all netlist schematics channel plots test signoff pending check lane clean
+
+all: netlist
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a broken hierarchy, so the subcircuit line is checked too
+build/%.sp: xschem/%.sch $(XSCHEM_FILES)
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build -N $*.sp.tmp $<
+	grep -q '^\.subckt $* ' build/$*.sp.tmp
+	mv build/$*.sp.tmp $@
+
+# SCHEMATICS
+# The leaf cells and two bench decks are written by these scripts, never by hand.
+schematics:
+	$(PYTHON) xschem/generate/afe.py
+	$(PYTHON) xschem/generate/clocking.py
+	$(PYTHON) xschem/generate/retimer.py
+	$(PYTHON) spice/retimer_gen.py
+	$(PYTHON) spice/ring_gen.py
+
+# CHANNEL
+channel: spice/tatrec_channel.sp
+
+spice/tatrec_channel.sp: spice/channel_gen.py
+	$(PYTHON) spice/channel_gen.py
+
+# PLOTS
+plots: doc/plots/channel_loss.png
+
+doc/plots/channel_loss.png: benches/plot_channel.py spice/tatrec_channel.sp
+	$(PYTHON) benches/plot_channel.py
+
+# TESTS
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# The verdict's exit code is kept, so the open list is printed on a failing run too.
+signoff: netlist
+	status=0; signoff run signoff/tatrec.toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+check: test signoff
+
+# LANE AT TYPICAL
+lane: netlist
+	signoff sim signoff/tatrec.toml lane --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,213 @@
+TATREC detector slice with its neighbour, glitch and delay bench
+
+* half of the differential input
+.param vcm=0.8 large=0.1 small=0.01
+
+.subckt clock_driver in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+.ends
+
+* retimer latch input
+.subckt retimer_load in vdd vss
+xp load in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn load in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends
+
+* previous slice's next-valid gate and next inverter
+.subckt neighbour_load in vdd vss
+xvalid_p valid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xvalid_n valid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xp gate in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn gate in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+
+* charge pump switch gate
+.subckt pump_load in vss
+xn vss in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends
+
+* SUPPLIES
+vsupply_dut vdd_dut 0 {vdd}
+vsupply vdd 0 {vdd}
+
+* CLOCKS
+* Each source drives an inverter stage, so the sources run inverted. The data clock rises at 1 ns plus the stage delay.
+vclock_d clock_d_drive 0 pulse({vdd} 0 0.96n 40p 40p 960p 2n)
+vclock_e clock_e_drive 0 pulse({vdd} 0 1.16n 40p 40p 960p 2n)
+vclock_x clock_x_drive 0 pulse({vdd} 0 1.36n 40p 40p 960p 2n)
+vclock_xe clock_xe_drive 0 pulse({vdd} 0 1.56n 40p 40p 960p 2n)
+rclock_d clock_d_drive clock_d_in 100
+rclock_e clock_e_drive clock_e_in 100
+rclock_x clock_x_drive clock_x_in 100
+rclock_xe clock_xe_drive clock_xe_in 100
+xclock_d clock_d_in clk_d vdd 0 clock_driver
+xclock_e clock_e_in clk_e vdd 0 clock_driver
+xclock_x clock_x_in clk_x vdd 0 clock_driver
+xclock_xe clock_xe_in clk_xe vdd 0 clock_driver
+
+* INPUT
+* Each 2 ns cycle holds one case: a transition swept across the edge clock, none, or a zero plateau over the edge clock.
+vcommon common 0 {vcm}
+vdata_p data_p common pwl(
++ 400p 0 440p {large} 1060p {large} 1100p {-large}
++ 2400p {-large} 2440p {-large} 3060p {-large} 3100p {large}
++ 4400p {large} 4440p {large} 5300p {large} 5340p {-large}
++ 6400p {-large} 6440p {-large} 7300p {-large} 7340p {large}
++ 8400p {large} 8440p {large}
++ 10400p {large} 10440p {large} 11140p {large} 11180p {-large}
++ 12400p {-large} 12440p {-large} 13140p {-large} 13180p {large}
++ 14400p {large} 14440p {large} 15080p {large} 15120p 0 15280p 0 15320p {-large}
++ 16400p {-large} 16440p {large} 17220p {large} 17260p {-large}
++ 18400p {-large} 18440p {-large} 19220p {-large} 19260p {large}
++ 20400p {large} 20440p {-large}
++ 22400p {-large} 22440p {large} 23168p {large} 23208p {-large}
++ 24400p {-large} 24440p {-large} 25168p {-large} 25208p {large}
++ 26400p {large} 26440p {large} 27192p {large} 27232p {-large}
++ 28400p {-large} 28440p {-large} 29192p {-large} 29232p {large}
++ 30400p {large} 30440p {-large} 31080p {-large} 31120p 0 31280p 0 31320p {large}
++ 32400p {large} 32440p {small} 33060p {small} 33100p {-small}
++ 34400p {-small} 34440p {-small} 35060p {-small} 35100p {small}
++ 36400p {small} 36440p {small} 37300p {small} 37340p {-small}
++ 38400p {-small} 38440p {-small} 39300p {-small} 39340p {small}
++ 40400p {small} 40440p {small}
++ 42400p {small} 42440p {small} 43140p {small} 43180p {-small}
++ 44400p {-small} 44440p {-small} 45140p {-small} 45180p {small}
++ 46400p {small} 46440p {small} 47080p {small} 47120p 0 47280p 0 47320p {-small}
++ 48400p {-small} 48440p {small} 49220p {small} 49260p {-small}
++ 50400p {-small} 50440p {-small} 51220p {-small} 51260p {small}
++ 52400p {small} 52440p {-small}
++ 54400p {-small} 54440p {small} 55168p {small} 55208p {-small}
++ 56400p {-small} 56440p {-small} 57168p {-small} 57208p {small}
++ 58400p {small} 58440p {small} 59192p {small} 59232p {-small}
++ 60400p {-small} 60440p {-small} 61192p {-small} 61232p {small}
++ 62400p {small} 62440p {-small} 63080p {-small} 63120p 0 63280p 0 63320p {small} )
+vdata_n common data_n pwl(
++ 400p 0 440p {large} 1060p {large} 1100p {-large}
++ 2400p {-large} 2440p {-large} 3060p {-large} 3100p {large}
++ 4400p {large} 4440p {large} 5300p {large} 5340p {-large}
++ 6400p {-large} 6440p {-large} 7300p {-large} 7340p {large}
++ 8400p {large} 8440p {large}
++ 10400p {large} 10440p {large} 11140p {large} 11180p {-large}
++ 12400p {-large} 12440p {-large} 13140p {-large} 13180p {large}
++ 14400p {large} 14440p {large} 15080p {large} 15120p 0 15280p 0 15320p {-large}
++ 16400p {-large} 16440p {large} 17220p {large} 17260p {-large}
++ 18400p {-large} 18440p {-large} 19220p {-large} 19260p {large}
++ 20400p {large} 20440p {-large}
++ 22400p {-large} 22440p {large} 23168p {large} 23208p {-large}
++ 24400p {-large} 24440p {-large} 25168p {-large} 25208p {large}
++ 26400p {large} 26440p {large} 27192p {large} 27232p {-large}
++ 28400p {-large} 28440p {-large} 29192p {-large} 29232p {large}
++ 30400p {large} 30440p {-large} 31080p {-large} 31120p 0 31280p 0 31320p {large}
++ 32400p {large} 32440p {small} 33060p {small} 33100p {-small}
++ 34400p {-small} 34440p {-small} 35060p {-small} 35100p {small}
++ 36400p {small} 36440p {small} 37300p {small} 37340p {-small}
++ 38400p {-small} 38440p {-small} 39300p {-small} 39340p {small}
++ 40400p {small} 40440p {small}
++ 42400p {small} 42440p {small} 43140p {small} 43180p {-small}
++ 44400p {-small} 44440p {-small} 45140p {-small} 45180p {small}
++ 46400p {small} 46440p {small} 47080p {small} 47120p 0 47280p 0 47320p {-small}
++ 48400p {-small} 48440p {small} 49220p {small} 49260p {-small}
++ 50400p {-small} 50440p {-small} 51220p {-small} 51260p {small}
++ 52400p {small} 52440p {-small}
++ 54400p {-small} 54440p {small} 55168p {small} 55208p {-small}
++ 56400p {-small} 56440p {-small} 57168p {-small} 57208p {small}
++ 58400p {small} 58440p {small} 59192p {small} 59232p {-small}
++ 60400p {-small} 60440p {-small} 61192p {-small} 61232p {small}
++ 62400p {small} 62440p {-small} 63080p {-small} 63120p 0 63280p 0 63320p {small} )
+rsource_p data_p inp 200
+rsource_n data_n inn 200
+cw_inp inp 0 40f
+cw_inn inn 0 40f
+
+* SLICES
+xdut inp inn clk_d clk_e next_d next_db d db e eb up dn vdd_dut 0 tatrec_slice
+xnext inp inn clk_x clk_xe vdd vdd next_d next_db next_e next_eb next_up next_dn vdd 0 tatrec_slice
+cw_d d 0 20f
+cw_db db 0 20f
+cw_next_d next_d 0 20f
+cw_next_db next_db 0 20f
+
+* HOLD FIXTURES
+* Each resistor ties the two latch nodes of one sampler, so that sampler stays at its balance point.
+* They are open in the main run and closed one at a time in the hold runs.
+rhold_edge xdut.edge_latch xdut.edge_latch_b 1e12
+rhold_data xdut.data_latch xdut.data_latch_b 1e12
+rhold_next xnext.data_latch xnext.data_latch_b 1e12
+
+* LOADS
+xload_d d vdd 0 retimer_load
+xload_db db vdd 0 retimer_load
+xload_e e vdd 0 retimer_load
+xload_eb eb vdd 0 retimer_load
+xload_next_d next_d vdd 0 retimer_load
+xload_next_db next_db vdd 0 retimer_load
+xload_next_e next_e vdd 0 retimer_load
+xload_next_eb next_eb vdd 0 retimer_load
+xprevious_d d vdd 0 neighbour_load
+xprevious_db db vdd 0 neighbour_load
+xpump_up up 0 pump_load
+xpump_dn dn 0 pump_load
+xpump_next_up next_up 0 pump_load
+xpump_next_dn next_dn 0 pump_load
+
+.control
+tran 2p 65n
+
+* WAVEFORMS FOR THE POST SCRIPT
+let supply = v(vdd_dut)
+let clock_data = v(clk_d)
+let clock_edge = v(clk_e)
+let input = v(inp) - v(inn)
+let up = v(up)
+let dn = v(dn)
+let data_valid = v(xdut.data_valid)
+let edge_valid = v(xdut.edge_valid)
+let next_valid = v(xdut.next_valid)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata detector.txt supply clock_data clock_edge input up dn data_valid edge_valid next_valid
+
+* POWER
+meas tran supply_current avg i(vsupply_dut) from=1n to=65n
+meas tran supply_level avg v(vdd_dut) from=1n to=65n
+let power_uw = -supply_current * supply_level * 1e6
+echo "power_uw = $&power_uw"
+
+* HOLD RUNS
+* Four 200 mV cycles with a transition between the data and neighbour clocks, so D and DX differ.
+alter rhold_edge = 1
+tran 2p 9n
+let supply = v(vdd_dut)
+let clock_data = v(clk_d)
+let up = v(up)
+let dn = v(dn)
+let held = v(e)
+let held_b = v(eb)
+wrdata detector_hold_edge.txt supply clock_data up dn held held_b
+
+alter rhold_edge = 1e12
+alter rhold_data = 1
+tran 2p 9n
+let supply = v(vdd_dut)
+let clock_data = v(clk_d)
+let up = v(up)
+let dn = v(dn)
+let held = v(d)
+let held_b = v(db)
+wrdata detector_hold_data.txt supply clock_data up dn held held_b
+
+alter rhold_data = 1e12
+alter rhold_next = 1
+tran 2p 9n
+let supply = v(vdd_dut)
+let clock_data = v(clk_d)
+let up = v(up)
+let dn = v(dn)
+let held = v(next_d)
+let held_b = v(next_db)
+wrdata detector_hold_next.txt supply clock_data up dn held held_b
+.endc
+
+.end

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from benches import lane, stimulus
+
+VDD = 1.2
+STEP = 10e-12
+SUPPLY_CURRENT = -10e-3
+LATENCY_BITS = 7
+FIRST_WORD = 3e-9
+EYE_DELAY_UI = 3
+EYE_AMPLITUDE = 0.15
+
+
+def synthetic_lane(bits, locked_from_word=10, flip=None):
+    """Waveforms of an ideal lane: words of the sent bits after a fixed latency, UP votes until lock, then alternation."""
+    words = (len(bits) - LATENCY_BITS) // 10 - 2
+    time = np.arange(0.0, FIRST_WORD + (words + 2) * lane.WORD_PERIOD, STEP)
+    vectors = {"clk_word": np.where(((time - FIRST_WORD) % lane.WORD_PERIOD) < lane.WORD_PERIOD / 2, VDD, 0.0)}
+    vectors["clk_word"][time < FIRST_WORD] = 0.0
+
+    word_index = np.floor((time - FIRST_WORD - 0.3e-9) / lane.WORD_PERIOD).astype(int)
+    for k in range(10):
+        level = np.zeros_like(time)
+        valid = (word_index >= 0) & (word_index < words)
+        positions = word_index[valid] * 10 + k + LATENCY_BITS
+        values = np.asarray(bits)[positions].astype(float)
+        if flip is not None:
+            values[positions == flip] = 1 - values[positions == flip]
+        level[valid] = values * VDD
+        vectors[f"data{k}"] = level
+        vectors[f"edge{k}"] = level.copy()
+
+    phase_in_word = (time - FIRST_WORD) % lane.WORD_PERIOD
+    in_pulse = (phase_in_word > 0.5e-9) & (phase_in_word < 0.9e-9)
+    word_of_time = np.floor((time - FIRST_WORD) / lane.WORD_PERIOD).astype(int)
+    for k in range(5):
+        up = np.zeros_like(time)
+        down = np.zeros_like(time)
+        early = (word_of_time >= 0) & (word_of_time < locked_from_word)
+        late = word_of_time >= locked_from_word
+        up[in_pulse & early] = VDD
+        if k == 0:
+            up[in_pulse & late & (word_of_time % 2 == 0)] = VDD
+            down[in_pulse & late & (word_of_time % 2 == 1)] = VDD
+        vectors[f"up{k}"] = up
+        vectors[f"dn{k}"] = down
+
+    bit_index = np.floor((time - lane.DATA_START) / lane.UI).astype(int) - EYE_DELAY_UI
+    inside = (bit_index >= 0) & (bit_index < len(bits))
+    difference = np.zeros_like(time)
+    difference[inside] = np.where(np.asarray(bits)[bit_index[inside]] == 1, EYE_AMPLITUDE, -EYE_AMPLITUDE)
+    vectors["outp"] = 0.8 + difference / 2
+    vectors["outn"] = 0.8 - difference / 2
+    vectors["charge"] = SUPPLY_CURRENT * time
+    return time, vectors
+
+
+@pytest.fixture(scope="module")
+def bits():
+    return stimulus.prbs7(lane.PRBS_PERIODS * 127)
+
+
+def test_clean_lane_has_no_errors(bits):
+    time, vectors = synthetic_lane(bits)
+    results = lane.analyse({"vdd": VDD}, time, vectors, bits)
+    assert results["errors"] == 0
+    assert results["bits"] >= 127
+    # the balance rule lets a window of eight words hold two words of pull-in
+    assert results["lock_word"] == 8
+    assert results["energy_pj_bit"] == pytest.approx(-SUPPLY_CURRENT * VDD * lane.UI * 1e12, rel=1e-3)
+    assert results["ctle_eye_mv"] == pytest.approx(2 * EYE_AMPLITUDE * 1e3, rel=1e-3)
+    assert results["channel_delay_ui"] == EYE_DELAY_UI
+
+
+def test_one_flipped_bit_is_one_error(bits):
+    flip = LATENCY_BITS + 10 * 30 + 4
+    time, vectors = synthetic_lane(bits, flip=flip)
+    results = lane.analyse({"vdd": VDD}, time, vectors, bits)
+    assert results["errors"] == 1
+
+
+def test_later_lock_compares_fewer_bits(bits):
+    early = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=10), bits)
+    late = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=20), bits)
+    assert late["lock_word"] == 18
+    assert early["bits"] - late["bits"] == 100
+
+
+def test_loop_that_never_balances_fails(bits):
+    time, vectors = synthetic_lane(bits, locked_from_word=10_000)
+    with pytest.raises(lane.BenchError):
+        lane.analyse({"vdd": VDD}, time, vectors, bits)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(lane.BenchError):
+        lane.environment()
+
+
+def test_ideal_element_in_a_cell_fails(tmp_path):
+    cell = tmp_path / "cells.sp"
+    cell.write_text(".subckt tatrec_term inp inn vss\nr1 inp inn 100\n.ends\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(f'.include "{cell}"\n')
+    with pytest.raises(lane.BenchError):
+        lane.check_transistors(netlist)
