@@ -9,7 +9,7 @@ CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac 
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all netlist schematics channel plots test signoff pending check lane clean
+.PHONY: all netlist schematics channel plots eye-plot test signoff pending check lane clean
 
 all: netlist
 
@@ -30,6 +30,7 @@ schematics:
 	$(PYTHON) xschem/generate/afe.py
 	$(PYTHON) xschem/generate/clocking.py
 	$(PYTHON) xschem/generate/retimer.py
+	$(PYTHON) xschem/generate/slice.py
 	$(PYTHON) spice/retimer_gen.py
 	$(PYTHON) spice/ring_gen.py
 
@@ -40,7 +41,11 @@ spice/tatrec_channel.sp: spice/channel_gen.py
 	$(PYTHON) spice/channel_gen.py
 
 # PLOTS
-plots: doc/plots/channel_loss.png
+# The eye is drawn from the waveforms of the last `make lane`.
+plots: doc/plots/channel_loss.png eye-plot
+
+eye-plot:
+	$(PYTHON) benches/plot_eye.py build/signoff/tatrec.sim.lane/spec/lane/tt
 
 doc/plots/channel_loss.png: benches/plot_channel.py spice/tatrec_channel.sp
 	$(PYTHON) benches/plot_channel.py

@@ -13,6 +13,7 @@ GENERATORS = {
     "xschem/generate/retimer.py": ["xschem/tatrec_div2.sch", "xschem/tatrec_retimer.sch",
                                    "xschem/tatrec_retimer_flop.sch", "xschem/tatrec_retimer_flop.sym",
                                    "xschem/tatrec_retimer_latch.sch", "xschem/tatrec_retimer_latch.sym"],
+    "xschem/generate/slice.py": ["xschem/tatrec_slice.sch"],
     "spice/retimer_gen.py": ["spice/retimer.sp"],
     "spice/ring_gen.py": ["spice/ring.sp"],
 }

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+from sheet import Grid, Sheet, output_root
+
+SCRIPT = "xschem/generate/slice.py"
+L_MIN = "0.13u"
+ROW_STEP = 160
+COLUMN_STEP = 500
+
+
+def column(s, index, title):
+    grid = Grid(s, 1, origin=(COLUMN_STEP * index, -ROW_STEP + 20), row_step=ROW_STEP)
+    grid.band(title)
+    return grid
+
+
+def pmos(s, g, name, w, drain, gate, source, l=L_MIN, ng=1, note=None):
+    s.pmos(f"M_{name}", g.next(), drain, gate, source, "vdd", w, l, ng=ng, note=note)
+
+
+def nmos(s, g, name, w, drain, gate, source, l=L_MIN, ng=1, note=None):
+    s.nmos(f"M_{name}", g.next(), drain, gate, source, "vss", w, l, ng=ng, note=note)
+
+
+# STATIC GATES
+def inverter(s, g, name, a, y, wp, wn, note=None):
+    pmos(s, g, f"{name}_p", wp, y, a, "vdd", note=note)
+    nmos(s, g, f"{name}_n", wn, y, a, "vss")
+
+
+def nand2(s, g, name, a, b, y, wn, wp):
+    stack = f"{name}_stack"
+    pmos(s, g, f"{name}_pa", wp, y, a, "vdd")
+    pmos(s, g, f"{name}_pb", wp, y, b, "vdd")
+    nmos(s, g, f"{name}_na", wn, y, a, stack)
+    nmos(s, g, f"{name}_nb", wn, stack, b, "vss")
+
+
+def valid_gate(s, g, name, ports, sides, sizes, note):
+    port, port_b = ports
+    side, side_b = sides
+    port_n, side_n, port_p, side_p = sizes
+    upper, port_stack, side_stack = f"{name}_upper", f"{name}_port_stack", f"{name}_side_stack"
+    pmos(s, g, f"{name}_side_p", side_p, upper, side, "vdd", note=note)
+    pmos(s, g, f"{name}_side_pb", side_p, upper, side_b, "vdd")
+    pmos(s, g, f"{name}_port_p", port_p, name, port, upper)
+    pmos(s, g, f"{name}_port_pb", port_p, name, port_b, upper)
+    nmos(s, g, f"{name}_port_n", port_n, name, port, port_stack)
+    nmos(s, g, f"{name}_port_nb", port_n, port_stack, port_b, "vss")
+    nmos(s, g, f"{name}_side_n", side_n, name, side, side_stack)
+    nmos(s, g, f"{name}_side_nb", side_n, side_stack, side_b, "vss")
+
+
+# SAMPLER
+def sampler(s, g, prefix, clock, port, port_b):
+    latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
+    mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
+    zero, one = f"{prefix}_zero", f"{prefix}_one"
+
+    pmos(s, g, f"{prefix}_precharge", "0.5u", latch, clock, "vdd", note="latch node precharge")
+    pmos(s, g, f"{prefix}_precharge_b", "0.5u", latch_b, clock, "vdd")
+    pmos(s, g, f"{prefix}_cross_p", "1u", latch, latch_b, "vdd", note="holds the high node until the clock falls")
+    pmos(s, g, f"{prefix}_cross_pb", "1u", latch_b, latch, "vdd")
+    nmos(s, g, f"{prefix}_cross_n", "3u", latch, latch_b, mid, l="0.25u",
+         note="regeneration pair, long l against mismatch")
+    nmos(s, g, f"{prefix}_cross_nb", "3u", latch_b, latch, mid_b, l="0.25u")
+    pmos(s, g, f"{prefix}_precharge_mid", "0.5u", mid, clock, "vdd",
+         note="resets the pair drains so no history is kept")
+    pmos(s, g, f"{prefix}_precharge_mid_b", "0.5u", mid_b, clock, "vdd")
+    nmos(s, g, f"{prefix}_input_p", "24u", mid_b, "inp", tail, l="0.15u", ng=8,
+         note="input pair area set for 6 mV offset sigma")
+    nmos(s, g, f"{prefix}_input_n", "24u", mid, "inn", tail, l="0.15u", ng=8)
+    nmos(s, g, f"{prefix}_tail", "12u", tail, clock, "vss", ng=2, note="tail sized for t_cq at ss")
+
+    pmos(s, g, f"{prefix}_zero_p", "2u", zero, latch, "vdd", note="small, keeps the latch node light")
+    nmos(s, g, f"{prefix}_zero_n", "1u", zero, latch, "vss")
+    pmos(s, g, f"{prefix}_one_p", "2u", one, latch_b, "vdd")
+    nmos(s, g, f"{prefix}_one_n", "1u", one, latch_b, "vss")
+    pmos(s, g, f"{prefix}_out_p", "4u", port, zero, "vdd", note="drives the wire, the retimer and the neighbour slice")
+    nmos(s, g, f"{prefix}_out_n", "3u", port, zero, "vss")
+    pmos(s, g, f"{prefix}_out_pb", "4u", port_b, one, "vdd")
+    nmos(s, g, f"{prefix}_out_nb", "3u", port_b, one, "vss")
+
+
+# PULSE LATCH
+def pulse_latch(s, g, name, branches):
+    hold, top, foot = f"{name}_hold", f"{name}_top", f"{name}_foot"
+    pmos(s, g, f"{name}_reset_next", "1u", hold, "next_valid", "vdd", note="clears the latch between windows")
+    pmos(s, g, f"{name}_reset_own", "1u", hold, "own_valid", "vdd")
+    pmos(s, g, f"{name}_keeper", "0.15u", hold, name, "vdd", note="weak keeper against charge sharing")
+    nmos(s, g, f"{name}_next_valid", "4u", hold, "next_valid", top, note="latest valid, placed next to the output")
+
+    for index, (gates, nodes) in enumerate(branches):
+        chain = [top, *nodes, foot]
+        for k, gate in enumerate(gates):
+            note = "one decided side from each sampler" if index == 0 and k == 0 else None
+            nmos(s, g, f"{name}_{gate}", "3u", chain[k], gate, chain[k + 1], note=note)
+    nmos(s, g, f"{name}_own_valid", "4u", foot, "own_valid", "vss")
+
+    stack = f"{name}_nor_stack"
+    pmos(s, g, f"{name}_nor_pa", "3u", stack, "clk_d_n", "vdd", note="data clock ends the pulse ahead of the precharge")
+    pmos(s, g, f"{name}_nor_pb", "3u", name, hold, stack)
+    nmos(s, g, f"{name}_nor_na", "1u", name, hold, "vss")
+    nmos(s, g, f"{name}_nor_nb", "1u", name, "clk_d_n", "vss")
+
+
+# SLICE
+def slice_cell():
+    s = Sheet(SCRIPT)
+    s.pins((-400, 0), [("ipin", "inp"), ("ipin", "inn"), ("ipin", "clk_d"), ("ipin", "clk_e"), ("ipin", "dnx"),
+                       ("ipin", "dbx"), ("opin", "d"), ("opin", "db"), ("opin", "e"), ("opin", "eb"), ("opin", "up"),
+                       ("opin", "dn"), ("iopin", "vdd"), ("iopin", "vss")])
+
+    sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db")
+    sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb")
+
+    g = column(s, 2, "valid gating")
+    inverter(s, g, "next_zero", "dnx", "next_zero", "2u", "1u", note="sized as the sampler first inverters")
+    inverter(s, g, "next_one", "dbx", "next_one", "2u", "1u")
+    valid_gate(s, g, "data_valid", ("d", "db"), ("data_zero", "data_one"), ("1u", "0.5u", "2u", "1u"),
+               "high only while the ports differ, light on the decided-side nodes")
+    valid_gate(s, g, "edge_valid", ("e", "eb"), ("edge_zero", "edge_one"), ("1u", "1u", "4u", "4u"),
+               "strong, since a late edge decision sets the vote delay")
+    inverter(s, g, "next_low", "dnx", "next_low", "2u", "0.3u",
+             note="high threshold and light load, so it closes the valid gate before the port devices open")
+    inverter(s, g, "next_low_b", "dbx", "next_low_b", "2u", "0.3u")
+    valid_gate(s, g, "next_valid", ("dnx", "dbx"), ("next_low", "next_low_b"), ("2u", "2u", "4u", "4u"),
+               "last to arrive, sized for speed")
+    nand2(s, g, "own_valid", "data_valid", "edge_valid", "own_valid_n", "2u", "2u")
+    inverter(s, g, "own_valid", "own_valid_n", "own_valid", "4u", "2u", note="data and edge decided")
+    inverter(s, g, "clock", "clk_d", "clk_d_n", "1u", "0.5u", note="inverted data clock for the output gates")
+
+    pulse_latch(s, column(s, 3, "up latch"), "up",
+                [(["edge_one", "data_zero", "next_one"], ["up_rise_a", "up_rise_b"]),
+                 (["edge_zero", "data_one", "next_zero"], ["up_fall_a", "up_fall_b"])])
+    pulse_latch(s, column(s, 4, "dn latch"), "dn",
+                [(["edge_zero", "data_zero", "next_one"], ["dn_rise_a", "dn_rise_b"]),
+                 (["edge_one", "data_one", "next_zero"], ["dn_fall_a", "dn_fall_b"])])
+    return s
+
+
+if __name__ == "__main__":
+    root = output_root("Writes the sampler slice schematic.")
+    slice_cell().write(root, "xschem/tatrec_slice.sch")

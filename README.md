@@ -18,13 +18,41 @@ signals, so the detector answers in 1 UI with no retiming stage. A five-stage ri
                                                            5-stage ring --> clkbuf x10 --> div2
 ```
 
+Every block of the data path is transistors on the kit's devices: a 100 ohm rppd termination, two source-degenerated
+CTLE stages with a 2-bit boost, five detector slices (a data and an edge StrongARM each, with the valid gating and the
+dynamic XOR latches), a charge pump straight into the ring's control node, a 7-bit coarse and 6-bit fine current DAC,
+the five-stage current-starved ring, ten phase buffers, the word-clock divider and the retimer. Leaf cells are xschem
+schematics written by the generators in xschem/generate/, and the levels above them are hand-written SPICE in spice/.
+
 The controller, the model, the slice layout and the datasheet are not built yet (see signoff/pending). Until the
 controller and the model exist, the lane bench picks the ring codes for 500 MHz itself, from a sweep of the loaded
-transistor ring at the corner it runs.
+transistor ring at the corner it runs, and holds them fixed while the proportional path tracks the phase.
 
 ## Results
 
 RESULTS_TABLE
+
+## Lane bench
+
+The lane bench (benches/lane.py) runs at each corner on the schematic netlists that signoff hands it, and checks first
+that every leaf cell is there and that cells and upper levels hold nothing but kit devices, instances and wire
+estimates.
+
+- It measures the loaded ring (the whole lane, idle, with the charge pump off) at coarse codes 32, 64 and 96, then
+  brackets 500 MHz with pairs of codes, each from its own operating point, and prints the chosen code's error as
+  ring_error_pct.
+- It then runs the whole lane behind the channel model and the bench driver (600 mVppd into 100 ohm from 100 ohm,
+  60 ps edges, 0.8 V common mode) for five PRBS7 periods (635 bits) at boost 3 with the proportional path on.
+- Bits are compared from the first 4 ns word after which the UP and DN counts stay balanced (every window of eight
+  words has no more than half its votes plus two in excess), searching the latency. An alignment that does not stand
+  clear of the others counts every bit as an error.
+- ctle_eye_mv is the inner eye height of the CTLE output over the compared bits, on the transmitter's UI grid, at the
+  best of 40 phases and the best whole-UI delay.
+- energy_pj_bit is the energy drawn from the lane's supply over the compared bits, from termination to retimer with
+  the phase buffers included, divided by the bits compared.
+
+ngspice's devices are silent in transient, so these runs prove no error rate: they show the lane's bits over the
+count printed.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Detector slice
 
-The slice (xschem/tatrec_slice.sch) carries the glitch-free bang-bang detector of "Multiphase CDR with a Glitch-Free Bang-Bang Phase Detector for Display Driver ICs" (section II B) to SG13G2 at 1.2 V. It holds a data and an edge StrongARM, the NAND valid gates and two dynamic latches for UP and DN. Five slices form spice/tatrec_detector.sp, where slice i runs on ph<2i> and ph<2i+1> and takes dnx/dbx from slice (i+1) mod 5. The level above adds wire estimates of 40 fF on each input line and 20 fF on each d/db line.
+The slice (xschem/tatrec_slice.sch) carries the glitch-free bang-bang detector of "Multiphase CDR with a Glitch-Free Bang-Bang Phase Detector for Display Driver ICs" (section II B) to SG13G2 at 1.2 V. It holds a data and an edge StrongARM, the valid gates (AOI22 gates that are high only while a sampler's two ports differ, where the published design uses NAND gates) and two dynamic latches for UP and DN. Five slices form spice/tatrec_detector.sp, where slice i runs on ph<2i> and ph<2i+1> and takes dnx/dbx from slice (i+1) mod 5. The level above adds wire estimates of 40 fF on each input line and 20 fF on each d/db line.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The slice (xschem/tatrec_slice.sch) carries the glitch-free bang-bang detector o
 
 Each StrongARM latch node drives a small inverter and then a port inverter. The small inverters give the decided-side signals (data_one, data_zero, edge_one, edge_zero), which are low in precharge and rise on a decision. The neighbour's dnx/dbx pass through the same inverters to give next_zero and next_one.
 
-The valid gates follow the published scheme. DV = NAND(d, db), EV = NAND(e, eb) and the neighbour's data-valid DVX = NAND(dnx, dbx) are high only while a decision is held. DV and EV are combined into own_valid, which drives the foot of each latch. DVX always arrives last and drives a second foot placed next to the output node.
+The valid gates take the place of the NANDs of the published scheme. DV, EV and the neighbour's data-valid DVX are each high only while the two ports of their sampler differ, so neither precharge (both ports high) nor a sampler held at its balance point (both ports low) opens a window. DV and EV are AOI22 gates, NOT(d.db + data_zero.data_one), whose second stack reads the decided-side signals one inverter ahead of the ports. DVX is an AOI22 of dnx, dbx and two small high-threshold inverters of them (next_low, next_low_b). DV and EV are combined into own_valid, which drives the foot of each latch. DVX always arrives last and drives a second foot placed next to the output node.
 
 Each latch is an NMOS domino gate, reset high while either foot signal is low. Its two branches each hold one decided side from every sampler:
 
@@ -32,7 +32,7 @@ Each latch is an NMOS domino gate, reset high while either foot signal is low. I
 
 The output gate is NOR(latch node, inverted clk_d), so each pulse ends shortly after clk_d falls. This is before the data sampler's precharge reaches DV, which always closes the window first because clk_e and the neighbour's clock fall 200 ps and 400 ps later.
 
-A sampler that precharges during a window only pulls its decided-side signals low, which can open no path. An edge sample that resolves late delays EV and the vote with it. A sample held at the latch's balance point does not read as undecided, which is an open fault (slice-metastable-hold.md).
+A sampler that precharges during a window only pulls its decided-side signals low, which can open no path. An edge sample that resolves late delays EV and the vote with it. A sample that never resolves keeps its valid signal low and gives no vote (slice-metastable-hold.md).
 
 ## Changes at 1.2 V
 
@@ -40,22 +40,29 @@ A sampler that precharges during a window only pulls its decided-side signals lo
 - The XOR latches are NMOS domino gates on the decided-side signals, not on the raw outputs. Their inputs rise only on a decision, so precharge cannot open a path while the valid gates react.
 - Each vote needs D and DX to differ, so UP and DN are exclusive by construction. A plain XOR pair would fire both when E differs from both data samples.
 - The valid gating is split into own_valid and DVX feet, which removes two gates from the path from the neighbour's decision to the vote.
+- The valid gates are AOI22 gates rather than NANDs. At 1.2 V a StrongARM held at its balance point drives both ports low, which a NAND reads as a decision (slice-metastable-hold.md).
 - The output gates take the data clock, so a pulse ends inside its valid window rather than one reset delay after it.
 - The input pair is 24 um by 0.15 um for the offset budget, and the cross NMOS 3 um by 0.25 um (slice-offset.md).
 
 ## Results
 
-Schematic, with the wire estimates of the benches. The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable.
+Schematic, with the wire estimates of the benches. The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable. Three hold runs then tie the latch nodes of the edge sampler, the data sampler and the neighbour's data sampler in turn, and every UP or DN pulse in them is counted in detector.false_votes and in detector.glitches.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | detector.glitches | 0 | 0 | 0 |
+| detector.false_votes (held samplers) | 0 | 0 | 0 |
 | detector.both_ui | 0 | 0 | 0 |
-| detector.clk_to_updn_ps (row at most 800) | 582 | 749 | 478 |
-| UP/DN width at 20 mV (ps) | 340 | 215 | 412 |
-| UP/DN width at 200 mV (ps) | 388 | 300 | 443 |
+| detector.clk_to_updn_ps (row at most 800) | 599 | 790 | 491 |
+| UP/DN width at 20 mV (ps) | 322 | 170 | 399 |
+| UP/DN width at 200 mV (ps) | 369 | 274 | 430 |
 | votes (UP + DN) out of 28 transitions | 28 | 28 | 28 |
-| power per slice (uW) | 324 | 287 | 367 |
+| power per slice (uW) | 369 | 327 | 420 |
+
+The sampler figures below were measured before the valid gates changed. The samplers themselves did not change, but their decided-side nodes now carry the AOI22 inputs, and the sampler bench has not been rerun.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
 | sampler.offset_mv sigma, 30 samples (row at most 8) | 5.25 | 5.86 | 5.15 |
 | t_cq at 20 mV, nominal (ps) | 217 | 312 | 157 |
 | t_cq at 6 mV beyond the offset, nominal (ps) | 250 | 384 | 177 |
@@ -68,9 +75,8 @@ tests/faults/slice_clock_gate_dropped.patch ties the clock input of both output 
 
 ## Open items
 
-- t_cq at ss misses its 200 ps and 300 ps budgets (slice-regeneration.md). The 20 mV pulse at ss is 215 ps against the 300 ps the architecture assumes, which gives about 3.2 ps of phase per vote at 1.5 % instead of 4 ps.
-- detector.clk_to_updn_ps has only 51 ps of margin at ss on the schematic, and the extracted slice will add to it.
-- Power at tt is 324 uW against the 300 uW budget.
+- t_cq at ss misses its 200 ps and 300 ps budgets (slice-regeneration.md). The 20 mV pulse at ss is 170 ps against the 300 ps the architecture assumes, which gives about 2.6 ps of phase per vote at 1.5 % instead of 4 ps.
+- detector.clk_to_updn_ps has only 10 ps of margin at ss on the schematic, and the extracted slice will add to it.
+- Power at tt is 369 uW against the 300 uW budget.
 - Each input sees the gates of ten 24 um by 0.15 um pairs in the lane, which the CTLE must drive.
-- A sampler held at its balance point drives both of its ports low, so an edge sample that never resolves would give UP and DN together, and a data sample would too (slice-metastable-hold.md). This is not fixed.
-- No sample in the detector bench stays unresolved until the window opens. The zero plateau resolves 250 to 350 ps after the edge clock, before the neighbour's decision, so the bench does not show the fault above.
+- DV and DVX still rise briefly while a held sampler's ports fall, although no vote follows at any corner (slice-metastable-hold.md).

@@ -2,14 +2,61 @@
 
 ## What was seen
 
-A DC operating point of spice/tatrec_detector.sp (tt and ss, schematic, all clocks high, 20 mV input) settled every sampler at its symmetric balance point. Both latch nodes sat at 0.47 V, both decided-side signals (data_one, data_zero) at 1.19 V, and both d and db at 0 V. In that state DV is high and every branch of both latches has its sampler inputs on, so UP and DN would both fire.
+A DC operating point of spice/tatrec_detector.sp (tt and ss, schematic, all clocks high, 20 mV input) settled every sampler at its symmetric balance point. Both latch nodes sat at 0.47 V, both decided-side signals (data_one, data_zero) at 1.19 V, and both d and db at 0 V. In that state the NAND valid gates read a decision, and every branch of both latches has its sampler inputs on.
 
-The detector bench does not show this. Its zero-input plateau leaves the edge sampler near metastable, but the sampler resolves 250 to 350 ps after the edge clock, before the neighbour's decision opens the window.
+The detector bench did not show this, because its zero-input plateau resolves 250 to 350 ps after the edge clock. We added hold runs to spice/detector.sp. A 1 ohm resistor ties the two latch nodes of one sampler, so it cannot leave its balance point, while the other samplers see four 200 mV cycles in which D and DX differ. Each run holds one sampler (edge, data, or the neighbour's data) for 9 ns, and the resistors are 1 Tohm in the main run. Every UP or DN pulse in a hold run is a false vote, and the post script adds these votes to detector.glitches.
+
+On the unchanged slice at tt (schematic), the hold runs gave 16 false votes, so detector.glitches was 16:
+
+| Held sampler | UP | DN | Effect |
+|---|---|---|---|
+| edge | 4 | 4 | UP and DN together in every cycle |
+| data | 2 | 2 | one false vote per cycle |
+| neighbour data | 2 | 2 | one false vote per cycle |
 
 ## Cause
 
-The balance point of the StrongARM latch at 1.2 V is just below the NMOS threshold, and the first inverter after each latch node switches above it. A sample that never resolves therefore reads as both sides decided, not as both outputs high. Skewing the first inverter (0.5 um PMOS, 2 um NMOS) still left the decided-side signals at 0.95 V at the balance point and raised t_cq at ss to 504 ps, so a threshold alone cannot fix it.
+The balance point of the StrongARM latch at 1.2 V is just below the NMOS threshold, and the first inverter after each latch node switches above it. A sample that never resolves therefore reads as both sides decided, with both ports low, and NAND(d, db) cannot tell that from a decision. Skewing the first inverter (0.5 um PMOS, 2 um NMOS) still left the decided-side signals at 0.95 V at the balance point and raised t_cq at ss to 504 ps, so a threshold alone cannot fix it.
 
-## Proposed fix, not yet made
+## Fix
 
-Take the valid signals as an exclusive OR of each sampler's two ports (e XOR eb, built from e, eb, edge_one and edge_zero), so that both ports low keeps the feet off. The same applies to DV and DVX. This changes the valid gates of the published scheme and must be rerun on both benches at every corner, with the mismatch runs.
+Each valid signal is now high only while the two ports of its sampler differ.
+
+- DV and EV are AOI22 gates, NOT(d.db + data_zero.data_one) and the same for the edge sampler. The added stack reads the decided-side signals, which rise one inverter ahead of the ports, so a sampler sliding to its balance point turns the gate off before its ports fall.
+- DVX has no such early signal, since only the neighbour's ports reach the slice. It is an AOI22 of dnx, dbx and two small inverters of them (next_low, next_low_b, 2 um PMOS over 0.3 um NMOS for a high threshold and light load). A first version that reused next_zero and next_one gave 3 false votes at tt with the neighbour held, because those inverters also drive the latch branches and switch after the port devices of DVX have opened. Skewing them removed the votes but still let DVX rise to 0.9 V for about 100 ps, and the UP latch node dipped to 0.69 V.
+- A form that makes DVX rise only once one port is low and the other still high (AOI22 of next_zero.dbx and next_one.dnx, then an inverter) had no such glitch, but it waits for the neighbour to resolve fully and gave detector.clk_to_updn_ps of 855 ps at ss, so it was not kept.
+
+The slice ports and their meaning are unchanged (d high and db low after a one, both high in precharge).
+
+The series PMOS of the AOI22 gates and their load on the decided-side nodes cost delay, and the first sizing missed detector_delay at ss. The worst case is the zero plateau, where a late edge decision makes own_valid as late as DVX. The kept sizing keeps DV light, because it has 400 ps of slack, and makes EV and the own_valid gates strong.
+
+| Sizing (detector bench, ss, schematic) | clk_to_updn_ps | 20 mV width |
+|---|---|---|
+| NAND valid gates, before the fix | 749 | 215 |
+| all three AOI22, 4 um PMOS | 808 | 149 |
+| DV and EV at 2 um, DVX at 4 um, both DVX inputs from next_zero and next_one | 793 | 167 |
+| the same with next_low inverters for DVX | 808 | 149 |
+| DVX PMOS at 6 um | 803 | 156 |
+| DVX PMOS at 6 um, output gate PMOS 5 um, latch feet 5 um | 806 | 213 |
+| DV and EV side PMOS at 1 um | 835 | 113 |
+| DV light (1 um side PMOS), EV at 4 um, own_valid gates doubled (kept) | 790 | 170 |
+
+## Result
+
+The detector bench with the hold runs, through signoff on the fixed slice (schematic), gave detector.false_votes 0 and detector.glitches 0 at tt, ss and ff (figures in slice-detector.md). The same bench on the slice before the fix gave 16 at tt, as above.
+
+Hold runs on the fixed slice (schematic), peak values over the four held cycles:
+
+| Corner | Held sampler | UP, DN peak | Valid gate peak | own_valid peak | Latch node minimum |
+|---|---|---|---|---|---|
+| tt | edge | 0.01 V | EV 0.31 V | 0.01 V | 1.14 V |
+| tt | data | 0.01 V | DV 0.51 V | 0.01 V | 1.14 V |
+| tt | neighbour | 0.01 V | DVX 0.70 V | | 1.12 V |
+| ss | edge | 0.01 V | EV 0.31 V | 0.01 V | 1.08 V |
+| ss | data | 0.01 V | DV 0.47 V | 0.01 V | 1.08 V |
+| ss | neighbour | 0.01 V | DVX 0.68 V | | 1.05 V |
+| ff | edge | 0.01 V | EV 0.38 V | 0.01 V | 1.20 V |
+| ff | data | 0.01 V | DV 0.58 V | 0.02 V | 1.20 V |
+| ff | neighbour | 0.01 V | DVX 0.75 V | | 1.19 V |
+
+DV and DVX still rise briefly while a held sampler's ports fall, because the ports and the signals that close the gate cross their thresholds close together. The DV pulse is filtered by the own_valid gates. The DVX pulse reaches the latch foot directly and leaves the latch nodes above 1.05 V, which is the smallest margin here. The extracted slice must be rerun with the hold runs.
