@@ -70,6 +70,11 @@ def intersect(first, second):
 
 # FIGURES
 
+def inside(start, end, windows):
+    """True if the pulse from start to end lies within one valid window."""
+    return any(start >= w_start and end <= w_end for w_start, w_end in windows)
+
+
 def measure(waves):
     time = waves["time"]
     level = float(np.mean(waves["supply"])) / 2
@@ -84,7 +89,7 @@ def measure(waves):
     windows = intersect(windows, high_intervals(time, waves["next_valid"], level))
 
     pulses = [(name, start, end) for name in ("up", "dn") for start, end in high_intervals(time, waves[name], level)]
-    glitches = sum(not any(start >= w_start and end <= w_end for w_start, w_end in windows) for _, start, end in pulses)
+    glitches = sum(not inside(start, end, windows) for _, start, end in pulses)
 
     boundaries = np.arange(data_edges[0] - ui * np.ceil((data_edges[0] - time[0]) / ui), time[-1] + ui, ui)
     both_ui = 0
@@ -101,7 +106,13 @@ def measure(waves):
     delays = {"small": [], "large": []}
     widths = {"small": [], "large": []}
     for name, start, end in pulses:
-        if end >= time[-1] or start <= time[0]:
+        if start <= time[0]:
+            raise MeasureError(f"{name} pulse at {start * 1e9:.3f} ns is cut by the start of the run")
+        if end >= time[-1]:
+            # A pulse that has outlived its window is a glitch, already counted, and has no width to report.
+            # One still inside an open window when the run ends can't be judged.
+            if not inside(start, end, windows):
+                continue
             raise MeasureError(f"{name} pulse at {start * 1e9:.3f} ns is cut by the end of the run")
         before = edge_edges[edge_edges < start]
         cycles = data_edges[data_edges < start]

@@ -194,8 +194,19 @@ def test_no_vote_at_small_input(tmp_path):
     assert run(tmp_path).returncode != 0
 
 
-def test_pulse_cut_by_the_end_of_the_run():
+def test_pulse_cut_inside_an_open_window():
     table = waves(up=[(0, 0.75e-9, 1.1e-9), (2, 0.85e-9, 1.1e-9)], dn=[(3, 0.8e-9, 1.1e-9)])
     table["up"][-3:] = VDD
+    for name in ("data_valid", "edge_valid", "next_valid"):
+        table[name][-60:] = VDD
     with pytest.raises(detector_post.MeasureError):
         detector_post.measure(table)
+
+
+def test_pulse_that_outlives_its_window_at_the_end_is_a_glitch():
+    table = waves(up=[(0, 0.75e-9, 1.1e-9), (2, 0.85e-9, 1.1e-9)], dn=[(3, 0.8e-9, 1.1e-9)])
+    start = cycle(4, 0.8e-9, 0)[0]
+    table["dn"][table["time"] >= start] = VDD
+    figures = detector_post.measure(table)
+    assert figures["glitches"] == 1
+    assert figures["updn_width_20mv_ps"] == pytest.approx(250, abs=1)

@@ -30,7 +30,41 @@ transistor ring at the corner it runs, and holds them fixed while the proportion
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (xschem netlists with the kit's models, estimated wire loads, no
+extraction) in ngspice. Lane, detector, sampler and ring rows are from `signoff run signoff/tatrec.toml` on this
+machine at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C). No figure comes from a model yet.
+
+| Row (specification) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors through channel (bits compared) | 0 | 0 (590) | 0 (560) | 0 (600) |
+| Eye height at CTLE output (mVppd) | at least 60 | 269 | 371 | 240 |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.14 | 2.99 | 3.53 |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 599 | 791 | 491 |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.25 | | |
+| Ring at lowest code (MHz) | at most 450 | 246 | 264 | 253 |
+| Ring at highest code (MHz) | at least 550 | 686 | 645 | 754 |
+| Lock time, model (us) | at most 20 | not built | | |
+| Model against transistors, CTLE eye (%) | at most 20 | not built | | |
+
+Energy is judged at tt only; the ss and ff values are printed by the same bench. Other figures of the same runs:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| loaded ring at the chosen code, error from 500 MHz (%) | -0.003 | +0.016 | -0.007 |
+| chosen code (coarse, fine) | 66, 28 | 65, 34 | 57, 25 |
+| ring at mid-code 64, 32 (MHz) | 494 | 497 | 528 |
+| one coarse step at mid-code (%) | 0.67 | 0.56 | 0.73 |
+| recentring step, coarse +1 and fine -16, at coarse 32, 64, 96 (%) | 0.011, 0.006, 0.006 | 0.013, 0.008, 0.006 | 0.006, 0.010, 0.005 |
+| worst phase spacing error (ps) | 5.7 | 7.7 | 4.2 |
+| phase step of one 400 ps UP / DN pulse (ps) | 4.8 / 5.3 | 3.9 / 4.9 | 5.2 / 5.5 |
+| UP/DN pulse width at 20 mV / full swing (ps) | 322 / 369 | 170 / 275 | 399 / 430 |
+| slice power (uW) | 369 | 327 | 420 |
+| clock generator power at mid-code (mW) | 1.41 | 1.33 | 1.65 |
+
+The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice ac of the generated channel). The
+eye at the CTLE output at tt is doc/plots/ctle_eye_tt.png, drawn from the tt lane run above.
 
 ## Lane bench
 
