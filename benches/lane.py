@@ -52,7 +52,22 @@ def environment():
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} names no file: {settings[name]}")
     settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    check_corner(Path(settings["SIGNOFF_HEADER"]).read_text(), os.environ.get("SIGNOFF_PROCESS", ""),
+                 os.environ.get("SIGNOFF_TEMP", ""), settings["vdd"])
     return settings
+
+
+def check_corner(header, process, temperature, vdd):
+    """The header loads the MOS models, temperature and supply of the corner that the bench was told it runs."""
+    models = re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", header)
+    if models != [f"mos_{process}"]:
+        raise BenchError(f"the header loads MOS models {models}, not mos_{process}")
+    temperatures = [float(value) for value in re.findall(r"(?m)^\.temp\s+(\S+)", header)]
+    if not temperature or temperatures != [float(temperature)]:
+        raise BenchError(f"the header sets temperature {temperatures}, not {temperature}")
+    supplies = [float(value) for value in re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)]
+    if supplies != [vdd]:
+        raise BenchError(f"the header sets vdd {supplies}, not {vdd}")
 
 
 def included_files(path):

@@ -107,3 +107,21 @@ def test_ideal_element_in_a_cell_fails(tmp_path):
     netlist.write_text(f'.include "{cell}"\n')
     with pytest.raises(lane.BenchError):
         lane.check_transistors(netlist)
+
+
+HEADER = """.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.temp 110
+.param vdd=1.14
+"""
+
+
+def test_header_of_the_corner_passes():
+    lane.check_corner(HEADER, "ss", "110", 1.14)
+
+
+@pytest.mark.parametrize("process, temperature, vdd", [("tt", "110", 1.14), ("ss", "27", 1.14), ("ss", "110", 1.2),
+                                                       ("ss", "", 1.14)])
+def test_header_of_another_corner_fails(process, temperature, vdd):
+    with pytest.raises(lane.BenchError):
+        lane.check_corner(HEADER, process, temperature, vdd)
