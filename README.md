@@ -31,8 +31,8 @@ transistor ring at the corner it runs, and holds them fixed while the proportion
 ## Results
 
 All figures below come from the schematic (xschem netlists with the kit's models, estimated wire loads, no
-extraction) in ngspice. Lane, detector, sampler and ring rows are from `signoff run signoff/tatrec.toml` on this
-machine at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C). No figure comes from a model yet.
+extraction) in ngspice. Lane, detector, sampler and ring rows are from `signoff run signoff/tatrec.toml`, run by
+`.ci/run` on a clean clone of commit 27c5880 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C). No figure comes from a model yet.
 
 | Row (specification) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -63,8 +63,10 @@ Energy is judged at tt only; the ss and ff values are printed by the same bench.
 | slice power (uW) | 369 | 327 | 420 |
 | clock generator power at mid-code (mW) | 1.41 | 1.33 | 1.65 |
 
-The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice ac of the generated channel). The
-eye at the CTLE output at tt is doc/plots/ctle_eye_tt.png, drawn from the tt lane run above.
+The other figures come from the block benches (spice/ring.sp, spice/detector.sp) of the same run. The channel model
+loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice ac of the generated channel). The eye at the CTLE output
+at tt is doc/plots/ctle_eye_tt.png, drawn by benches/plot_eye.py from a tt lane run of the same netlists (a
+`signoff run` on this tree that gave the same figures).
 
 ## Lane bench
 
