@@ -25,7 +25,7 @@ Findings of the plan review
      - t_cq at most 200 ps at 20 mV at ss, CP units mirrored from the DAC reference, a phase step of 4 to 8 ps a
        vote at every corner, and the model fed with measured pulse widths.
      - The detector deck prints the UP/DN pulse width at 20 mV and at full swing at every corner. At ss the 20 mV
-       pulse is 170 ps, short of the plan's 300 ps, and stands on the open list. The model's hold range and pull-in
+       pulse is 170 ps (schematic, detector bench of the CI run), short of the plan's 300 ps, and stands on the open list. The model's hold range and pull-in
        per corner: not built yet.
    * - 2
      - Codes found on a model that knows the ring only at its end codes miss the transistor ring by 0.5 to 3.4 %,
@@ -62,8 +62,8 @@ Findings of the plan review
      - serious
      - Eye target of 110 mVppd at ss in the plan, CTLE offset budget of 4 mV sigma, sampler designed for 6 mV sigma,
        t_cq qualified at 6 mV.
-     - The sampler deck prints t_cq at 20 mV and at 6 mV. It was run nominally at tt, ss and ff (384 ps at 6 mV at
-       ss, over the 300 ps budget and on the open list), and signoff runs it at tt with 30 mismatch samples. The CTLE
+     - The sampler deck prints t_cq at 20 mV and at 6 mV. It was run nominally on the schematic at tt, ss and ff
+       (384 ps at 6 mV at ss, over the 300 ps budget and on the open list), and signoff runs it at tt with 30 mismatch samples. The CTLE
        mismatch deck and the lane with mismatch at ss: not built yet.
    * - 7
      - The controller's clock comes from the ring, which stops in reset, so synchronous resets never act.
