@@ -70,3 +70,6 @@ lane: netlist
 
 clean:
 	rm -rf build
+
+# BLOCK TARGETS
+include $(wildcard mk/*.mk)
