@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Lane bench: picks the ring codes on the loaded transistor ring, then carries PRBS7 through channel and lane."""
-
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,62 +10,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, stimulus  # noqa: E402
+from benches import blocks, measure, ngspice, stimulus, training  # noqa: E402
+from benches.ngspice import BenchError  # noqa: E402
+from model import figures as loop_figures  # noqa: E402
+from model.fit import BlockFit, FitError  # noqa: E402
+from model.pulse import PulseResponse, eye_error_pct  # noqa: E402
 
 UI = stimulus.UI
 RING_TARGET_HZ = 500e6
-RING_PERIOD = 2e-9
 WORD_PERIOD = 4e-9
-PRBS_PERIODS = 5
+PRBS_PERIODS = 3
 RING_START = 2e-9
 DATA_START = 1e-9
 # The print step also caps ngspice's internal step. 20 ps moved the ring period by 0.08 % against 5 ps,
-# at 40 % of the run time, and the code sweep and the lane run share it.
+# at 40 % of the run time.
 TRAN_STEP = 20e-12
+HOLD_WINDOW_WORDS = 16      # phase held when every window of this many words spans less than HOLD_SPAN
+HOLD_SPAN = 60e-12
+RESIDUAL_OF_HOLD = 1 / 3    # the handed codes' ring error must stay within this share of the hold range
 
 CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp", "tatrec_idac",
          "tatrec_ring", "tatrec_clkbuf", "tatrec_div2", "tatrec_retimer"]
 UPPER_LEVELS = ["tatrec_afe.sp", "tatrec_detector.sp", "tatrec_clocking.sp", "tatrec_lane.sp"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
 COARSE_BITS, FINE_BITS = 7, 6
-SEARCH_RUNS = 3
-SEARCH_SPAN = 0.01     # bracketing points closer than this are interpolated without another run
-RING_SETTLE = 4e-9
 
 
-class BenchError(Exception):
-    pass
-
-
-# ENVIRONMENT
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BenchError(f"{name} names no file: {settings[name]}")
-    settings["vdd"] = float(settings["SIGNOFF_VDD"])
-    check_corner(Path(settings["SIGNOFF_HEADER"]).read_text(), os.environ.get("SIGNOFF_PROCESS", ""),
-                 os.environ.get("SIGNOFF_TEMP", ""), settings["vdd"])
-    return settings
-
-
-def check_corner(header, process, temperature, vdd):
-    """The header loads the MOS models, temperature and supply of the corner that the bench was told it runs."""
-    models = re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", header)
-    if models != [f"mos_{process}"]:
-        raise BenchError(f"the header loads MOS models {models}, not mos_{process}")
-    temperatures = [float(value) for value in re.findall(r"(?m)^\.temp\s+(\S+)", header)]
-    if not temperature or temperatures != [float(temperature)]:
-        raise BenchError(f"the header sets temperature {temperatures}, not {temperature}")
-    supplies = [float(value) for value in re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)]
-    if supplies != [vdd]:
-        raise BenchError(f"the header sets vdd {supplies}, not {vdd}")
-
+# TRANSISTOR CHECK
 
 def included_files(path):
     """The netlist files that the header of cells includes."""
@@ -105,14 +73,7 @@ def check_transistors(netlist_path):
                 raise BenchError(f"not a kit device or a wire estimate: {line.strip()[:80]}")
 
 
-# DECKS
-
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
+# LANE DECK
 
 def code_bits(prefix, code, width):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(width)}
@@ -138,172 +99,78 @@ def lane_instance():
     return "xlane " + " ".join(ports) + " tatrec_lane"
 
 
-def deck(settings, title, body, stop, saves, output, bench_parts=(), charge=False):
-    """A transient deck that writes the saved vectors on the TRAN_STEP grid, and the supply's charge if asked."""
-    includes = [f'.include "{settings["SIGNOFF_HEADER"]}"', f'.include "{settings["SIGNOFF_NETLIST"]}"']
-    includes += [f'.include "{ROOT / "spice" / name}"' for name in [*UPPER_LEVELS, *bench_parts]]
-    written = saves + ["charge"] * charge
-    control = [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(saves)}" + " vsupply#branch" * charge,
-        f"tran {TRAN_STEP:.3e} {stop:.4e}",
-    ]
-    # integrated on the simulator's own time points, so that switching spikes are not lost to the grid
-    control += ["let charge = integ(vsupply#branch)"] * charge
-    control += [f"linearize {' '.join(written)}", f"wrdata {output} {' '.join(written)}", ".endc"]
-    return "\n".join([f"* {title}", *includes, "", "vsupply vdd 0 {vdd}", *body, *control, ".end", ""])
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    environment_variables = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment_variables,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|no such command", line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name}: " + (bad[0] if bad else f"exit {result.returncode}"))
-
-
-# RING CODES
-
-def idle_line(vdd):
-    return [f"vrxp rxp_src 0 {stimulus.COMMON_MODE:.3f}", "rrxp rxp_src rxp 50",
-            f"vrxn rxn_src 0 {stimulus.COMMON_MODE:.3f}", "rrxn rxn_src rxn 50"]
-
-
-def ring_frequencies(settings, folder, name, codes, window):
-    """Loaded ring frequency at each (coarse, fine), the lane idle and the CP off.
-
-    A code step kicks the DAC's gate line, which settles over about 0.3 us, so every code gets its own operating
-    point: the code sources are altered and the transient is run again from a new operating point."""
+def lane_deck(settings, code, bits, common_mode):
+    """The whole transistor lane behind the channel and the bench driver, the supply's charge integrated."""
     vdd = settings["vdd"]
-    stop = RING_START + RING_SETTLE + window
-    body = idle_line(vdd) + control_sources(vdd, codes[0], boost=3, cp_en=0) + [lane_instance()]
-    includes = [f'.include "{settings["SIGNOFF_HEADER"]}"', f'.include "{settings["SIGNOFF_NETLIST"]}"']
-    includes += [f'.include "{ROOT / "spice" / level}"' for level in UPPER_LEVELS]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "save xlane.ph0"]
-    for index, code in enumerate(codes):
-        for bit, level in (code_bits("coarse", code[0], COARSE_BITS) | code_bits("fine", code[1], FINE_BITS)).items():
-            control.append(f"alter v{bit} dc = {vdd * level:.4f}")
-        control += [f"tran {TRAN_STEP:.3e} {stop:.4e}", "linearize v(xlane.ph0)",
-                    f"wrdata {name}_{index}.txt v(xlane.ph0)", "destroy all"]
-    control.append(".endc")
-    run(folder, name, "\n".join([f"* loaded ring, {name}", *includes, "", "vsupply vdd 0 {vdd}", *body,
-                                  *control, ".end", ""]))
-    frequencies = []
-    for index in range(len(codes)):
-        time, vectors = measure.read_wrdata(folder / f"{name}_{index}.txt", ["ph0"])
-        frequencies.append(measure.frequency(time, vectors["ph0"], vdd / 2, RING_START + RING_SETTLE))
-    return frequencies
-
-
-def units(code):
-    return 16 * code[0] + code[1]
-
-
-def code_of(unit_count):
-    """The code nearest a DAC unit count, with the fine code kept near mid-range."""
-    coarse = max(0, min(127, int(round((unit_count - 32) / 16))))
-    fine = max(0, min(63, int(round(unit_count - 16 * coarse))))
-    return coarse, fine
-
-
-def interpolate(points, target):
-    """The DAC unit count at which the loaded ring runs at target, between the nearest measured points around it."""
-    pairs = sorted(points.items())
-    below = [(count, value) for count, value in pairs if value <= target]
-    above = [(count, value) for count, value in pairs if value >= target]
-    if not below or not above:
-        values = [value for _, value in pairs]
-        raise BenchError(f"the loaded ring does not reach {target / 1e6:.0f} MHz over the codes swept: "
-                         f"{min(values) / 1e6:.1f} to {max(values) / 1e6:.1f} MHz")
-    (low_count, low_value), (high_count, high_value) = below[-1], above[0]
-    if high_value == low_value:
-        return float(low_count)
-    return low_count + (target - low_value) * (high_count - low_count) / (high_value - low_value)
-
-
-def pick_codes(settings, folder):
-    """Search the loaded ring's codes for 500 MHz: three coarse codes, then up to three narrowing runs of two."""
-    wide = [(32, 32), (64, 32), (96, 32)]
-    measured = dict(zip(wide, ring_frequencies(settings, folder, "ring_wide", wide, 8e-9)))
-    for attempt in range(SEARCH_RUNS):
-        estimate = interpolate({units(code): value for code, value in measured.items()}, RING_TARGET_HZ)
-        narrow = [code for code in dict.fromkeys(code_of(estimate + offset) for offset in (-4, 4))
-                  if code not in measured]
-        if narrow:
-            values = ring_frequencies(settings, folder, f"ring_narrow{attempt}", narrow, 8e-9)
-            measured.update(zip(narrow, values))
-        below = [value for value in measured.values() if value <= RING_TARGET_HZ]
-        above = [value for value in measured.values() if value >= RING_TARGET_HZ]
-        if below and above and (min(above) - max(below)) / RING_TARGET_HZ < SEARCH_SPAN:
-            break
-    chosen = code_of(interpolate({units(code): value for code, value in measured.items()}, RING_TARGET_HZ))
-    check = ring_frequencies(settings, folder, "ring_check", [chosen], 16e-9)[0]
-    return chosen, check, sorted(measured.items())
-
-
-# LANE RUN
-
-def lane_run(settings, folder, code, bits):
-    vdd = settings["vdd"]
-    driver = stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START)
-    body = driver + ["xchannel tx_p tx_n rxp rxn tatrec_channel"]
+    body = stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START, common_mode=common_mode)
+    body += ["xchannel tx_p tx_n rxp rxn tatrec_channel"]
     body += control_sources(vdd, code, boost=3, cp_en=1) + [lane_instance()]
     saves = ["v(clk_word)"] + [f"v(data{k})" for k in range(10)] + [f"v(edge{k})" for k in range(10)]
     saves += [f"v(xlane.up{k})" for k in range(5)] + [f"v(xlane.dn{k})" for k in range(5)]
     saves += ["v(xlane.outp)", "v(xlane.outn)"]
+    written = saves + ["charge"]
     stop = DATA_START + len(bits) * UI + 4 * WORD_PERIOD
-    text = deck(settings, "lane, PRBS7 through channel", body, stop, saves, "lane.txt", ["tatrec_channel.sp"],
-                charge=True)
-    run(folder, "lane", text)
+    includes = [f'.include "{settings["SIGNOFF_HEADER"]}"', f'.include "{settings["SIGNOFF_NETLIST"]}"']
+    includes += [f'.include "{ROOT / "spice" / name}"' for name in [*UPPER_LEVELS, "tatrec_channel.sp"]]
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saves)} vsupply#branch",
+        f"tran {TRAN_STEP:.3e} {stop:.4e}",
+        # integrated on the simulator's own time points, so that switching spikes are not lost to the grid
+        "let charge = integ(vsupply#branch)",
+        f"linearize {' '.join(written)}",
+        f"wrdata lane.txt {' '.join(written)}",
+        ".endc",
+    ]
+    return "\n".join(["* lane, PRBS7 through channel", *includes, "", "vsupply vdd 0 {vdd}", *body, *control,
+                      ".end", ""])
+
+
+def lane_run(settings, folder, code, bits, common_mode):
+    ngspice.run(folder, "lane", lane_deck(settings, code, bits, common_mode))
     names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
     names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", "charge"]
-    return measure.read_wrdata(folder / "lane.txt", names)
+    return measure.read_wrdata(Path(folder) / "lane" / "lane.txt", names)
 
+
+# LANE ANALYSIS
 
 def analyse(settings, time, vectors, bits):
     vdd = settings["vdd"]
     word_edges = measure.crossings(time, vectors["clk_word"], vdd / 2, +1)
     word_edges = word_edges[word_edges + WORD_PERIOD < time[-1]]
+    if word_edges.size < HOLD_WINDOW_WORDS:
+        raise BenchError(f"{word_edges.size} word clock edges, fewer than {HOLD_WINDOW_WORDS}")
+    held = measure.phase_hold_start(measure.phase_errors(word_edges, WORD_PERIOD), HOLD_WINDOW_WORDS, HOLD_SPAN)
+    if held is None:
+        raise BenchError("the recovered clock never holds its phase against the transmitter")
+
     sample_times = word_edges + WORD_PERIOD / 2
-    words = []
-    for k in range(10):
-        words.append(measure.digitise(time, vectors[f"data{k}"], sample_times, vdd))
+    words = [measure.digitise(time, vectors[f"data{k}"], sample_times, vdd) for k in range(10)]
     words = [[column[index] for column in words] for index in range(len(sample_times))]
-
-    up_counts, down_counts = [], []
-    for start in word_edges:
-        stop = start + WORD_PERIOD
-        up_counts.append(sum(measure.pulse_count(time, vectors[f"up{k}"], vdd / 2, start, stop) for k in range(5)))
-        down_counts.append(sum(measure.pulse_count(time, vectors[f"dn{k}"], vdd / 2, start, stop) for k in range(5)))
-    balanced = measure.vote_balance(up_counts, down_counts, window=8)
-    if balanced is None:
-        raise BenchError("UP and DN counts never balance: the loop did not lock")
-
-    received = measure.words_to_bits(words[balanced:])
+    received = measure.words_to_bits(words[held:])
     result = measure.compare_prbs(received, bits, max_latency=len(bits) - len(received) + 40)
     if result.ambiguous:
         raise BenchError("the received bits do not align with the PRBS7 sent")
     errors, compared, latency = result.errors, result.compared, result.latency
 
-    start, stop = word_edges[balanced], word_edges[balanced] + compared * UI
+    up_votes = down_votes = 0
+    start, stop = word_edges[held], word_edges[held] + compared * UI
+    for k in range(5):
+        up_votes += measure.pulse_count(time, vectors[f"up{k}"], vdd / 2, start, stop)
+        down_votes += measure.pulse_count(time, vectors[f"dn{k}"], vdd / 2, start, stop)
     energy = energy_per_bit(time, vectors["charge"], vdd, start, stop, compared)
 
     difference = vectors["outp"] - vectors["outn"]
     first_bit = int((start - DATA_START) / UI) - 20
-    eye, phase, skew = best_eye(time, difference, bits, first_bit, compared)
+    eye, phase, delay = best_eye(time, difference, bits, first_bit, compared)
     return {
-        "window_start_s": start, "window_stop_s": stop,
-        "errors": errors, "bits": compared, "lock_word": balanced, "latency_bits": latency,
-        "ctle_eye_mv": eye * 1e3, "eye_phase_ps": phase * 1e12, "channel_delay_ui": skew,
-        "energy_pj_bit": energy * 1e12, "up_votes": sum(up_counts[balanced:]), "dn_votes": sum(down_counts[balanced:]),
+        "window_start_s": start, "window_stop_s": stop, "first_bit": first_bit,
+        "errors": errors, "bits": compared, "hold_word": held, "latency_bits": latency,
+        "ctle_eye_mv": eye * 1e3, "eye_phase_ps": phase * 1e12, "channel_delay_ui": delay,
+        "energy_pj_bit": energy * 1e12, "up_votes": up_votes, "dn_votes": down_votes,
     }
 
 
@@ -315,49 +182,116 @@ def energy_per_bit(time, charge, vdd, start, stop, bits):
     return vdd * delivered / bits
 
 
-def best_eye(time, difference, bits, first_bit, count):
+def best_eye(time, difference, bits, first_bit, count, delays=range(12)):
     """Inner eye on the transmitter's UI grid, over the delay through channel and AFE that opens it most."""
     phases = [index * UI / 40 for index in range(40)]
+    first = max(first_bit, 0)
+    window = bits[first:first + count]
+    t0 = DATA_START + first * UI
     best = None
-    for delay in range(0, 12):
-        window = bits[max(first_bit, 0):max(first_bit, 0) + count]
-        t0 = DATA_START + max(first_bit, 0) * UI
+    for delay in delays:
         eye, phase = measure.eye_height(time, difference, UI, t0, window, delay, phases)
         if best is None or eye > best[0]:
             best = (eye, phase, delay)
     return best
 
 
+def model_eye(fit, time, bits, first_bit, count):
+    """The model's CTLE output for the bits the lane sent, measured as the lane's own eye is."""
+    response = PulseResponse(fit.step_response)
+    waveform = response.waveform(bits, time, DATA_START)
+    return best_eye(time, waveform, bits, first_bit, count)
+
+
 # MAIN
 
-def main():
-    settings = environment()
+def print_figures(values):
+    for name, value in values.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+
+
+def settings_for_run():
+    settings = ngspice.settings_from_environment()
+    settings["common_mode"] = float(os.environ.get("SIGNOFF_VCM", stimulus.COMMON_MODE))
+    settings["code_offset"] = int(os.environ.get("SIGNOFF_CODE_OFFSET", "0"))
+    return settings
+
+
+def training_figures(trained):
+    """Lock time from reset (the run's length where lock never rose), codes and jitter tolerance."""
+    hold = trained["hold"]
+    return {
+        "locked": trained["locked"], "lock_time_us": trained["lock_time_us"],
+        "ring_coarse": trained["code"][0], "ring_fine": trained["code"][1],
+        "hold_slips": hold["slips"], "hold_bit_errors": hold["bit_errors"], "hold_bits": hold["bits"],
+        "hold_lock_low_words": hold["lock_low_words"], "jtol_uipp": trained["jtol"]["uipp"],
+    }
+
+
+def model_part(settings, folder):
+    """Block runs, fit, and the controller trained on the fitted model."""
+    fit_dict, block_figures = blocks.measure_blocks(settings, folder, settings["common_mode"])
+    fit_path = folder / "fit.json"
+    fit_path.write_text(json.dumps(fit_dict) + "\n")
+    try:
+        fit = BlockFit.from_json(fit_path)
+    except FitError as error:
+        raise BenchError(f"the block runs give no valid fit: {error}") from None
+    print_figures(block_figures)
+
+    try:
+        trained = training.train(fit_path, folder)
+    except training.TrainingError as error:
+        raise BenchError(str(error)) from None
+    print_figures(training_figures(trained))
+    loop = loop_figures.summary(fit, tuple(trained["code"]))
+    print_figures(loop)
+    return fit, trained, loop
+
+
+def main(mode):
+    if mode not in ("model", "lane"):
+        raise BenchError(f"mode must be model or lane, not {mode!r}")
+    settings = settings_for_run()
     folder = Path(settings["SIGNOFF_DIR"])
-    spiceinit(folder)
+    ngspice.spiceinit(folder)
     check_transistors(settings["SIGNOFF_NETLIST"])
+    fit, trained, loop = model_part(settings, folder)
+    if mode == "model":
+        return 0
 
-    code, frequency, points = pick_codes(settings, folder)
-    for (coarse, fine), value in points:
-        print(f"ring_sweep_mhz_c{coarse}_f{fine} = {value / 1e6:.3f}")
-    print(f"ring_coarse = {code[0]}")
-    print(f"ring_fine = {code[1]}")
-    print(f"ring_error_pct = {(frequency - RING_TARGET_HZ) / RING_TARGET_HZ * 100:.4f}")
+    # RING AT THE HANDED CODES
+    code = (trained["code"][0] + settings["code_offset"], trained["code"][1])
+    name, text, files = blocks.ring_point_run(settings, code)
+    ngspice.run_all(folder, [(name, text, files)])
+    ring_hz = blocks.ring_point_result(folder, name, settings["vdd"])["hz"]
+    ring_error = ring_hz / RING_TARGET_HZ - 1
+    hold = loop["hold_fast_pct"] / 100 if ring_error > 0 else loop["hold_slow_pct"] / 100
+    print_figures({"lane_coarse": code[0], "lane_fine": code[1], "ring_error_pct": ring_error * 100,
+                   "ring_error_of_hold": abs(ring_error) / hold})
 
+    # PRBS7 THROUGH CHANNEL AND LANE
     bits = stimulus.prbs7(PRBS_PERIODS * 127)
-    time, vectors = lane_run(settings, folder, code, bits)
+    time, vectors = lane_run(settings, folder, code, bits, settings["common_mode"])
     results = analyse(settings, time, vectors, bits)
+    eye, _, _ = model_eye(fit, time, bits, results["first_bit"], results["bits"])
+    results["model_eye_mv"] = eye * 1e3
+    results["eye_error_pct"] = eye_error_pct(eye, results["ctle_eye_mv"] * 1e-3)
     results["vdd"] = settings["vdd"]
     (folder / "lane_results.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
-    for name, value in results.items():
-        if name.endswith("_s") or name == "vdd":
-            continue
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures({name: value for name, value in results.items()
+                   if not name.endswith("_s") and name not in ("vdd", "first_bit")})
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (BenchError, ValueError) as error:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "lane"))
+    except (BenchError, ValueError, FitError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,6 @@ import numpy as np
 UNDECIDED = -1        # bit value of a sample too close to the threshold
 WORD_WIDTH = 10       # data0..data9 per clk_word edge
 PRBS7_PERIOD = 127
-BALANCE_SLACK = 2     # votes allowed beyond half the window's total
 
 
 # INPUT CHECKS
@@ -44,6 +43,8 @@ def _is_number(text):
 
 
 # WAVEFORM FILES
+
+SCALES = ("time", "v-sweep")   # wrdata's scale of a transient and of a dc sweep
 
 def read_wrdata(path, names):
     """Read ngspice wrdata (time,value pairs or wr_singlescale, wr_vecnames header optional) into (t, {name: v})."""
@@ -88,7 +89,7 @@ def read_wrdata(path, names):
     # The names are the caller's labels (ph0 for v(xlane.ph0)), so the header is checked
     # for its layout and for a name that turns up in another column.
     if header is not None:
-        if len(header) != columns or any(header[k] != "time" for k in scale_columns):
+        if len(header) != columns or any(header[k] not in SCALES for k in scale_columns):
             raise ValueError(f"{path}: header {header} does not fit {count} vectors")
         labels = [name.lower() for name in names]
         vectors = [word for k, word in enumerate(header) if k not in scale_columns]
@@ -234,32 +235,32 @@ def compare_prbs(received, sent, max_latency, start=0):
     return PrbsResult(count, compared, best, bool(ambiguous))
 
 
-# LOOP BALANCE
+# PHASE HOLD
 
-def vote_balance(up_counts, down_counts, window):
-    """First ring cycle from which every window of cycles has |UP - DN| <= (UP + DN) / 2 + 2, or None."""
-    up = np.asarray(up_counts)
-    down = np.asarray(down_counts)
-    if up.ndim != 1 or up.shape != down.shape:
-        raise ValueError("UP and DN counts must be 1-D arrays of one length")
-    if not (np.issubdtype(up.dtype, np.integer) and np.issubdtype(down.dtype, np.integer)):
-        raise ValueError("vote counts must be integers")
-    if np.any(up < 0) or np.any(down < 0):
-        raise ValueError("negative vote count")
-    if window < 1:
-        raise ValueError("window must be at least one cycle")
-    if up.size < window:
+def phase_errors(edge_times, period):
+    """Recovered clock edges (s) less an ideal clock of the transmitter's period (s) through the first edge."""
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("clock edges must be a rising 1-D array of at least two times")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    return edges - edges[0] - period * np.arange(edges.size)
+
+
+def phase_hold_start(errors, window, span):
+    """First index from which every window of errors spans less than span, or None if the last does not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.isfinite(errors).all():
+        raise ValueError("phase errors must be a 1-D array of numbers")
+    if window < 2 or not span > 0:
+        raise ValueError("the window must hold two edges and the span must be positive")
+    if errors.size < window:
         return None
-
-    up_total = np.concatenate(([0], np.cumsum(up)))
-    down_total = np.concatenate(([0], np.cumsum(down)))
-    up_sum = up_total[window:] - up_total[:-window]
-    down_sum = down_total[window:] - down_total[:-window]
-    balanced = 2 * np.abs(up_sum - down_sum) <= up_sum + down_sum + 2 * BALANCE_SLACK
-
-    if not balanced[-1]:
+    windows = np.lib.stride_tricks.sliding_window_view(errors, window)
+    held = np.ptp(windows, axis=1) < span
+    if not held[-1]:
         return None
-    failing = np.flatnonzero(~balanced)
+    failing = np.flatnonzero(~held)
     return int(failing[-1] + 1) if failing.size else 0
 
 

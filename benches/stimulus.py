@@ -50,7 +50,7 @@ def checked_bits(bits):
     return [int(bit) for bit in bits]
 
 
-def leg_points(bits, polarity, start=0.0, idle_bits=0):
+def leg_points(bits, polarity, start=0.0, idle_bits=0, common_mode=COMMON_MODE):
     bits = checked_bits(bits)
     idle_bits = count(idle_bits, "idle_bits")
     if polarity not in (1, -1):
@@ -60,10 +60,10 @@ def leg_points(bits, polarity, start=0.0, idle_bits=0):
 
     # the line idles at common mode until the first bit, and each edge starts on its UI boundary
     first = start + idle_bits * UI
-    points = [(0.0, COMMON_MODE)]
-    level = COMMON_MODE
+    points = [(0.0, common_mode)]
+    level = common_mode
     for index, bit in enumerate(bits):
-        target = COMMON_MODE + polarity * LEG_AMPLITUDE * (1 if bit else -1)
+        target = common_mode + polarity * LEG_AMPLITUDE * (1 if bit else -1)
         if target == level:
             continue
         edge = first + index * UI
@@ -82,11 +82,11 @@ def pwl(points, per_line=4):
     return lines
 
 
-def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0):
+def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0, common_mode=COMMON_MODE):
     lines = []
     for leg, node, polarity in (("p", positive, 1), ("n", negative, -1)):
         source = f"{name}_{leg}_source"
         lines.append(f"V{name}_{leg} {source} 0")
-        lines += pwl(leg_points(bits, polarity, start, idle_bits))
+        lines += pwl(leg_points(bits, polarity, start, idle_bits, common_mode))
         lines.append(f"R{name}_{leg} {source} {node} {SOURCE:g}")
     return lines

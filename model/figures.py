@@ -3,9 +3,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.detector import DN, UP, phase_step_per_vote_s
-from model.loop import Link, Transmitter
-from model.pulse import UI
+from model.detector import DN, UP, PulseWidth, phase_step_per_vote_s
+from model.loop import Link, Transmitter, prbs7
+from model.pulse import UI, PulseResponse
 from model.ring import RingFit
 
 BIT_RATE = 2.5e9
@@ -111,14 +111,48 @@ def integrator_limit(cycles):
 def integral_gain_per_cycle(fit, code=None, votes_per_step=VOTES_PER_STEP["fine"], step_s=None):
     """Fine step's phase drift over a controller cycle divided by votes per step times the phase step per vote."""
     code = code or _code(fit)
-    ring = RingFit(fit.ring_points)
+    ring = RingFit.of(fit)
     drift = ring.fine_lsb_hz(*code) / ring.hz(*code) * CONTROLLER_CYCLE_S
     return drift / (votes_per_step * (step_s or phase_step_per_vote(fit)))
 
 
 def _code(fit):
-    return RingFit(fit.ring_points).code_for(TARGET_HZ)
+    return RingFit.of(fit).code_for(TARGET_HZ)
 
 
 def _ring_hz(fit, code):
-    return RingFit(fit.ring_points).hz(*code)
+    return RingFit.of(fit).hz(*code)
+
+
+def summary(fit, code=None):
+    """The pulse response's eyes and the loop figures at code (default: the code nearest 500 MHz), by name."""
+    ring = RingFit.of(fit)
+    code = code or ring.code_for(TARGET_HZ)
+    pulse = PulseResponse(fit.step_response)
+    width = PulseWidth(fit.pulse_width_s)
+    bits = prbs7(127)
+    prbs_eye = pulse.pattern_eye(bits)
+    worst_eye = pulse.worst_case_eye()
+    cursors = pulse.cursors()
+    values = {
+        "main_cursor_mv": cursors.main_v * 1e3,
+        "prbs7_eye_mv": prbs_eye.height_v * 1e3,
+        "worst_case_eye_mv": worst_eye.height_v * 1e3,
+        "prbs7_eye_width_ps": pulse.eye_width_s(lambda x: pulse.pattern_eye_at(bits, x), prbs_eye.time_s) * 1e12,
+        "worst_case_eye_width_ps": pulse.eye_width_s(pulse.worst_case_eye_at, worst_eye.time_s) * 1e12,
+        "model_ring_error_pct": (ring.hz(*code) / TARGET_HZ - 1) * 100,
+        "fine_lsb_pct": ring.fine_lsb_hz(*code) / ring.hz(*code) * 100,
+        "dead_band_mv": width.dead_band_v * 1e3,
+    }
+    for amplitude, label in ((STEP_AMPLITUDE_V, "20mv"), (width.v_full, "full")):
+        values[f"phase_step_up_{label}_ps"] = phase_step_per_vote_s(fit, amplitude, UP) * 1e12
+        values[f"phase_step_dn_{label}_ps"] = phase_step_per_vote_s(fit, amplitude, DN) * 1e12
+    for state, votes in VOTES_PER_STEP.items():
+        values[f"integral_gain_{state}"] = integral_gain_per_cycle(fit, code, votes)
+    values["integral_gain_limit"] = integrator_limit(delay_cycles())
+    hold = hold_range(fit, code)
+    values["hold_fast_pct"] = hold.fast * 100
+    values["hold_slow_pct"] = hold.slow * 100
+    values["pull_in_bits"] = pull_in_bits(fit, code)
+    values["limit_cycle_ps"] = limit_cycle_s(fit, code) * 1e12
+    return values

@@ -7,7 +7,8 @@ SAMPLERS = 10               # data 0..4, then edge 0..4
 CODE_STEP_KINDS = ("worst", "fine", "recentre", "segment")
 REQUIRED = ("corner", "ring_points", "pump_up_frac", "pump_dn_frac", "pulse_width_s", "detector_delay_s",
             "step_response", "source")
-OPTIONAL = ("code_step_s", "sampler_offsets_v")
+OPTIONAL = ("code_step_s", "sampler_offsets_v", "dac_current_a")
+DAC_CODES = {"coarse": 128, "fine": 64}
 
 
 class FitError(ValueError):
@@ -93,6 +94,20 @@ def _step_response(step):
     return {"dt_s": dt, "t0_s": t0, "volts": volts}
 
 
+def _dac_table(table):
+    if table is None:
+        return None
+    if not isinstance(table, dict) or set(table) != set(DAC_CODES):
+        raise FitError("dac_current_a must hold exactly coarse (at fine 32) and fine (at coarse 64) current lists")
+    checked = {}
+    for name, count in DAC_CODES.items():
+        values = table[name]
+        if not isinstance(values, list) or len(values) != count:
+            raise FitError(f"dac_current_a {name} must list {count} currents")
+        checked[name] = [_number(value, f"dac_current_a {name} {index}", 0, 0.1) for index, value in enumerate(values)]
+    return checked
+
+
 def _offsets(offsets):
     if not isinstance(offsets, list) or len(offsets) != SAMPLERS:
         raise FitError(f"sampler_offsets_v must list {SAMPLERS} offsets (data 0..4, edge 0..4)")
@@ -113,6 +128,7 @@ class BlockFit:
     source: str
     code_step_s: dict = None
     sampler_offsets_v: list = field(default_factory=lambda: [0.0] * SAMPLERS)
+    dac_current_a: dict = None
 
     @classmethod
     def from_dict(cls, data):
@@ -136,6 +152,7 @@ class BlockFit:
             source=data["source"],
             code_step_s=_code_step(data.get("code_step_s")),
             sampler_offsets_v=_offsets(data.get("sampler_offsets_v", [0.0] * SAMPLERS)),
+            dac_current_a=_dac_table(data.get("dac_current_a")),
         )
 
     @classmethod
@@ -161,5 +178,6 @@ class BlockFit:
             "detector_delay_s": self.detector_delay_s,
             "code_step_s": self.code_step_s,
             "sampler_offsets_v": list(self.sampler_offsets_v),
+            "dac_current_a": self.dac_current_a,
             "step_response": dict(self.step_response),
         }

@@ -93,7 +93,7 @@ class Link:
 
     def __init__(self, fit, transmitter, seed=1, sampler_noise_v=0.0):
         self.fit = fit
-        self.ring = RingFit(fit.ring_points)
+        self.ring = RingFit.of(fit)
         self.pulse = PulseResponse(fit.step_response)
         self.width = PulseWidth(fit.pulse_width_s)
         self.offsets = list(fit.sampler_offsets_v)

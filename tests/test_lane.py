@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import lane, stimulus
+from benches import lane, ngspice, stimulus
 
 VDD = 1.2
 STEP = 10e-12
@@ -12,12 +12,17 @@ EYE_DELAY_UI = 3
 EYE_AMPLITUDE = 0.15
 
 
-def synthetic_lane(bits, locked_from_word=10, flip=None):
-    """Waveforms of an ideal lane: words of the sent bits after a fixed latency, UP votes until lock, then alternation."""
+def synthetic_lane(bits, locked_from_word=10, flip=None, drift=25e-12):
+    """Waveforms of an ideal lane: words of the sent bits after a fixed latency, a word clock that drifts by drift
+    a word until lock and holds after it, UP votes until lock, then alternation."""
     words = (len(bits) - LATENCY_BITS) // 10 - 2
     time = np.arange(0.0, FIRST_WORD + (words + 2) * lane.WORD_PERIOD, STEP)
-    vectors = {"clk_word": np.where(((time - FIRST_WORD) % lane.WORD_PERIOD) < lane.WORD_PERIOD / 2, VDD, 0.0)}
-    vectors["clk_word"][time < FIRST_WORD] = 0.0
+    index = np.arange(words + 2)
+    edges = FIRST_WORD + index * lane.WORD_PERIOD + drift * np.minimum(index, locked_from_word)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + lane.WORD_PERIOD / 2)] = VDD
+    vectors = {"clk_word": clock}
 
     word_index = np.floor((time - FIRST_WORD - 0.3e-9) / lane.WORD_PERIOD).astype(int)
     for k in range(10):
@@ -66,8 +71,8 @@ def test_clean_lane_has_no_errors(bits):
     results = lane.analyse({"vdd": VDD}, time, vectors, bits)
     assert results["errors"] == 0
     assert results["bits"] >= 127
-    # the balance rule lets a window of eight words hold two words of pull-in
-    assert results["lock_word"] == 8
+    # from word 8 every window of 16 words spans at most 50 ps, under the 60 ps bound, and from word 7 75 ps
+    assert results["hold_word"] == 8
     assert results["energy_pj_bit"] == pytest.approx(-SUPPLY_CURRENT * VDD * lane.UI * 1e12, rel=1e-3)
     assert results["ctle_eye_mv"] == pytest.approx(2 * EYE_AMPLITUDE * 1e3, rel=1e-3)
     assert results["channel_delay_ui"] == EYE_DELAY_UI
@@ -83,11 +88,11 @@ def test_one_flipped_bit_is_one_error(bits):
 def test_later_lock_compares_fewer_bits(bits):
     early = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=10), bits)
     late = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=20), bits)
-    assert late["lock_word"] == 18
+    assert late["hold_word"] == 18
     assert early["bits"] - late["bits"] == 100
 
 
-def test_loop_that_never_balances_fails(bits):
+def test_loop_that_never_holds_phase_fails(bits):
     time, vectors = synthetic_lane(bits, locked_from_word=10_000)
     with pytest.raises(lane.BenchError):
         lane.analyse({"vdd": VDD}, time, vectors, bits)
@@ -97,7 +102,7 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane.BenchError):
-        lane.environment()
+        lane.settings_for_run()
 
 
 def test_ideal_element_in_a_cell_fails(tmp_path):
@@ -117,11 +122,11 @@ HEADER = """.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mo
 
 
 def test_header_of_the_corner_passes():
-    lane.check_corner(HEADER, "ss", "110", 1.14)
+    ngspice.check_corner(HEADER, "ss", "110", 1.14)
 
 
 @pytest.mark.parametrize("process, temperature, vdd", [("tt", "110", 1.14), ("ss", "27", 1.14), ("ss", "110", 1.2),
                                                        ("ss", "", 1.14)])
 def test_header_of_another_corner_fails(process, temperature, vdd):
     with pytest.raises(lane.BenchError):
-        lane.check_corner(HEADER, process, temperature, vdd)
+        ngspice.check_corner(HEADER, process, temperature, vdd)

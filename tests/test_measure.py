@@ -302,40 +302,57 @@ def test_compare_rejects_short_or_garbled_streams():
         measure.compare_prbs(sent[13:513] + 3, sent, 40)
 
 
-# LOOP BALANCE
+# PHASE HOLD
 
-def up_run_then_alternating():
-    up = np.array([4] * 10 + [1] * 30)
-    down = np.array([0] * 10 + [1] * 30)
-    return up, down
+WORD = 4e-9
 
 
-def test_vote_balance_after_up_run():
-    up, down = up_run_then_alternating()
-    assert measure.vote_balance(up, down, 4) == 8
-    assert measure.vote_balance(down, up, 4) == 8
+def drifting_then_held(drift_words, drift_step=25e-12, words=40):
+    """Clock edges that drift drift_step a word, then hold with a 10 ps alternation."""
+    errors = np.concatenate((drift_step * np.arange(drift_words), drift_step * drift_words
+                             + 10e-12 * (np.arange(words - drift_words) % 2)))
+    return 3e-9 + WORD * np.arange(words) + errors
 
 
-def test_vote_balance_after_late_burst():
-    up, down = up_run_then_alternating()
-    up[20:23], down[20:23] = 0, 4
-    assert measure.vote_balance(up, down, 4) == 21
+def test_phase_errors_of_an_ideal_clock_are_zero():
+    edges = 1e-9 + WORD * np.arange(10)
+    assert np.allclose(measure.phase_errors(edges, WORD), 0.0, atol=1e-18)
 
 
-def test_vote_balance_never():
-    up = np.full(40, 3)
-    assert measure.vote_balance(up, np.zeros(40, dtype=int), 4) is None
-    assert measure.vote_balance(up[:3], up[:3], 4) is None
+def test_phase_errors_of_a_fast_clock_fall():
+    edges = WORD * 0.99 * np.arange(10)
+    errors = measure.phase_errors(edges, WORD)
+    assert errors[-1] == pytest.approx(-9 * 0.01 * WORD)
 
 
-def test_vote_balance_rejects_bad_input():
-    up, down = up_run_then_alternating()
+def test_phase_hold_after_drift():
+    errors = measure.phase_errors(drifting_then_held(12), WORD)
+    # from the last drifting word (275 ps) a window reaches 310 ps at most, under 60 ps of span
+    assert measure.phase_hold_start(errors, 16, 60e-12) == 11
+    assert measure.phase_hold_start(-errors, 16, 60e-12) == 11
+
+
+def test_phase_hold_later_drift_moves_the_start():
+    early = measure.phase_hold_start(measure.phase_errors(drifting_then_held(12), WORD), 16, 60e-12)
+    late = measure.phase_hold_start(measure.phase_errors(drifting_then_held(20), WORD), 16, 60e-12)
+    assert late - early == 8
+
+
+def test_phase_never_held():
+    edges = WORD * 1.0067 * np.arange(60)
+    assert measure.phase_hold_start(measure.phase_errors(edges, WORD), 16, 60e-12) is None
+    assert measure.phase_hold_start(np.zeros(5), 16, 60e-12) is None
+
+
+def test_phase_hold_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.vote_balance(up, down[:-1], 4)
+        measure.phase_errors([1e-9, 1e-9, 2e-9], WORD)
     with pytest.raises(ValueError):
-        measure.vote_balance(up, -down, 4)
+        measure.phase_errors([1e-9, 2e-9], 0.0)
     with pytest.raises(ValueError):
-        measure.vote_balance(up, down, 0)
+        measure.phase_hold_start([0.0, np.nan, 0.0], 2, 1e-12)
+    with pytest.raises(ValueError):
+        measure.phase_hold_start(np.zeros(20), 1, 1e-12)
 
 
 # EYE AND ENERGY

@@ -85,6 +85,9 @@ GARBLED = [
     ("code_step_s", {"worst": 2e-11, "carry": 1e-11}),
     ("code_step_s", {"worst": 1e-11, "fine": 2e-11}),
     ("code_step_s", -5e-12),
+    ("dac_current_a", {"coarse": [1e-4] * 128}),
+    ("dac_current_a", {"coarse": [1e-4] * 127, "fine": [1e-4] * 64}),
+    ("dac_current_a", {"coarse": [1e-4] * 127 + [-1e-4], "fine": [1e-4] * 64}),
 ]
 
 

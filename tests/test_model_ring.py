@@ -5,7 +5,7 @@ import pytest
 
 from model.detector import DN, UP, PulseWidth, phase_step_per_vote_s
 from model.fit import BlockFit, FitError
-from model.ring import UNITS_HIGH, UNITS_LOW, RingFit, code_of_units, dac_units
+from model.ring import UNITS_HIGH, UNITS_LOW, DacTable, RingFit, code_of_units, dac_units
 
 A, B = 1.8e-6, 6.0e-10      # f = u / (a + b u)
 
@@ -101,3 +101,31 @@ def test_phase_step_per_vote_uses_its_own_pump():
     assert phase_step_per_vote_s(fit, 0.02, UP) == pytest.approx(170e-12 * 0.00975)
     assert phase_step_per_vote_s(fit, 0.02, DN) == pytest.approx(170e-12 * 0.01225)
     assert phase_step_per_vote_s(fit, 0.2, DN) == pytest.approx(275e-12 * 0.01225)
+
+
+# MEASURED DAC TABLE
+
+def nominal_table(unit=0.2e-6, fault=None):
+    coarse = [unit * dac_units(code, 32) for code in range(128)]
+    fine = [unit * dac_units(64, code) for code in range(64)]
+    if fault:
+        low, high, shift = fault
+        coarse[low:high] = [value + shift * unit for value in coarse[low:high]]
+    return {"coarse": coarse, "fine": fine}
+
+
+def test_dac_table_of_a_perfect_dac_gives_nominal_units():
+    table = DacTable(nominal_table())
+    for code in [(0, 0), (64, 32), (127, 63), (31, 57)]:
+        assert table.units(*code) == pytest.approx(dac_units(*code))
+
+
+def test_dac_table_carries_a_missing_segment_into_the_ring():
+    law = lambda u: u / (2.0e-6 + 1.1e-9 * u)
+    points = [(c, 32, law(dac_units(c, 32))) for c in (32, 96)]
+    # codes 64 to 79 lose 256 units, as if one thermometer segment never switched on
+    faulty = RingFit(points, nominal_table(fault=(64, 80, -256)))
+    healthy = RingFit(points, nominal_table())
+    assert faulty.hz(70, 32) == pytest.approx(healthy.hz(54, 32), rel=1e-6)
+    assert faulty.hz(80, 32) == pytest.approx(healthy.hz(80, 32), rel=1e-6)
+    assert faulty.hz(63, 32) > faulty.hz(64, 32)

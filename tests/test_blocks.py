@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.ngspice import BenchError
+
+STEP = 10e-12
+PERIOD = 2e-9
+
+
+def clean_step(time, step_at, low=-0.2, high=0.2, tau=8e-9, fast=0.6):
+    """A step whose fast part reaches fast of the swing at once and whose rest follows one slow pole."""
+    after = np.clip(time - step_at, 0, None)
+    swing = high - low
+    return np.where(time < step_at, low, high - swing * (1 - fast) * np.exp(-after / tau))
+
+
+def test_kickback_ripple_is_taken_out():
+    time = np.arange(0, 27e-9 + STEP / 2, STEP)
+    step = clean_step(time, blocks.STEP_AT)
+    ripple = 0.015 * np.sin(2 * np.pi * time / PERIOD) + 0.005 * np.cos(6 * np.pi * time / PERIOD)
+    found, level = blocks.kickback_ripple(time, step + ripple, blocks.KICKBACK_FROM, blocks.STEP_AT)
+    assert level == pytest.approx(-0.2, abs=1e-6)
+    assert np.allclose(found, ripple, atol=1e-6)
+
+
+def test_kickback_ripple_needs_whole_periods():
+    time = np.arange(0, 27e-9, STEP)
+    with pytest.raises(BenchError):
+        blocks.kickback_ripple(time, np.zeros_like(time), 5e-9, blocks.STEP_AT)
+    with pytest.raises(BenchError):
+        blocks.kickback_ripple(time, np.zeros_like(time), 1e-9, 7e-9, period=2.005e-9)
+
+
+def test_tail_is_extended_by_its_pole():
+    time = np.arange(0, 27e-9 + STEP / 2, STEP)
+    step = clean_step(time, blocks.STEP_AT, tau=8e-9)
+    longer_time, longer, tau = blocks.extended_tail(time, step, -0.2, blocks.STEP_AT)
+    assert tau == pytest.approx(8e-9, rel=1e-3)
+    truth = clean_step(longer_time, blocks.STEP_AT, tau=8e-9)
+    assert np.abs(longer - truth).max() < 1e-6
+    assert abs(longer[-1] - 0.2) < 2 * blocks.TAIL_SETTLED * 0.4
+
+
+def test_settled_step_is_kept():
+    time = np.arange(0, 27e-9 + STEP / 2, STEP)
+    step = clean_step(time, blocks.STEP_AT, tau=0.2e-9)
+    longer_time, longer, tau = blocks.extended_tail(time, step, -0.2, blocks.STEP_AT)
+    assert tau == 0.0 and longer_time.size == time.size
+
+
+def test_overshooting_or_falling_tail_fails():
+    time = np.arange(0, 27e-9 + STEP / 2, STEP)
+    step = clean_step(time, blocks.STEP_AT, high=0.25)
+    with pytest.raises(BenchError):
+        blocks.extended_tail(time, step, -0.2, blocks.STEP_AT, final=0.2)
+    with pytest.raises(BenchError):
+        blocks.extended_tail(time, -step, 0.2, blocks.STEP_AT)
+
+
+def write_ph0(path, hz, pump=None, stop=8.6e-9, vdd=1.2):
+    """A ph0 square wave at hz, and at hz times (1 + up) and (1 - dn) in the pump windows."""
+    time = np.arange(0, stop, 5e-12)
+    rate = np.full_like(time, hz)
+    if pump:
+        up, down = pump
+        rate[time >= blocks.PUMP_UP_AT] = hz * (1 + up)
+        rate[time >= blocks.PUMP_DN_AT] = hz * (1 - down)
+    phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
+    ph0 = np.where((phase % 1.0) < 0.5, 0.0, vdd)
+    path.mkdir(parents=True, exist_ok=True)
+    lines = ["time v(ph0)"] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, ph0)]
+    (path / "ring_point.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ring_point_frequency(tmp_path):
+    write_ph0(tmp_path / "point", 497e6)
+    result = blocks.ring_point_result(tmp_path, "point", 1.2)
+    assert result["hz"] == pytest.approx(497e6, rel=2e-3)
+
+
+def test_ring_point_pump_fractions_keep_their_signs(tmp_path):
+    write_ph0(tmp_path / "pump", 500e6, pump=(0.015, 0.012), stop=19e-9)
+    result = blocks.ring_point_result(tmp_path, "pump", 1.2, pump=True)
+    assert result["pump_up_frac"] == pytest.approx(0.015, abs=1e-3)
+    assert result["pump_dn_frac"] == pytest.approx(0.012, abs=1e-3)
+
+
+def test_ring_point_without_edges_fails(tmp_path):
+    write_ph0(tmp_path / "slow", 50e6)
+    with pytest.raises(BenchError):
+        blocks.ring_point_result(tmp_path, "slow", 1.2)
+
+
+def dac_table(unit=0.2e-6):
+    return {"coarse": [unit * (768 + 16 * code + 32) for code in range(128)],
+            "fine": [unit * (768 + 16 * 64 + code) for code in range(64)]}
+
+
+def test_code_near_the_target():
+    table = dac_table()
+
+    def law(code):
+        current = blocks.dac_current(table, code)
+        return current / (2e-13 + 1e-3 * current)
+
+    points = [(code, law(code)) for code in [(24, 32), (64, 32), (104, 32)]]
+    wanted = blocks.code_near(table, points, target=law((70, 40)))
+    assert wanted == (70, 40)
+
+
+def test_dac_table_garbled_fails(tmp_path):
+    folder = tmp_path / "dac_sweep"
+    folder.mkdir()
+    (folder / "dac_coarse.txt").write_text("v-sweep coarse_ua\n" + "\n".join(f"{k} {k}" for k in range(100)))
+    (folder / "dac_fine.txt").write_text("v-sweep fine_ua\n" + "\n".join(f"{k} {k}" for k in range(64)))
+    with pytest.raises(BenchError):
+        blocks.dac_result(tmp_path)
