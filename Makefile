@@ -71,5 +71,15 @@ lane: netlist
 clean:
 	rm -rf build
 
+# RECORDED RUNS
+# $(call record,NAME,COMMAND) runs a signoff command, writes what it printed and its table to doc/runs/NAME.txt,
+# failures too, and keeps its exit status.
+define record
+@mkdir -p doc/runs build/runs
+status=0; $(2) > build/runs/$(1).log 2>&1 || status=$$?; \
+{ echo "$$ $(2)"; cat build/runs/$(1).log; echo "exit status $$status"; } > doc/runs/$(1).txt; \
+exit $$status
+endef
+
 # BLOCK TARGETS
 include $(wildcard mk/*.mk)

@@ -1,0 +1,17 @@
+# LANE RUNS
+# Each target keeps its record in doc/runs/, failures too, and exits with the run's status. A lane run takes
+# 20 to 40 CPU minutes.
+
+LANE_RUNS := build/lane-runs
+
+.PHONY: lane-common-mode lane-mismatch-ss lane-code-offset
+
+lane-common-mode: netlist
+	$(call record,lane_common_mode,signoff sim signoff/tatrec.toml lane --corner tt,ss,ff --at vcm=0.7,0.9 -j 2 --out $(LANE_RUNS)/common_mode)
+
+# Each deck of the bench draws its own mismatch, so the ring at the handed codes is not the lane's own ring.
+lane-mismatch-ss: netlist
+	$(call record,lane_mismatch_ss,signoff sim signoff/tatrec.toml lane --corner ss --samples 2 -j 2 --out $(LANE_RUNS)/mismatch_ss)
+
+lane-code-offset: netlist
+	$(call record,lane_code_offset,signoff sim signoff/tatrec.toml lane --corner tt --at code_offset=1 --out $(LANE_RUNS)/code_offset)
