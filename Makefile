@@ -9,7 +9,7 @@ CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac 
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all netlist schematics channel plots eye-plot test signoff pending check lane clean
+.PHONY: all netlist schematics channel plots eye-plot test signoff pending check lane model logic clean
 
 all: netlist
 
@@ -64,9 +64,15 @@ pending:
 
 check: test signoff
 
-# LANE AT TYPICAL
+# ONE BENCH AT TYPICAL
 lane: netlist
 	signoff sim signoff/tatrec.toml lane --corner tt
+
+model: netlist
+	signoff sim signoff/tatrec.toml model --corner tt
+
+logic:
+	signoff sim signoff/tatrec.toml logic
 
 clean:
 	rm -rf build
