@@ -9,6 +9,9 @@ HOLD_COLUMNS = ("supply", "clock_data", "up", "dn", "held", "held_b")
 HOLD_FILES = ("detector_hold_edge.txt", "detector_hold_data.txt", "detector_hold_next.txt")
 UI_PER_CYCLE = 5
 INPUT_LEAD = 0.125    # input read this many UI before the data clock, clear of kickback
+SMALL_INPUT = 0.02    # differential amplitudes that the width figures are named after
+LARGE_INPUT = 0.2
+AMPLITUDE_TOLERANCE = 0.15
 HELD_LOW = 300e-12    # both held ports low together for at least this long in every cycle
 
 
@@ -102,6 +105,9 @@ def measure(waves):
     smallest, largest = amplitudes.min(), amplitudes.max()
     if largest < 3 * smallest:
         raise MeasureError(f"the input holds no small and large cases ({smallest * 1e3:.1f} to {largest * 1e3:.1f} mV)")
+    for found, nominal in ((smallest, SMALL_INPUT), (largest, LARGE_INPUT)):
+        if abs(found - nominal) > AMPLITUDE_TOLERANCE * nominal:
+            raise MeasureError(f"an input case is {found * 1e3:.1f} mV where the figures expect {nominal * 1e3:.0f} mV")
 
     delays = {"small": [], "large": []}
     widths = {"small": [], "large": []}
@@ -137,6 +143,7 @@ def measure(waves):
         "clk_to_updn_ps": max(delays["small"]) * 1e12,
         "updn_width_20mv_ps": min(widths["small"]) * 1e12,
         "updn_width_full_ps": min(widths["large"]) * 1e12,
+        "updn_width_200mv_ps": min(widths["large"]) * 1e12,
         "up_pulses": sum(name == "up" for name, _, _ in pulses),
         "dn_pulses": sum(name == "dn" for name, _, _ in pulses),
     }

@@ -1,5 +1,6 @@
-* DAC code bits as the controller's flops drive them, each through 200 ohm.
-* The codes arrive as voltages equal to their values, so a dc sweep can step through them.
+* CODE BITS
+* The codes arrive as voltages equal to their values, so that a dc sweep can step through them. Each bit reaches
+* the DAC through 200 ohm, as from the controller's flops.
 .subckt code_bits coarse_code fine_code coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine0 fine1 fine2 fine3 fine4 fine5 vss
 bcoarse0 drive_coarse0 vss v = vdd * (floor(v(coarse_code) / 1 + 1e-3) - 2 * floor(v(coarse_code) / 2 + 1e-3))

@@ -3,29 +3,7 @@ TATREC detector slice with its neighbour, UP and DN pulses for the model at 200 
 * half of the differential input
 .param vcm=0.8 large=0.1 small=0.01
 
-.subckt clock_driver in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-xn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-.ends
-
-* retimer latch input
-.subckt retimer_load in vdd vss
-xp load in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xn load in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-.ends
-
-* previous slice's next-valid gate and next inverter
-.subckt neighbour_load in vdd vss
-xvalid_p valid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xvalid_n valid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xp gate in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn gate in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends
-
-* charge pump switch gate
-.subckt pump_load in vss
-xn vss in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-.ends
+.include spice/slice_fixture.sp
 
 * SUPPLIES
 vsupply_dut vdd_dut 0 {vdd}

@@ -97,6 +97,7 @@ def test_clean_votes():
     assert figures["clk_to_updn_ps"] == pytest.approx(650, abs=1)
     assert figures["updn_width_20mv_ps"] == pytest.approx(250, abs=1)
     assert figures["updn_width_full_ps"] == pytest.approx(300, abs=1)
+    assert figures["updn_width_200mv_ps"] == pytest.approx(300, abs=1)
     assert (figures["up_pulses"], figures["dn_pulses"]) == (2, 2)
 
 
@@ -187,6 +188,13 @@ def test_missing_column(tmp_path):
     path = write(tmp_path / "detector.txt", waves(up=[(0, 0.75e-9, 1.1e-9)], dn=[(2, 0.8e-9, 1.1e-9)]))
     path.write_text(path.read_text().replace("next_valid", "other", 1))
     assert run(tmp_path).returncode != 0
+
+
+def test_input_cases_of_other_amplitudes():
+    pulses = dict(up=[(0, 0.75e-9, 1.1e-9), (2, 0.85e-9, 1.1e-9)], dn=[(1, 0.8e-9, 1.1e-9), (3, 0.8e-9, 1.1e-9)])
+    for amplitudes in ((0.2, 0.2, 0.04, 0.04, 0.2), (0.1, 0.1, 0.02, 0.02, 0.1)):
+        with pytest.raises(detector_post.MeasureError):
+            detector_post.measure(waves(amplitudes=amplitudes, **pulses))
 
 
 def test_no_vote_at_small_input(tmp_path):

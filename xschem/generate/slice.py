@@ -27,12 +27,13 @@ def inverter(s, g, name, a, y, wp, wn, note=None):
     nmos(s, g, f"{name}_n", wn, y, a, "vss")
 
 
-def nand2(s, g, name, a, b, y, wn, wp):
-    stack = f"{name}_stack"
-    pmos(s, g, f"{name}_pa", wp, y, a, "vdd")
-    pmos(s, g, f"{name}_pb", wp, y, b, "vdd")
-    nmos(s, g, f"{name}_na", wn, y, a, stack)
+def and2(s, g, name, a, b, wn, wp):
+    inverted, stack = f"{name}_n", f"{name}_stack"
+    pmos(s, g, f"{name}_pa", wp, inverted, a, "vdd")
+    pmos(s, g, f"{name}_pb", wp, inverted, b, "vdd")
+    nmos(s, g, f"{name}_na", wn, inverted, a, stack)
     nmos(s, g, f"{name}_nb", wn, stack, b, "vss")
+    inverter(s, g, name, inverted, name, wp, wn)
 
 
 def valid_gate(s, g, name, ports, sides, sizes, note):
@@ -51,13 +52,14 @@ def valid_gate(s, g, name, ports, sides, sizes, note):
 
 
 # SAMPLER
-def sampler(s, g, prefix, clock, port, port_b):
+def sampler(s, g, prefix, clock, port, port_b, side_p, side_note):
     latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
     mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
     zero, one = f"{prefix}_zero", f"{prefix}_one"
 
-    pmos(s, g, f"{prefix}_precharge", "0.5u", latch, clock, "vdd", note="latch node precharge")
-    pmos(s, g, f"{prefix}_precharge_b", "0.5u", latch_b, clock, "vdd")
+    pmos(s, g, f"{prefix}_precharge", "0.8u", latch, clock, "vdd",
+         note="must finish within the low clock phase at ss, or the last decision biases the next")
+    pmos(s, g, f"{prefix}_precharge_b", "0.8u", latch_b, clock, "vdd")
     pmos(s, g, f"{prefix}_cross_p", "1u", latch, latch_b, "vdd", note="holds the high node until the clock falls")
     pmos(s, g, f"{prefix}_cross_pb", "1u", latch_b, latch, "vdd")
     nmos(s, g, f"{prefix}_cross_n", "3u", latch, latch_b, mid, l="0.25u",
@@ -66,35 +68,36 @@ def sampler(s, g, prefix, clock, port, port_b):
     pmos(s, g, f"{prefix}_precharge_mid", "0.5u", mid, clock, "vdd",
          note="resets the pair drains so no history is kept")
     pmos(s, g, f"{prefix}_precharge_mid_b", "0.5u", mid_b, clock, "vdd")
-    nmos(s, g, f"{prefix}_input_p", "24u", mid_b, "inp", tail, l="0.15u", ng=8,
+    nmos(s, g, f"{prefix}_input_p", "16u", mid_b, "inp", tail, l="0.15u", ng=8,
          note="input pair area set for 6 mV offset sigma")
-    nmos(s, g, f"{prefix}_input_n", "24u", mid, "inn", tail, l="0.15u", ng=8)
+    nmos(s, g, f"{prefix}_input_n", "16u", mid, "inn", tail, l="0.15u", ng=8)
     nmos(s, g, f"{prefix}_tail", "12u", tail, clock, "vss", ng=2, note="tail sized for t_cq at ss")
 
-    pmos(s, g, f"{prefix}_zero_p", "2u", zero, latch, "vdd", note="small, keeps the latch node light")
+    pmos(s, g, f"{prefix}_zero_p", side_p, zero, latch, "vdd", note=side_note)
     nmos(s, g, f"{prefix}_zero_n", "1u", zero, latch, "vss")
-    pmos(s, g, f"{prefix}_one_p", "2u", one, latch_b, "vdd")
+    pmos(s, g, f"{prefix}_one_p", side_p, one, latch_b, "vdd")
     nmos(s, g, f"{prefix}_one_n", "1u", one, latch_b, "vss")
-    pmos(s, g, f"{prefix}_out_p", "4u", port, zero, "vdd", note="drives the wire, the retimer and the neighbour slice")
-    nmos(s, g, f"{prefix}_out_n", "3u", port, zero, "vss")
-    pmos(s, g, f"{prefix}_out_pb", "4u", port_b, one, "vdd")
-    nmos(s, g, f"{prefix}_out_nb", "3u", port_b, one, "vss")
+    pmos(s, g, f"{prefix}_out_p", "2u", port, zero, "vdd",
+         note="only the falling port is timed, so the NMOS is the wider device")
+    nmos(s, g, f"{prefix}_out_n", "4u", port, zero, "vss")
+    pmos(s, g, f"{prefix}_out_pb", "2u", port_b, one, "vdd")
+    nmos(s, g, f"{prefix}_out_nb", "4u", port_b, one, "vss")
 
 
 # PULSE LATCH
 def pulse_latch(s, g, name, branches):
-    hold, top, foot = f"{name}_hold", f"{name}_top", f"{name}_foot"
+    hold, top, branch = f"{name}_hold", f"{name}_top", f"{name}_branch"
     pmos(s, g, f"{name}_reset_next", "1u", hold, "next_valid", "vdd", note="clears the latch between windows")
-    pmos(s, g, f"{name}_reset_own", "1u", hold, "own_valid", "vdd")
+    pmos(s, g, f"{name}_reset_edge", "1u", hold, "edge_valid", "vdd")
     pmos(s, g, f"{name}_keeper", "0.15u", hold, name, "vdd", note="weak keeper against charge sharing")
-    nmos(s, g, f"{name}_next_valid", "4u", hold, "next_valid", top, note="latest valid, placed next to the output")
+    nmos(s, g, f"{name}_next_valid", "3u", hold, "next_valid", top, note="the two late valids sit next to the output")
+    nmos(s, g, f"{name}_edge_valid", "3u", top, "edge_valid", branch)
 
     for index, (gates, nodes) in enumerate(branches):
-        chain = [top, *nodes, foot]
+        chain = [branch, *nodes, "vss"]
         for k, gate in enumerate(gates):
-            note = "one decided side from each sampler" if index == 0 and k == 0 else None
+            note = "neighbour side first, then the own decisions" if index == 0 and k == 0 else None
             nmos(s, g, f"{name}_{gate}", "3u", chain[k], gate, chain[k + 1], note=note)
-    nmos(s, g, f"{name}_own_valid", "4u", foot, "own_valid", "vss")
 
     stack = f"{name}_nor_stack"
     pmos(s, g, f"{name}_nor_pa", "3u", stack, "clk_d_n", "vdd", note="data clock ends the pulse ahead of the precharge")
@@ -110,31 +113,34 @@ def slice_cell():
                        ("ipin", "dbx"), ("opin", "d"), ("opin", "db"), ("opin", "e"), ("opin", "eb"), ("opin", "up"),
                        ("opin", "dn"), ("iopin", "vdd"), ("iopin", "vss")])
 
-    sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db")
-    sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb")
+    sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db", "4u",
+            "strong pull-up, since the neighbour slice waits for these ports")
+    sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
+            "balanced, so both ports stay high while a near-zero sample resolves")
 
     g = column(s, 2, "valid gating")
-    inverter(s, g, "next_zero", "dnx", "next_zero", "2u", "1u", note="sized as the sampler first inverters")
-    inverter(s, g, "next_one", "dbx", "next_one", "2u", "1u")
-    valid_gate(s, g, "data_valid", ("d", "db"), ("data_zero", "data_one"), ("1u", "0.5u", "2u", "1u"),
+    inverter(s, g, "next_zero", "dnx", "next_zero", "4u", "1u")
+    inverter(s, g, "next_one", "dbx", "next_one", "4u", "1u")
+    valid_gate(s, g, "data_valid", ("d", "db"), ("data_zero", "data_one"), ("1u", "1u", "2u", "1u"),
                "high only while the ports differ, light on the decided-side nodes")
-    valid_gate(s, g, "edge_valid", ("e", "eb"), ("edge_zero", "edge_one"), ("1u", "1u", "4u", "4u"),
-               "strong, since a late edge decision sets the vote delay")
-    inverter(s, g, "next_low", "dnx", "next_low", "2u", "0.3u",
+    valid_gate(s, g, "edge_valid", ("e", "eb"), ("edge_zero", "edge_one"), ("1u", "1u", "6u", "5u"),
+               "wide port devices, since a late edge decision sets the vote delay")
+    inverter(s, g, "next_low", "dnx", "next_low", "3u", "0.3u",
              note="high threshold and light load, so it closes the valid gate before the port devices open")
-    inverter(s, g, "next_low_b", "dbx", "next_low_b", "2u", "0.3u")
-    valid_gate(s, g, "next_valid", ("dnx", "dbx"), ("next_low", "next_low_b"), ("2u", "2u", "4u", "4u"),
-               "last to arrive, sized for speed")
-    nand2(s, g, "own_valid", "data_valid", "edge_valid", "own_valid_n", "2u", "2u")
-    inverter(s, g, "own_valid", "own_valid_n", "own_valid", "4u", "2u", note="data and edge decided")
+    inverter(s, g, "next_low_b", "dbx", "next_low_b", "3u", "0.3u")
+    valid_gate(s, g, "next_valid", ("dnx", "dbx"), ("next_low", "next_low_b"), ("2u", "2u", "6u", "5u"),
+               "last to arrive. The side devices stay narrower than the port devices, "
+               "or the gate pulses while the ports of a held neighbour fall")
+    and2(s, g, "data_zero_valid", "data_zero", "data_valid", "1u", "1u")
+    and2(s, g, "data_one_valid", "data_one", "data_valid", "1u", "1u")
     inverter(s, g, "clock", "clk_d", "clk_d_n", "1u", "0.5u", note="inverted data clock for the output gates")
 
     pulse_latch(s, column(s, 3, "up latch"), "up",
-                [(["edge_one", "data_zero", "next_one"], ["up_rise_a", "up_rise_b"]),
-                 (["edge_zero", "data_one", "next_zero"], ["up_fall_a", "up_fall_b"])])
+                [(["next_one", "edge_one", "data_zero_valid"], ["up_rise_a", "up_rise_b"]),
+                 (["next_zero", "edge_zero", "data_one_valid"], ["up_fall_a", "up_fall_b"])])
     pulse_latch(s, column(s, 4, "dn latch"), "dn",
-                [(["edge_zero", "data_zero", "next_one"], ["dn_rise_a", "dn_rise_b"]),
-                 (["edge_one", "data_one", "next_zero"], ["dn_fall_a", "dn_fall_b"])])
+                [(["next_one", "edge_zero", "data_zero_valid"], ["dn_rise_a", "dn_rise_b"]),
+                 (["next_zero", "edge_one", "data_one_valid"], ["dn_fall_a", "dn_fall_b"])])
     return s
 
 

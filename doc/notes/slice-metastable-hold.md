@@ -43,20 +43,22 @@ The series PMOS of the AOI22 gates and their load on the decided-side nodes cost
 
 ## Result
 
-The detector bench with the hold runs, through signoff on the fixed slice (schematic), gave detector.false_votes 0 and detector.glitches 0 at tt, ss and ff (figures in slice-detector.md). The same bench on the slice before the fix gave 16 at tt, as above.
+The detector bench with the hold runs, through signoff on the fixed slice (schematic), gave detector.false_votes 0 and detector.glitches 0 at tt, ss and ff. The same bench on the slice before the fix gave 16 at tt, as above.
 
-Hold runs on the fixed slice (schematic), peak values over the four held cycles:
+The slice has since lost its own_valid gates. EV and DVX now drive the top of each latch stack directly, and DV reaches the latch through the two AND gates that qualify the data decided-side signals (slice-delay-path.md). Its first hold-run peaks showed a latch node falling to 0.63 V with the neighbour held at ss, and the valid gates were resized for it (slice-hold-margin.md). The detector bench gives 0 false votes at every corner on the current slice (slice-detector.md).
 
-| Corner | Held sampler | UP, DN peak | Valid gate peak | own_valid peak | Latch node minimum |
-|---|---|---|---|---|---|
-| tt | edge | 0.01 V | EV 0.31 V | 0.01 V | 1.14 V |
-| tt | data | 0.01 V | DV 0.51 V | 0.01 V | 1.14 V |
-| tt | neighbour | 0.01 V | DVX 0.70 V | | 1.12 V |
-| ss | edge | 0.01 V | EV 0.31 V | 0.01 V | 1.08 V |
-| ss | data | 0.01 V | DV 0.47 V | 0.01 V | 1.08 V |
-| ss | neighbour | 0.01 V | DVX 0.68 V | | 1.05 V |
-| ff | edge | 0.01 V | EV 0.38 V | 0.01 V | 1.20 V |
-| ff | data | 0.01 V | DV 0.58 V | 0.02 V | 1.20 V |
-| ff | neighbour | 0.01 V | DVX 0.75 V | | 1.19 V |
+Hold runs on the current slice, peak values over the four held cycles (scratch copy of the hold runs of spice/detector.sp that also records the valid gates and latch nodes, build/work/slice, schematic):
 
-DV and DVX still rise briefly while a held sampler's ports fall, because the ports and the signals that close the gate cross their thresholds close together. The DV pulse is filtered by the own_valid gates. The DVX pulse reaches the latch foot directly and leaves the latch nodes above 1.05 V, which is the smallest margin here. The extracted slice must be rerun with the hold runs.
+| Corner | Held sampler | UP, DN peak | Valid gate peak | Latch node minimum |
+|---|---|---|---|---|
+| tt | edge | 0.01 V | EV 0.46 V | 1.16 V |
+| tt | data | 0.01 V | DV 0.92 V | 1.10 V |
+| tt | neighbour | 0.01 V | DVX 0.77 V | 1.10 V |
+| ss | edge | 0.01 V | EV 0.49 V | 1.10 V |
+| ss | data | 0.01 V | DV 0.85 V | 1.04 V |
+| ss | neighbour | 0.01 V | DVX 0.72 V | 1.03 V |
+| ff | edge | 0.01 V | EV 0.53 V | 1.12 V |
+| ff | data | 0.01 V | DV 1.02 V | 1.16 V |
+| ff | neighbour | 0.01 V | DVX 0.82 V | 1.17 V |
+
+DV, EV and DVX still rise while a held sampler's ports fall, because the ports and the signals that close the gate cross their thresholds close together. The DV pulse is now nearly full at ff, but it comes while the held data sampler's ports fall, well before the neighbour decides, and DVX is still low then and keeps every latch stack cut off. The EV and DVX pulses reach the top of the stack directly and leave the latch nodes above 1.03 V, which is the smallest margin here. The extracted slice must be rerun with the hold runs.

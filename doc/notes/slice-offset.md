@@ -13,4 +13,8 @@ Runs with the mismatch switched off on all but one group of devices (mm_ok=0 on 
 - The input pair was widened to 24 um by 0.15 um at the same tail. Its overdrive drops, so the gain before the latch takes over rises and the cross pair is divided down more.
 - The cross NMOS went to 3 um by 0.25 um.
 
-A 15-sample check gave 5.5 mV, at a cost of about 20 ps of t_cq at ss. The 30-sample results per corner are in slice-detector.md.
+A 15-sample check gave 5.5 mV, at a cost of about 20 ps of t_cq at ss. The current 30-sample result is in slice-detector.md.
+
+## Later change
+
+The input pair later went to 16 um by 0.15 um to save power (slice-power.md). The sampler bench at tt (`signoff sim signoff/tatrec.toml sampler --corner tt --samples 30`, schematic) then gave an offset sigma of 5.70 mV over 30 samples, against 5.25 mV with the 24 um pair.

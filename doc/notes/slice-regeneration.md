@@ -22,6 +22,26 @@ The low-voltage devices of the PDK have thresholds near 0.5 V (1 um by 0.13 um N
 
 The double-tail latch regenerates from the same balance point, and its latch supply arrives one inverter late, so it was dropped. A wider input pair gives more gain before the latch takes over, which is the only change that helped.
 
+## Second round
+
+Waveforms of the data sampler at ss (scratch copy of the sampler bench, 20 mV) split its t_cq of 322 ps into 145 ps until the losing latch node reaches 0.4 V, 90 ps until the first inverter's output reaches mid-supply, and 87 ps in the port inverter. The first inverter (2u/1u) drove the port inverter, the valid gate and two latch branches, and its pull-up sees little gate drive while the losing latch node falls slowly from 0.55 V.
+
+| Change (ss, schematic, sampler bench or a scratch copy of it) | t_cq at 20 mV | t_cq at 6 mV |
+|---|---|---|
+| slice before this round, bench as it was | 322 ps | 397 ps |
+| cross PMOS 2u | 330 ps | 477 ps |
+| first inverter NMOS 0.5u | 320 ps | 399 ps |
+| cross NMOS 6u by 0.13u (same area) | 488 ps, offset 8.7 mV | |
+| tail 20u | 321 ps | 402 ps |
+| input pair 32u | 328 ps | 452 ps |
+| clock edge 36 ps instead of 54 ps | 5 ps faster | 5 ps faster |
+| latch branches moved off the first inverter (slice-delay-path.md) | 308 ps | 381 ps |
+| first inverter 4u/1u and port inverter 2u/4u | 271 ps | 349 ps |
+| latch precharge 0.8u (slice-precharge-memory.md) | 264 ps | 303 ps |
+| current slice on the updated bench (slice-bench-loads.md) | 271.5 ps | 314.6 ps |
+
+The core devices again moved t_cq by little or made it worse. What helped was the path after the latch: a stronger first inverter, a port inverter that favours its falling edge, fewer gates on the first inverter, and a precharge that finishes within the low phase.
+
 ## Result
 
-The last line of the table is the design, and the sampler bench gives it 312 ps at 20 mV and 384 ps at 6 mV at ss. It misses the 200 ps budget at ss, and this is left open. The detector rows still pass at ss (see slice-detector.md), but the UP/DN pulse at 20 mV is narrower than the 300 ps that the architecture assumes, and the loop model must take the measured width.
+The current slice gives 271.5 ps at 20 mV and 314.6 ps at 6 mV at ss (`signoff sim signoff/tatrec.toml sampler --corner ss --samples 0`, schematic), against budgets of 200 ps and 300 ps. The 200 ps budget is missed after the attempts above and stays open, and 6 mV is 15 ps over its budget. The detector rows still pass at ss with 117 ps to spare (slice-detector.md), and the loop model takes the measured pulse widths.
