@@ -17,7 +17,7 @@ DAC_DELAY_WORDS = 6
 
 
 def fit(corner="tt"):
-    return BlockFit.from_json(f"tests/cases/fit_{corner}.json")
+    return BlockFit.from_json(f"tests/cases/provisional_fit_{corner}.json")
 
 
 # INTEGRAL GAIN

@@ -12,7 +12,7 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def provisional(corner="tt"):
-    return json.loads((CASES / f"fit_{corner}.json").read_text())
+    return json.loads((CASES / f"provisional_fit_{corner}.json").read_text())
 
 
 def generator():
@@ -26,7 +26,7 @@ def generator():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_provisional_fit_loads_and_says_what_it_is(corner):
-    fit = BlockFit.from_json(CASES / f"fit_{corner}.json")
+    fit = BlockFit.from_json(CASES / f"provisional_fit_{corner}.json")
     assert fit.corner == corner
     assert fit.source.startswith("provisional, typed in from")
     assert "provisional_fits.py" in fit.source
@@ -36,11 +36,11 @@ def test_provisional_fit_loads_and_says_what_it_is(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_provisional_fit_equals_its_generator(corner):
-    assert (CASES / f"fit_{corner}.json").read_text() == generator().text(corner)
+    assert (CASES / f"provisional_fit_{corner}.json").read_text() == generator().text(corner)
 
 
 def test_provisional_figures_are_typed_in_right():
-    tt = BlockFit.from_json(CASES / "fit_tt.json")
+    tt = BlockFit.from_json(CASES / "provisional_fit_tt.json")
     assert tt.pulse_width_s == {0.02: 322e-12, 0.2: 369e-12}
     assert tt.pump_up_frac == pytest.approx(4.8 / 400)
     assert tt.pump_dn_frac == pytest.approx(5.3 / 400)
@@ -127,12 +127,12 @@ def test_unreadable_fit_fails(tmp_path):
     with pytest.raises(FitError):
         BlockFit.from_json(tmp_path / "absent.json")
     broken = tmp_path / "broken.json"
-    broken.write_text((CASES / "fit_tt.json").read_text()[:-40])
+    broken.write_text((CASES / "provisional_fit_tt.json").read_text()[:-40])
     with pytest.raises(FitError):
         BlockFit.from_json(broken)
 
 
 def test_round_trip():
-    fit = BlockFit.from_json(CASES / "fit_ss.json")
+    fit = BlockFit.from_json(CASES / "provisional_fit_ss.json")
     again = BlockFit.from_dict(copy.deepcopy(fit.to_dict()))
     assert again == fit

@@ -18,7 +18,7 @@ SETTLE_WORDS = 100
 
 def fit_at_500mhz(**changes):
     """The tt provisional fit with the ring running at exactly 500 MHz at code (64, 32)."""
-    data = json.loads(Path("tests/cases/fit_tt.json").read_text())
+    data = json.loads(Path("tests/cases/provisional_fit_tt.json").read_text())
     data["ring_points"] = [[0, 0, 2.5e8], [64, 32, 5e8], [127, 63, 6.9e8]]
     data.update(changes)
     return BlockFit.from_dict(data)
@@ -72,7 +72,7 @@ def test_votes_follow_the_clock():
 
 @pytest.mark.parametrize("offset", [0.002, -0.002])
 def test_proportional_path_holds_two_per_mille(offset):
-    fit = BlockFit.from_json("tests/cases/fit_tt.json")
+    fit = BlockFit.from_json("tests/cases/provisional_fit_tt.json")
     code = (66, 28)
     link = Link(fit, Transmitter("prbs7", ppm=ppm_for_offset(Link(fit, Transmitter()).ring.hz(*code), offset)))
     run(link, SETTLE_WORDS, code)
@@ -85,7 +85,7 @@ def test_proportional_path_holds_two_per_mille(offset):
 
 @pytest.mark.parametrize("offset", [0.02, -0.02])
 def test_two_percent_off_slips(offset):
-    fit = BlockFit.from_json("tests/cases/fit_tt.json")
+    fit = BlockFit.from_json("tests/cases/provisional_fit_tt.json")
     code = (66, 28)
     link = Link(fit, Transmitter("prbs7", ppm=ppm_for_offset(Link(fit, Transmitter()).ring.hz(*code), offset)))
     run(link, 200, code)

@@ -92,7 +92,7 @@ def test_pattern_eye_takes_lowest_one_and_highest_zero():
 
 def test_lane_measurement_of_model_waveform():
     # the lane's own eye measurement, bits and phase search on the synthesised CTLE output
-    fit = BlockFit.from_json("tests/cases/fit_tt.json")
+    fit = BlockFit.from_json("tests/cases/provisional_fit_tt.json")
     pulse = PulseResponse(fit.step_response)
     bits = prbs7(381)
     start = 1e-9

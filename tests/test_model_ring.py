@@ -97,7 +97,7 @@ def test_dead_band():
 
 
 def test_phase_step_per_vote_uses_its_own_pump():
-    fit = BlockFit.from_json("tests/cases/fit_ss.json")
+    fit = BlockFit.from_json("tests/cases/provisional_fit_ss.json")
     assert phase_step_per_vote_s(fit, 0.02, UP) == pytest.approx(170e-12 * 0.00975)
     assert phase_step_per_vote_s(fit, 0.02, DN) == pytest.approx(170e-12 * 0.01225)
     assert phase_step_per_vote_s(fit, 0.2, DN) == pytest.approx(275e-12 * 0.01225)

@@ -81,7 +81,7 @@ def text(corner):
 
 def main():
     for corner in CORNERS:
-        (HERE / f"fit_{corner}.json").write_text(text(corner))
+        (HERE / f"provisional_fit_{corner}.json").write_text(text(corner))
 
 
 if __name__ == "__main__":
