@@ -9,13 +9,15 @@ from sheet import generated_by, output_root, write_file  # noqa: E402
 SCRIPT = "spice/ring_gen.py"
 
 # RUNS
+# Mid-code runs first, in a window long enough for the slowest crossed corner. Every later window is sized for a
+# ring at 500 MHz mid-code and stretched by the measured mid-code period when the ring is slower.
 RUNS = [  # name, coarse, fine, tstop ns, first rise, last rise
-    ("lo", 0, 0, 26, 2, 6),
-    ("hi", 127, 63, 12, 2, 6),
-    ("mid", 64, 32, 17, 2, 6),
-    ("c32a", 32, 40, 18, 2, 6), ("c32b", 33, 24, 18, 2, 6),
-    ("c64a", 64, 40, 15, 2, 6), ("c64b", 65, 24, 15, 2, 6),
-    ("c96a", 96, 40, 13, 2, 6), ("c96b", 97, 24, 13, 2, 6),
+    ("mid", 64, 32, 23, 2, 6),
+    ("lo", 0, 0, 24, 2, 6),
+    ("hi", 127, 63, 10, 2, 6),
+    ("c32a", 32, 40, 16, 2, 6), ("c32b", 33, 24, 16, 2, 6),
+    ("c64a", 64, 40, 12.5, 2, 6), ("c64b", 65, 24, 12.5, 2, 6),
+    ("c96a", 96, 40, 10.5, 2, 6), ("c96b", 97, 24, 10.5, 2, 6),
 ]
 LABEL = {"lo": "* LOWEST CODE", "hi": "* HIGHEST CODE", "mid": "* MID CODE, PHASE SPACING AND POWER"}
 for c in (32, 64, 96):
@@ -30,47 +32,65 @@ def deck():
     w("TATREC ring frequency over codes, loaded as in the lane")
     w(f"* {generated_by(SCRIPT, 'deck')}")
     w("")
-    w("* SUPPLY AND BIAS")
+    w(".include spice/tatrec_clocking.sp")
+    w(".include spice/tatrec_detector.sp")
+    w(".include spice/ring_fixture.sp")
+    w("")
+    w("* SUPPLIES")
     w("vdd vdd 0 {vdd}")
     w("vclocking vdd_clocking 0 {vdd}")
     w("vhalf half 0 {vdd/2}")
-    w("xbias bias_vbn iref vdd 0 tatrec_bias")
+    w("")
+    w("* CONVERGENCE")
+    w("* The retimer's dynamic nodes float while the clocks stand still, and at ss and -20 C their leakage is too")
+    w("* small for any operating point to converge. 1 Tohm to ground on every node settles them and draws about 1 pA.")
+    w(".option rshunt=1e12")
     w("")
     w("* CODES")
     w(".param " + " ".join(f"b_{b}=0" for b in BITS))
     for b in BITS:
-        w(f"v{b} {b} 0 {{b_{b}*vdd}}")
+        w(f"v{b} {b}_drive 0 {{b_{b}*vdd}}")
+        w(f"r{b} {b}_drive {b} 200")
     w("")
     w("* ENABLES AND PUMP INPUTS")
-    w("vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})")
-    w("vcp_en cp_en 0 {vdd}")
-    w(".param up_at=100n dn_at=100n")
-    w("vup up_drive 0 pwl(0 0 {up_at} 0 {up_at+50p} {vdd} {up_at+400p} {vdd} {up_at+450p} 0)")
-    w("vdn dn_drive 0 pwl(0 0 {dn_at} 0 {dn_at+50p} {vdd} {dn_at+400p} {vdd} {dn_at+450p} 0)")
-    w("rup up_drive up0 100")
-    w("rdn dn_drive dn0 100")
-    for k in range(1, 5):
-        w(f"vup{k} up{k} 0 0")
-        w(f"vdn{k} dn{k} 0 0")
+    w("* Unit 0 gets one 400 ps pulse at up_at or dn_at and is held on again from up_hold or dn_hold.")
+    w("vring_en ring_en_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})")
+    w("rring_en ring_en_drive ring_en 200")
+    w("vcp_en cp_en_drive 0 {vdd}")
+    w("rcp_en cp_en_drive cp_en 200")
+    w(".param up_at=100n dn_at=100n up_hold=200n dn_hold=200n")
+    for tag in ("up", "dn"):
+        w(f"v{tag} {tag}_drive 0 pwl(0 0 {{{tag}_at}} 0 {{{tag}_at+50p}} {{vdd}} {{{tag}_at+400p}} {{vdd}} {{{tag}_at+450p}} 0"
+          f" {{{tag}_hold}} 0 {{{tag}_hold+50p}} {{vdd}})")
+        w(f"r{tag}0 {tag}_drive {tag}0 200")
+    w("vidle idle 0 0")
+    for tag in ("up", "dn"):
+        for k in range(1, 5):
+            w(f"r{tag}{k} idle {tag}{k} 200")
     w("")
-    w("* CLOCK GENERATOR")
-    w(".include spice/tatrec_clocking.sp")
-    w("xclocking iref " + " ".join(BITS) + " " + " ".join(f"up{k}" for k in range(5)) + " "
-      + " ".join(f"dn{k}" for k in range(5)) + " cp_en ring_en " + " ".join(f"ph{n}" for n in range(10)) + " clk_word vdd_clocking 0 tatrec_clocking")
+    w("* SLICE INPUTS")
+    w("* 10 mV apart so that no sampler hangs at every edge, behind the CTLE's 400 ohm loads.")
+    w("vinp inp_drive 0 0.805")
+    w("vinn inn_drive 0 0.795")
+    w("rinp inp_drive inp 400")
+    w("rinn inn_drive inn 400")
     w("")
-    w("* SAMPLER AND RETIMER LOADS")
-    w("* A 10 mV input keeps the samplers from hanging in metastability at every edge.")
-    w(".include spice/tatrec_detector.sp")
-    w("vinp inp 0 0.805")
-    w("vinn inn 0 0.795")
-    dports = " ".join(f"d{i} db{i}" for i in range(5)) + " " + " ".join(f"e{i} eb{i}" for i in range(5))
-    w("xdetector inp inn " + " ".join(f"ph{n}" for n in range(10)) + " " + dports + " "
-      + " ".join(f"pup{k}" for k in range(5)) + " " + " ".join(f"pdn{k}" for k in range(5)) + " vdd 0 tatrec_detector")
-    w("xretimer " + dports + " " + " ".join(f"ph{n}" for n in range(10)) + " clk_word "
-      + " ".join(f"data{k}" for k in range(10)) + " " + " ".join(f"edge{k}" for k in range(10)) + " vdd 0 tatrec_retimer")
+    w("* RING BLOCK")
+    w("xring " + " ".join(BITS))
+    w("+ " + " ".join(f"up{k}" for k in range(5)) + " " + " ".join(f"dn{k}" for k in range(5))
+      + " cp_en ring_en inp inn " + " ".join(f"ph{n}" for n in range(10)))
+    w("+ clk_word vdd_clocking vdd 0 ring_fixture")
     w("")
     w(".control")
     w("set num_threads=1")
+    w("")
+    w("* WINDOWS")
+    w("* Vectors made before the first run outlive every run.")
+    w("let stretch = 1")
+    w("let window = 0")
+    w("let pulse_at = 0")
+    w("let hold_at = 0")
+    w("let held = 0")
     w("")
 
     def setcode(c, f):
@@ -90,7 +110,11 @@ def deck():
             w(LABEL[name])
         setcode(c, f)
         w("reset")
-        w(f"tran 20p {tstop}n")
+        if name == "mid":
+            w(f"tran 20p {tstop}n")
+        else:
+            w(f"let window = {tstop}e-9*stretch")
+            w("tran 20p $&window")
         period(name, first, last)
         if name == "mid":
             w("meas tran imid avg i(vclocking) from=$&ta_mid to=$&tb_mid")
@@ -109,22 +133,37 @@ def deck():
             w('echo "fmid_mhz = $&f_mid"')
             w('echo "phase_err_ps = $&phase_err_ps"')
             w('echo "clocking_mw = $&clocking_mw"')
+            w("let stretch = 500/f_mid")
+            w("if stretch < 1")
+            w("  let stretch = 1")
+            w("end")
         if name == "lo":
             w('echo "fmin_mhz = $&f_lo"')
         if name == "hi":
             w('echo "fmax_mhz = $&f_hi"')
         w("")
 
-    w("* PUMP UNIT STEP AT MID CODE")
+    w("* PUMP UNIT AT MID CODE")
     setcode(64, 32)
-    for tag, param in (("up", "up_at"), ("dn", "dn_at")):
-        w(f"alterparam {param}=5n")
+    w("let pulse_at = 5e-9*stretch")
+    w("let hold_at = 14e-9*stretch")
+    w("let held = 15e-9*stretch")
+    w("let window = 21.5e-9*stretch")
+    for tag in ("up", "dn"):
+        w(f"alterparam {tag}_at=$&pulse_at")
+        w(f"alterparam {tag}_hold=$&hold_at")
         w("reset")
-        w("tran 20p 17n")
+        w("tran 20p $&window")
         w(f"meas tran tc_{tag} when v(ph0)=v(half) rise=7")
-        w(f"let cp_{tag}_ps = {'' if tag == 'up' else '-'}($tc_mid - tc_{tag})*1e12")
+        w(f"meas tran th_{tag} when v(ph0)=v(half) rise=1 td=$&held")
+        w(f"meas tran ti_{tag} when v(ph0)=v(half) rise=3 td=$&held")
+        sign = "" if tag == "up" else "-"
+        w(f"let cp_{tag}_ps = {sign}($tc_mid - tc_{tag})*1e12")
+        w(f"let pump_{tag}_pct = {sign}100*(2/(ti_{tag}-th_{tag})/1e6 - $f_mid)/$f_mid")
         w(f'echo "cp_{tag}_ps = $&cp_{tag}_ps"')
-        w(f"alterparam {param}=100n")
+        w(f'echo "pump_{tag}_pct = $&pump_{tag}_pct"')
+        w(f"alterparam {tag}_at=100n")
+        w(f"alterparam {tag}_hold=200n")
         w("")
     w("* CARRY STEP AND COARSE LSB")
     for c in (32, 64, 96):

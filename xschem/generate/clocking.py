@@ -65,6 +65,33 @@ def first(index, words):
 
 # IDAC
 UNIT_W, UNIT_L = "0.5u", "2.0u"  # PMOS current unit, shared with the pump
+SWITCH_W = 1.5  # um of steering switch per 16 units
+CASCODE_W, CASCODE_L = 2.0, "0.3u"  # um of cascode per 16 units
+CAS_W, CAS_L = "0.3u", "0.3u"  # vcas diode
+DUMP_M = 14  # dump diode fingers, level with ctl near mid-code
+
+
+def width(per_16, units):
+    """Device width for a group, scaled with its units, on a 10 nm grid and no narrower than the kit allows."""
+    return f"{max(0.15, round(per_16 * units / 16, 2)):g}u"
+
+
+def steered_group(s, g, name, units, on, off, note=None):
+    """Units behind a cascode, steered to ctl or dump by switches that never conduct together."""
+    low = name.lower()
+    node, x = f"n{low}", f"x{low}"
+    m = max(1, units // 16)
+    per = units if units < 16 else 16
+    s.pmos(f"M{name}", g.next(), node, "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=units, note=note)
+    s.pmos(f"MK{name}", g.next(), x, "vcas", node, "vdd", width(CASCODE_W, per), CASCODE_L, m=m,
+           note="cascode, the unit drains never move" if note else None)
+    nand(s, g, f"G{name}c", [on, f"{low}_d"], f"{low}_c", wn="1.2u", wp="1u",
+         note="cross-coupled, a switch closes only once its partner is open" if note else None)
+    nand(s, g, f"G{name}d", [off, f"{low}_c"], f"{low}_d", wn="1.2u", wp="1u")
+    s.pmos(f"MS{name}c", g.next(), "ctl", f"{low}_c", x, "vdd", width(SWITCH_W, per), L_MIN, m=m,
+           note="to ctl" if note else None)
+    s.pmos(f"MS{name}d", g.next(), "dump", f"{low}_d", x, "vdd", width(SWITCH_W, per), L_MIN, m=m,
+           note="to dump, same size" if note else None)
 
 
 def idac():
@@ -78,8 +105,16 @@ def idac():
            note="100 units take iref, unit is iref/100")
     s.resistor("rppd", "R1", g.next(), "iref", "vbp", "1e-6", "8e-6",
                note="2 kohm with the gate bank filters the bias line")
-    s.pmos("MVBN", g.next(), "vbn", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=36, note="36 units, one pump unit")
-    s.nmos("MNREF", g.next(), "vbn", "vbn", "vss", "vss", "1.0u", "2.0u", m=4, note="DN units copy this 1:1")
+    s.pmos("MVBN", g.next(), "vbn", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=36, note="36 units into the vbn diode")
+    s.nmos("MNREF", g.next(), "vbn", "vbn", "vss", "vss", "1.0u", "2.0u", m=4, note="DN units copy its nine-unit fingers")
+
+    g.band("cascode gate and dump")
+    s.nmos("MNCAS", g.next(), "vcas", "vbn", "vss", "vss", "1.0u", "2.0u", m=4)
+    s.pmos("MCAS", g.next(), "vcas", "vcas", "vdd", "vdd", CAS_W, CAS_L, m=1,
+           note="sets the unit drains near vdd - 0.3 V")
+    s.mim("C1", g.next(), "vdd", "vcas", "20e-6", "20e-6")
+    s.nmos("MDUMP", g.next(), "dump", "dump", "vss", "vss", "1u", "0.3u", m=DUMP_M,
+           note="sits near ctl around mid-code")
 
     g.band("offset")
     s.pmos("MOFF", g.next(), "ctl", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=768,
@@ -87,25 +122,21 @@ def idac():
 
     g.band("fine bits")
     for i in range(6):
-        s.pmos(f"MF{i}", g.next(), f"nf{i}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=2 ** i, note=first(i, "fine unit"))
         inv(s, g, f"IF{i}", f"fine{i}", f"fine{i}b")
-        s.pmos(f"MSF{i}", g.next(), "ctl", f"fine{i}b", f"nf{i}", "vdd", "0.3u", L_MIN,
-               note=first(i, "PMOS switch, source near 0.75 V"))
+        inv(s, g, f"JF{i}", f"fine{i}b", f"fine{i}on")
+        steered_group(s, g, f"F{i}", 2 ** i, f"fine{i}on", f"fine{i}b", note=first(i, "fine unit"))
 
     g.band("coarse binary bits")
     for i in range(4):
-        s.pmos(f"MC{i}", g.next(), f"nc{i}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=16 * 2 ** i,
-               note=first(i, "coarse unit, 16 fine units"))
         inv(s, g, f"IC{i}", f"coarse{i}", f"coarse{i}b")
-        s.pmos(f"MSC{i}", g.next(), "ctl", f"coarse{i}b", f"nc{i}", "vdd", "1u", L_MIN, m=max(1, 2 ** i // 4),
-               note=first(i, "switch scaled with current"))
+        inv(s, g, f"JC{i}", f"coarse{i}b", f"coarse{i}on")
+        steered_group(s, g, f"C{i}", 16 * 2 ** i, f"coarse{i}on", f"coarse{i}b",
+                      note=first(i, "coarse unit, 16 fine units"))
 
     g.band("coarse thermometer segments")
     for j in range(1, 8):
-        s.pmos(f"MT{j}", g.next(), f"nt{j}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=256,
-               note=first(j - 1, "16 coarse units"))
-        s.pmos(f"MST{j}", g.next(), "ctl", f"therm{j}b", f"nt{j}", "vdd", "1u", L_MIN, m=4,
-               note=first(j - 1, "below 50 mV drop at 56 uA, ss"))
+        inv(s, g, f"IT{j}", f"therm{j}b", f"therm{j}on")
+        steered_group(s, g, f"T{j}", 256, f"therm{j}on", f"therm{j}b", note=first(j - 1, "16 coarse units"))
 
     g.band("thermometer decoder")
     nor(s, g, "D1", ["coarse4", "coarse5", "coarse6"], "therm1b", note="at least one")
@@ -119,32 +150,58 @@ def idac():
 
 
 # CHARGE PUMP
+PUMP_UP_UNITS = 38  # DAC units per UP unit, a little above DN to match its charge per pulse
+PUMP_DN_FINGERS = 4  # nine-unit fingers of the vbn diode per DN unit
+PUMP_SWITCH_W = 0.75  # um of NMOS steering switch per 16 units
+PUMP_CASCODE_W = 1.0  # um of NMOS cascode per 16 units
+CASN_W, CASN_L = "0.3u", "1.5u"  # vcasn diode
+
+
 def cp():
     ports = ([("ipin", f"up{k}") for k in range(5)] + [("ipin", f"dn{k}") for k in range(5)]
              + [("ipin", "cp_en"), ("ipin", "vbp"), ("ipin", "vbn"), ("iopin", "ctl"), ("iopin", "vdd"),
                 ("iopin", "vss")])
     s, g = new_sheet(ports, 8)
+    up_switch, up_cascode = width(SWITCH_W, PUMP_UP_UNITS), width(CASCODE_W, PUMP_UP_UNITS)
+    dn_switch, dn_cascode = width(PUMP_SWITCH_W, 9 * PUMP_DN_FINGERS), width(PUMP_CASCODE_W, 9 * PUMP_DN_FINGERS)
+
+    g.band("cascode gates and dumps")
+    s.nmos("MNCP", g.next(), "vcasp", "vbn", "vss", "vss", "1.0u", "2.0u", m=4)
+    s.pmos("MCASP", g.next(), "vcasp", "vcasp", "vdd", "vdd", CAS_W, CAS_L, note="as the DAC cascodes")
+    s.pmos("MPCN", g.next(), "vcasn", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=36)
+    s.nmos("MCASN", g.next(), "vcasn", "vcasn", "vss", "vss", CASN_W, CASN_L,
+           note="DN unit drains near 0.25 V")
+    s.pmos("MPDUMP", g.next(), "pump_dump", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=128,
+           note="idle UP units feed the idle DN units, this bias keeps the diode on")
+    s.nmos("MNDUMP", g.next(), "pump_dump", "pump_dump", "vss", "vss", "1u", "0.3u", m=2,
+           note="sits near ctl, as the ctl diode")
 
     for k in range(5):
         g.band(f"up unit {k}")
         nand(s, g, f"GU{k}", [f"up{k}", "cp_en"], f"upb{k}", note=first(k, "gate with enable"))
         inv(s, g, f"IU{k}", f"upb{k}", f"upon{k}")
-        s.pmos(f"MU{k}", g.next(), f"xu{k}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=36,
-               note=first(k, "36 DAC units, 2 % of the ring current at mid-code"))
-        s.pmos(f"MUS{k}", g.next(), "ctl", f"upb{k}", f"xu{k}", "vdd", "0.3u", L_MIN, note=first(k, "steers into ctl"))
-        s.pmos(f"MUD{k}", g.next(), f"xu{k}", f"upon{k}", "vss", "vdd", "0.3u", L_MIN,
-               note=first(k, "dump holds xu near ctl"))
+        s.pmos(f"MU{k}", g.next(), f"nu{k}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_UP_UNITS,
+               note=first(k, "DAC units, copied from the same reference"))
+        s.pmos(f"MKU{k}", g.next(), f"xu{k}", "vcasp", f"nu{k}", "vdd", up_cascode, CASCODE_L)
+        nand(s, g, f"GU{k}c", [f"upon{k}", f"u{k}_d"], f"u{k}_c", wn="1.2u", wp="1u",
+             note=first(k, "steered as a DAC group"))
+        nand(s, g, f"GU{k}d", [f"upb{k}", f"u{k}_c"], f"u{k}_d", wn="1.2u", wp="1u")
+        s.pmos(f"MSU{k}c", g.next(), "ctl", f"u{k}_c", f"xu{k}", "vdd", up_switch, L_MIN)
+        s.pmos(f"MSU{k}d", g.next(), "pump_dump", f"u{k}_d", f"xu{k}", "vdd", up_switch, L_MIN)
 
     for k in range(5):
         g.band(f"down unit {k}")
         nand(s, g, f"GD{k}", [f"dn{k}", "cp_en"], f"dnb{k}", note=first(k, "gate with enable"))
         inv(s, g, f"ID{k}", f"dnb{k}", f"dnon{k}")
-        s.nmos(f"MD{k}", g.next(), f"yd{k}", "vbn", "vss", "vss", "1.0u", "2.0u", m=4,
-               note=first(k, "copies the vbn diode 1:1"))
-        s.nmos(f"MDS{k}", g.next(), "ctl", f"dnon{k}", f"yd{k}", "vss", "0.3u", L_MIN,
-               note=first(k, "steers out of ctl"))
-        s.nmos(f"MDD{k}", g.next(), "vdd", f"dnb{k}", f"yd{k}", "vss", "0.3u", L_MIN,
-               note=first(k, "follower dump holds yd near ctl"))
+        inv(s, g, f"JD{k}", f"dnon{k}", f"dnbl{k}", note=first(k, "one gate later, as on the UP side"))
+        s.nmos(f"MD{k}", g.next(), f"nd{k}", "vbn", "vss", "vss", "1.0u", "2.0u", m=PUMP_DN_FINGERS,
+               note=first(k, "fingers of the vbn diode"))
+        s.nmos(f"MKD{k}", g.next(), f"yd{k}", "vcasn", f"nd{k}", "vss", dn_cascode, CASCODE_L)
+        nor(s, g, f"GD{k}c", [f"dnbl{k}", f"d{k}_d"], f"d{k}_c", wn="1u", wp="1.2u",
+            note=first(k, "NMOS switches, so the pair is NOR"))
+        nor(s, g, f"GD{k}d", [f"dnon{k}", f"d{k}_c"], f"d{k}_d", wn="1u", wp="1.2u")
+        s.nmos(f"MSD{k}c", g.next(), "ctl", f"d{k}_c", f"yd{k}", "vss", dn_switch, L_MIN)
+        s.nmos(f"MSD{k}d", g.next(), "pump_dump", f"d{k}_d", f"yd{k}", "vss", dn_switch, L_MIN)
     return s
 
 
@@ -206,17 +263,19 @@ def ring():
 
 
 # CLOCK BUFFER
+# Each stage is skewed toward the rising output edge, which times the samplers.
+BUFFER_STAGES = [("0.5u", "1u", 1), ("0.8u", "3u", 1), ("5u", "2u", 2), ("5u", "16u", 4)]  # nmos and pmos width, fingers
+
+
 def clkbuf():
     s, g = new_sheet([("ipin", "a"), ("opin", "y"), ("iopin", "vdd"), ("iopin", "vss")], 4)
-
-    g.band("input stage")
-    s.pmos("M1", g.next(), "mid", "a", "vdd", "vdd", "1.0u", L_MIN, note="small, the ring tap sees about 2 fF")
-    s.nmos("M2", g.next(), "mid", "a", "vss", "vss", "0.5u", L_MIN)
-
-    g.band("output stage")
-    s.pmos("M3", g.next(), "y", "mid", "vdd", "vdd", "4.0u", L_MIN,
-           note="drives one sampler clock, the retimer and the wire")
-    s.nmos("M4", g.next(), "y", "mid", "vss", "vss", "2.0u", L_MIN)
+    nodes = ["a", "s1", "s2", "s3", "y"]
+    notes = ["small, the ring tap sees about 2 fF", "strong pull-up", "strong pull-down",
+             "drives one sampler clock, the retimer and the wire"]
+    for k, (wn, wp, fingers) in enumerate(BUFFER_STAGES):
+        g.band(f"stage {k + 1}")
+        s.pmos(f"MP{k + 1}", g.next(), nodes[k + 1], nodes[k], "vdd", "vdd", wp, L_MIN, ng=fingers, note=notes[k])
+        s.nmos(f"MN{k + 1}", g.next(), nodes[k + 1], nodes[k], "vss", "vss", wn, L_MIN, ng=fingers)
     return s
 
 

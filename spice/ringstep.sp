@@ -1,0 +1,220 @@
+TATREC ring block with its codes changed while it runs
+
+.include spice/tatrec_clocking.sp
+.include spice/tatrec_detector.sp
+.include spice/ring_fixture.sp
+
+* CODES AND CHANGE TIMES
+* Each case holds (c0, f0) at its operating point, changes to (c1, f1) at t1 and to (c2, f2) at t2. The control
+* block sets t1 and t2 from the ring's own period.
+.param c0=63 f0=57 c1=64 f1=41 c2=64 f2=40
+.param t1=100n t2=200n edge=50p
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+
+* CONVERGENCE
+* The retimer's dynamic nodes float while the clocks stand still, and at ss and -20 C their leakage is too
+* small for any operating point to converge. 1 Tohm to ground on every node settles them and draws about 1 pA.
+.option rshunt=1e12
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vclocking vdd_clocking 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* CODE BITS
+* Every bit of a change moves on the same edge, through 200 ohm as from the controller's flops.
+vcoarse0 coarse0_drive 0 pwl(0 {vdd*bit(c0,1)} {t1} {vdd*bit(c0,1)} {t1+edge} {vdd*bit(c1,1)} {t2} {vdd*bit(c1,1)} {t2+edge} {vdd*bit(c2,1)})
+rcoarse0 coarse0_drive coarse0 200
+vcoarse1 coarse1_drive 0 pwl(0 {vdd*bit(c0,2)} {t1} {vdd*bit(c0,2)} {t1+edge} {vdd*bit(c1,2)} {t2} {vdd*bit(c1,2)} {t2+edge} {vdd*bit(c2,2)})
+rcoarse1 coarse1_drive coarse1 200
+vcoarse2 coarse2_drive 0 pwl(0 {vdd*bit(c0,4)} {t1} {vdd*bit(c0,4)} {t1+edge} {vdd*bit(c1,4)} {t2} {vdd*bit(c1,4)} {t2+edge} {vdd*bit(c2,4)})
+rcoarse2 coarse2_drive coarse2 200
+vcoarse3 coarse3_drive 0 pwl(0 {vdd*bit(c0,8)} {t1} {vdd*bit(c0,8)} {t1+edge} {vdd*bit(c1,8)} {t2} {vdd*bit(c1,8)} {t2+edge} {vdd*bit(c2,8)})
+rcoarse3 coarse3_drive coarse3 200
+vcoarse4 coarse4_drive 0 pwl(0 {vdd*bit(c0,16)} {t1} {vdd*bit(c0,16)} {t1+edge} {vdd*bit(c1,16)} {t2} {vdd*bit(c1,16)} {t2+edge} {vdd*bit(c2,16)})
+rcoarse4 coarse4_drive coarse4 200
+vcoarse5 coarse5_drive 0 pwl(0 {vdd*bit(c0,32)} {t1} {vdd*bit(c0,32)} {t1+edge} {vdd*bit(c1,32)} {t2} {vdd*bit(c1,32)} {t2+edge} {vdd*bit(c2,32)})
+rcoarse5 coarse5_drive coarse5 200
+vcoarse6 coarse6_drive 0 pwl(0 {vdd*bit(c0,64)} {t1} {vdd*bit(c0,64)} {t1+edge} {vdd*bit(c1,64)} {t2} {vdd*bit(c1,64)} {t2+edge} {vdd*bit(c2,64)})
+rcoarse6 coarse6_drive coarse6 200
+vfine0 fine0_drive 0 pwl(0 {vdd*bit(f0,1)} {t1} {vdd*bit(f0,1)} {t1+edge} {vdd*bit(f1,1)} {t2} {vdd*bit(f1,1)} {t2+edge} {vdd*bit(f2,1)})
+rfine0 fine0_drive fine0 200
+vfine1 fine1_drive 0 pwl(0 {vdd*bit(f0,2)} {t1} {vdd*bit(f0,2)} {t1+edge} {vdd*bit(f1,2)} {t2} {vdd*bit(f1,2)} {t2+edge} {vdd*bit(f2,2)})
+rfine1 fine1_drive fine1 200
+vfine2 fine2_drive 0 pwl(0 {vdd*bit(f0,4)} {t1} {vdd*bit(f0,4)} {t1+edge} {vdd*bit(f1,4)} {t2} {vdd*bit(f1,4)} {t2+edge} {vdd*bit(f2,4)})
+rfine2 fine2_drive fine2 200
+vfine3 fine3_drive 0 pwl(0 {vdd*bit(f0,8)} {t1} {vdd*bit(f0,8)} {t1+edge} {vdd*bit(f1,8)} {t2} {vdd*bit(f1,8)} {t2+edge} {vdd*bit(f2,8)})
+rfine3 fine3_drive fine3 200
+vfine4 fine4_drive 0 pwl(0 {vdd*bit(f0,16)} {t1} {vdd*bit(f0,16)} {t1+edge} {vdd*bit(f1,16)} {t2} {vdd*bit(f1,16)} {t2+edge} {vdd*bit(f2,16)})
+rfine4 fine4_drive fine4 200
+vfine5 fine5_drive 0 pwl(0 {vdd*bit(f0,32)} {t1} {vdd*bit(f0,32)} {t1+edge} {vdd*bit(f1,32)} {t2} {vdd*bit(f1,32)} {t2+edge} {vdd*bit(f2,32)})
+rfine5 fine5_drive fine5 200
+
+* ENABLES AND PUMP
+* The pump is enabled with no votes, as in FINE between pulses.
+vring_en ring_en_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})
+rring_en ring_en_drive ring_en 200
+vcp_en cp_en_drive 0 {vdd}
+rcp_en cp_en_drive cp_en 200
+vvotes votes 0 0
+rup0 votes up0 200
+rup1 votes up1 200
+rup2 votes up2 200
+rup3 votes up3 200
+rup4 votes up4 200
+rdn0 votes dn0 200
+rdn1 votes dn1 200
+rdn2 votes dn2 200
+rdn3 votes dn3 200
+rdn4 votes dn4 200
+
+* SLICE INPUTS
+* 10 mV apart so that no sampler hangs, behind the CTLE's 400 ohm loads.
+vinp inp_drive 0 0.805
+vinn inn_drive 0 0.795
+rinp inp_drive inp 400
+rinn inn_drive inn 400
+
+* RING BLOCK
+xring coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5
++ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
++ clk_word vdd_clocking vdd 0 ring_fixture
+
+.control
+set num_threads=1
+
+* CASES
+* A case with one change keeps its second code to the end.
+set first = ( recentre_63_64 recentre_64_63 recentre_47_48 recentre_48_47 carry_31_32 )
+set second = ( fine_41_40 carry_23_24 none none carry_32_31 )
+compose c0s values 63 64 47 48 65
+compose f0s values 57 7 57 7 31
+compose c1s values 64 63 48 47 65
+compose f1s values 41 23 41 23 32
+compose c2s values 64 63 48 47 65
+compose f2s values 40 24 41 23 31
+compose twice values 1 1 0 0 1
+
+* RING PERIOD
+* The slowest case's first code runs alone. Its period, with 15 % to spare, sets the change times and windows of
+* every case, so that a slow corner still has three settled rising edges of ph0 on each side of a change. Edges
+* within 1 ns of a change are left out of the fits. Every vector that outlives a run is made before the first one.
+let skip = 1n
+let worst = 0
+let missed = 0
+let k = 0
+let double = 0
+let probe2 = -1
+let probe3 = -1
+let period = 0
+let change1 = 0
+let change2 = 0
+let finish = 0
+alterparam c0 = 47
+alterparam f0 = 57
+reset
+tran 20p 9.5n
+meas tran probe2 when v(ph0)=v(half) rise=2
+meas tran probe3 when v(ph0)=v(half) rise=3
+if probe2 < 0 | probe3 < 0
+  echo "ringstep: no ring period at (47, 57), windows left at 2.3 ns periods"
+  let probe3 = 5.6n
+  let period = 2.3n*1.15
+else
+  let period = (probe3 - probe2)*1.15
+end
+let change1 = probe3 + 0.3*period
+let change2 = change1 + skip + 3*period + 0.3n
+let finish = change2 + skip + 3*period + 0.3n
+alterparam t1 = $&change1
+alterparam t2 = $&change2
+foreach name $first
+  let c0 = c0s[k]
+  let f0 = f0s[k]
+  let c1 = c1s[k]
+  let f1 = f1s[k]
+  let c2 = c2s[k]
+  let f2 = f2s[k]
+  let double = twice[k]
+  alterparam c0 = $&c0
+  alterparam f0 = $&f0
+  alterparam c1 = $&c1
+  alterparam f1 = $&f1
+  alterparam c2 = $&c2
+  alterparam f2 = $&f2
+  reset
+  if double > 0
+    tran 20p $&finish
+  else
+    tran 20p $&change2
+  end
+
+* EDGES
+  let b1 = -1
+  let b2 = -1
+  let a1 = -1
+  let a2 = -1
+  let a3 = -1
+  meas tran b1 when v(ph0)=v(half) rise=2
+  meas tran b2 when v(ph0)=v(half) rise=3
+  let from = change1 + skip
+  meas tran a1 when v(ph0)=v(half) rise=1 td=$&from
+  meas tran a2 when v(ph0)=v(half) rise=2 td=$&from
+  meas tran a3 when v(ph0)=v(half) rise=3 td=$&from
+
+* FIRST CHANGE
+* The step is the before line's time at the change less the after line's time at the same fractional edge.
+  if b1 < 0 | b2 < 0 | a1 < 0 | a2 < 0 | a3 < 0 | b2 > change1
+    echo "ringstep: $name has no settled edges around its change"
+    let missed = missed + 1
+  else
+    let period_before = b2 - b1
+    let period_after = (a3 - a1)/2
+    let edges = floor((a1 - b2)/period_before + 0.5)
+    let index = (change1 - b2)/period_before
+    let step = (change1 - (a1 + (index - edges)*period_after))*1e12
+    echo "step_{$name}_ps = $&step"
+    if abs(step) > worst
+      let worst = abs(step)
+    end
+  end
+
+* SECOND CHANGE
+  if double > 0
+    let position = k + 1
+    set other = $second[$&position]
+    let d1 = -1
+    let d2 = -1
+    let d3 = -1
+    let from = change2 + skip
+    meas tran d1 when v(ph0)=v(half) rise=1 td=$&from
+    meas tran d2 when v(ph0)=v(half) rise=2 td=$&from
+    meas tran d3 when v(ph0)=v(half) rise=3 td=$&from
+    if d1 < 0 | d2 < 0 | d3 < 0 | a1 < 0 | a3 < 0 | a3 > change2
+      echo "ringstep: $other has no settled edges around its change"
+      let missed = missed + 1
+    else
+      let period_before = (a3 - a1)/2
+      let period_after = (d3 - d1)/2
+      let edges = floor((d1 - a3)/period_before + 0.5)
+      let index = (change2 - a3)/period_before
+      let step = (change2 - (d1 + (index - edges)*period_after))*1e12
+      echo "step_{$other}_ps = $&step"
+      if abs(step) > worst
+        let worst = abs(step)
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* WORST CHANGE
+* A missed edge withholds the figure, so that the row fails rather than pass on a stale value.
+if missed > 0
+  echo "ringstep: $&missed changes could not be measured, worst_step_ps withheld"
+else
+  echo "worst_step_ps = $&worst"
+end
+.endc
+
+.end

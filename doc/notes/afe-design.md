@@ -20,75 +20,102 @@ The centre tap is decoupled to vss by 5.4 pF of cap_cmim (four 30 um x 30 um uni
 
 ## Bias
 
-The core is a constant-gm cell. M1 is one NMOS unit (2 um / 2 um) and M2 is four units with a 12.4 kohm rppd in its source. The PMOS mirror M3 and M4 (4 um / 2 um) closes the loop, and each branch carries about 10 uA. Long devices keep the mirrors accurate when iref_dac sits at vdd - 0.5 V while the core diode sits near 0.45 V.
+The cell holds two references.
 
-The outputs are:
-- vbn, the gate of M9 (10 um / 0.5 um), fed with five PMOS core units (about 48 uA). The CTLE tails are 20 copies of M9 each.
-- iref_dac, the drain of M10, two NMOS core units, which sink 20 uA at tt from the IDAC diode.
+The DAC reference is a constant-gm core. M1 is one NMOS unit (2 um / 2 um) and M2 is four units with a 12.4 kohm rppd in its source. The PMOS mirror M3 and M4 (4 um / 2 um) closes the loop, and each branch carries about 10 uA. M9, two NMOS core units, sinks iref_dac (20 uA at tt) from the IDAC diode. Long devices keep the mirror accurate when iref_dac sits at vdd - 0.5 V while the core diode sits near 0.45 V.
 
 The start-up uses a weak PMOS pull-up (M5, 0.15 um / 10 um, 0.58 uA once running) on the start node. While core_n is low, start is high and M7 pulls core_p down, which turns the PMOS mirror on. Once the core runs, M6 pulls start to within 11 mV of vss and M7 is off.
 
+The CTLE tail reference is R2, a 72 um x 1 um rppd from vdd into M8, a diode of one tail unit (20 um / 1 um). It carries about 48 uA at tt, and each tail copies it 19 times. The tail current is then close to (vdd - vgs) / R2, so the drop across an rppd load scales with the ratio of two rppd and follows neither the resistor corner nor the mobility. The first lane took vbn from the constant-gm core, whose current grows as the resistors fall and the devices slow down when hot. At the crossed corners (ff and ss with bcs resistors at 1.14 V and 110 C) that pulled the first stage output down to 0.60 V and pushed both stages out of saturation (see the note "CTLE common mode at the crossed corners").
+
 ## CTLE
 
-Each stage is an NMOS pair (70 um / 0.13 um, seven fingers) with 400 ohm rppd loads (4 um x 5.9 um) and split tails, one per side, of 20 vbn units (about 0.9 mA each). The degeneration between the two sources is a 741 ohm rppd in parallel with two switched MIM segments. A segment is a MIM from each source to its own switch node, with an NMOS switch (12 um, about 50 ohm on) between the two switch nodes. The boost0 segment uses 18 um x 18 um per side (245 fF in series), and the boost1 segment is twice that, so code 3 gives the most peaking.
+Each stage is an NMOS pair (100 um / 0.2 um, ten fingers) with 400 ohm rppd loads (8 um x 11.8 um) and split tails, one per side, of 19 units of 20 um / 1 um (about 0.92 mA each). The pair length and the load and tail areas were chosen for the output offset (see the note "CTLE output offset"). The degeneration between the two sources is a 741 ohm rppd in parallel with two switched MIM segments. A segment is a MIM from each source to its own switch node, with an NMOS switch (12 um, about 50 ohm on) between the two switch nodes. The boost0 segment uses 16.5 um x 16.5 um per side (about 0.2 pF in series), and the boost1 segment is twice that, so code 3 gives the most peaking.
 
 Each switch node is bled to vss by a 16.5 kohm rhigh. Without it the nodes float up through leakage and the switches stay off (see the note "CTLE boost switches left floating"). The bleed corners are between 10 and 20 MHz and leave the equalizer response alone.
 
+The drain capacitance of the wide tails adds a fixed share of degeneration capacitance, so boost code 0 now gives about 2 dB of peaking over both stages.
+
 ## Results
 
-Schematic figures from spice/ctle.sp, run with `signoff sim build/cfg/afe.toml ctle --corner C`. The bench drives the front end differentially at 0.8 V through 50 ohm per leg. Each output carries 80 fF standing for ten sampler inputs at 8 fF, and iref_dac is held at vdd - 0.5 V. Gain is taken from rxp/rxn to outp/outn over both stages, and peaking is the gain at 1.25 GHz minus the gain at 1 MHz.
+The figures below are from the schematic, with spice/ctle.sp run as
+
+    signoff sim signoff/tatrec.toml ctle --corner tt,ss,ff
+
+The bench drives the front end differentially at the vcm parameter (0.8 V) through 50 ohm per leg. Each output carries 80 fF standing for ten sampler inputs at 8 fF, and iref_dac is held at vdd - 0.5 V. Gain is taken from rxp/rxn to outp/outn over both stages, and peaking is the gain at 1.25 GHz minus the gain at 1 MHz. Stage 1 peaking is taken from rxp/rxn to midp/midn with stage 2 in place.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | term_ohm | 99.8 | 104.7 | 94.5 |
 | iref_dac_ua | 20.0 | 22.2 | 20.6 |
-| afe_power_mw | 4.41 | 4.42 | 4.90 |
-| ctle_dc_gain_db | -2.48 | -0.13 | -2.65 |
-| ctle_peak_db (boost 3) | 15.2 | 13.6 | 14.4 |
-| ctle_peak_boost2_db | 12.4 | 11.3 | 11.3 |
-| ctle_peak_boost1_db | 7.6 | 7.0 | 6.5 |
-| ctle_peak_boost0_db | 0.08 | -0.17 | 0.10 |
-| ctle_peak_ghz (boost 3) | 1.53 | 1.37 | 1.74 |
-| ctle_mid_cm_v | 0.844 | 0.700 | 0.929 |
-| ctle_out_cm_v | 0.835 | 0.737 | 0.904 |
+| afe_power_mw | 4.52 | 3.61 | 5.83 |
+| ctle_dc_gain_db | -3.22 | -4.19 | -2.60 |
+| ctle_peak_db (boost 3) | 14.7 | 14.5 | 14.1 |
+| ctle_stage1_peak_db (boost 3) | 7.0 | 6.7 | 6.8 |
+| ctle_peak_boost2_db | 12.3 | 12.5 | 11.3 |
+| ctle_peak_boost1_db | 8.3 | 9.0 | 7.2 |
+| ctle_peak_boost0_db | 2.0 | 2.4 | 1.6 |
+| ctle_peak_ghz (boost 3) | 1.39 | 1.16 | 1.65 |
+| ctle_mid_cm_v | 0.841 | 0.801 | 0.866 |
+| ctle_out_cm_v | 0.834 | 0.801 | 0.855 |
+| ctle_tail1_vds_v | 0.326 | 0.328 | 0.339 |
+| ctle_tail2_vds_v | 0.360 | 0.329 | 0.394 |
 
-Per stage this is 6.8 to 7.6 dB of peaking at boost 3, with a DC gain of -1.3 to -0.1 dB. At tt the bias takes 0.081 mW from vdd, and the 20 uA it sinks at iref_dac adds 0.024 mW in the IDAC. Each CTLE stage takes 2.16 mW.
+Per stage this is 7.1 to 7.4 dB of peaking at boost 3 from the two-stage figure, and 6.7 to 7.0 dB for stage 1 alone. At tt the bias takes 0.081 mW from vdd, and the 20 uA it sinks at iref_dac adds 0.024 mW in the IDAC. Each CTLE stage takes 2.22 mW at tt.
+
+A scratch eye deck on the same netlists (the channel model behind the bench driver with 381 bits of PRBS7 at boost 3, 120 fF on each output, inner eye over 227 bits at the best of 40 phases) gives 231, 231 and 237 mV at tt, ss and ff. The lane bench measures the eye that the specification's row judges.
+
+## Input common mode
+
+`make ctle-common-mode` runs the same bench at 0.7, 0.8 and 0.9 V at tt, ss and ff and records the printed figures in doc/runs/ctle_common_mode.txt.
+
+| Corner | Input CM | ctle_peak_db | ctle_dc_gain_db | ctle_mid_cm_v | ctle_out_cm_v | ctle_tail1_vds_v | ctle_tail2_vds_v |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | 14.7 | -3.13 | 0.857 | 0.832 | 0.244 | 0.373 |
+| tt | 0.9 V | 14.8 | -3.31 | 0.825 | 0.837 | 0.409 | 0.347 |
+| ss | 0.7 V | 14.4 | -4.07 | 0.816 | 0.799 | 0.247 | 0.341 |
+| ss | 0.9 V | 14.5 | -4.30 | 0.788 | 0.803 | 0.409 | 0.319 |
+| ff | 0.7 V | 14.1 | -2.52 | 0.885 | 0.852 | 0.256 | 0.409 |
+| ff | 0.9 V | 14.2 | -2.69 | 0.849 | 0.858 | 0.422 | 0.380 |
+
+The second stage output moves by at most 6 mV over the input range, because the first stage output moves against the line and the second stage follows it back.
 
 ## Headroom
 
-The tail margin is the tail drain voltage minus its saturation voltage, from an operating point of the whole front end at each corner and input common mode. The pair margins are at least 0.17 V everywhere.
+The margin is the drain-source voltage minus the saturation voltage that the device model reports, from operating points of the whole front end (scratch decks on the same netlists). Every pair device keeps at least 0.2 V at the locked corners.
 
 | Corner | Input CM | Stage 1 tail | Stage 2 tail |
 |---|---|---|---|
-| tt | 0.7 V | 20 mV | 156 mV |
-| tt | 0.9 V | 182 mV | 120 mV |
-| ss | 0.7 V | -43 mV | -16 mV |
-| ss | 0.8 V | 33 mV | -43 mV |
-| ss | 0.9 V | 112 mV | -61 mV |
-| ff | 0.7 V | 64 mV | 269 mV |
-| ff | 0.9 V | 229 mV | 236 mV |
+| tt | 0.7 V | 91 mV | 220 mV |
+| tt | 0.9 V | 255 mV | 194 mV |
+| ss | 0.7 V | 61 mV | 155 mV |
+| ss | 0.8 V | 143 mV | 144 mV |
+| ss | 0.9 V | 224 mV | 133 mV |
+| ff | 0.7 V | 118 mV | 271 mV |
+| ff | 0.9 V | 284 mV | 242 mV |
 
-At ss the constant-gm bias raises the tail current when hot, and the load drop grows while vdd is 1.14 V. The first stage output then falls to 0.70 V and the second stage tails run up to 61 mV into the linear region. Their current stays between 0.87 and 1.05 mA, and the ss column of the results already includes this.
+The first lane ran its second stage tails up to 61 mV into the linear region at ss. The resistor tail reference keeps every tail saturated at every locked and crossed corner (doc/crossed-corners.md).
 
 ## Start-up
 
-The supply was ramped from 0 V with iref_dac ramped alongside to vdd - 0.5 V. The time is taken when vbn first crosses 0.3 V, and every case settles to the operating point.
+The supply was ramped from 0 V with iref_dac ramped alongside to vdd - 0.5 V, on the bias cell alone (scratch decks). The time is taken when core_n first reaches 90 % of its final value, and every case settles to the operating point. vbn needs no start-up, since R2 feeds it from the supply.
 
 | Corner | 1 us ramp | 10 ns ramp | Forced zero state |
 |---|---|---|---|
-| tt | 0.67 us | 86 ns | 74 ns |
-| ss | 0.73 us | 112 ns | 100 ns |
-| ff | 0.61 us | 80 ns | 68 ns |
+| tt | 0.65 us | 44 ns | 32 ns |
+| ss | 0.79 us | 63 ns | 52 ns |
+| ff | 0.57 us | 33 ns | 21 ns |
 
-The forced case starts at full supply with core_n, vbn and start at 0 V and core_p at the supply. With M7 removed the same case still leaves zero current, but only after 0.47 to 1.0 us through model leakage, which we do not rely on.
+The forced case starts at full supply with core_n, vbn and start at 0 V and core_p at the supply.
 
 ## Offset
 
-Thirty fixed-seed runs with MOS and resistor mismatch give 5.4 mV sigma at the second stage output at tt (see the note "CTLE output offset").
+The output offset bench gives 2.52 mV sigma at tt (see the note "CTLE output offset").
+
+    signoff sim signoff/tatrec.toml ctle_offset --corner tt --samples 30
 
 ## Not run
 
-- No transient or eye bench of the front end alone. The eye is judged in the lane bench.
-- The start-up, headroom and offset runs are scratch decks on the same netlists, not signoff benches.
-- Noise and supply rejection were not simulated.
-- The 0.7 V and 0.9 V input common modes were checked at the operating point only, not in ac.
+- No transient or eye bench of the front end alone is part of signoff. The eye is judged in the lane bench, and the scratch eye figures above only compare sizes.
+- The headroom and start-up runs are scratch decks on the same netlists, not signoff benches.
+- Noise and supply rejection were not simulated. The tail current now follows vdd (vdd - vgs is about 0.9 V, so about 1.1 % per 10 mV), which moves the output common mode but not the differential signal to first order.

@@ -19,24 +19,43 @@ While ring_en is low, reset devices hold r0 to r4 low and r5 to r9 high. This st
 
 ## Current DAC
 
-The DAC output is the sum of the groups below, all of the same unit device with source at vdd and gate at vbp. Each switched group reaches ctl through a PMOS switch whose source is the group's drain, sized with the group current (see clocking-dac-headroom.md).
+Every DAC group is a block of the same unit device (source at vdd, gate at vbp) whose current is steered, never stopped. The DAC therefore draws its full-scale current (2863 units) at every code, and the code only decides how much of it reaches ctl.
 
 | Group | Units | Control |
 |---|---|---|
-| offset | 768 (48 coarse units) | always on |
+| offset | 768 (48 coarse units) | always into ctl |
 | fine0 to fine5 | 1, 2, 4, 8, 16, 32 | binary |
 | coarse0 to coarse3 | 16, 32, 64, 128 | binary |
 | coarse4 to coarse6 | seven segments of 256 | thermometer, decoded in static CMOS |
 
-The current at code (c, f) is (768 + 16 c + f) units, from 768 to 2863. The offset keeps one coarse step near 0.7 % of the frequency around 500 MHz. vbp is the reference diode's gate through a 2 kohm rppd, which together with the gate bank filters the bias line. vbn is an NMOS diode fed by 36 units, from which the pump's DN units are copied 1:1.
+The current into ctl at code (c, f) is (768 + 16 c + f) units, from 768 to 2863. The offset keeps one coarse step near 0.7 % of the frequency around 500 MHz.
+
+Each switched group has three parts:
+
+- the units, whose drains sit at vdd - 0.3 V or so (0.93, 0.83 and 1.00 V at tt, ss and ff),
+- a static PMOS cascode with its gate at vcas, so that the unit drains do not move when the group changes side,
+- a pair of PMOS switches to ctl and to the dump node, driven by cross-coupled NAND gates so that a switch closes only after its partner has opened.
+
+Switch and cascode widths scale with the group current (1.5 um and 2 um per 16 units, at least 0.15 um). vcas comes from a 0.3u/0.3u PMOS diode fed by 36 units, decoupled to vdd by a cap_cmim. The dump node is an NMOS diode of 14 fingers of the ctl diode's device, which sits within 2 mV of ctl at mid-code at every corner. The reasons for this arrangement, and the attempts before it, are in clocking-dac-code-step.md.
+
+vbp is the reference diode's gate through a 2 kohm rppd, which together with the gate bank filters the bias line. vbn is an NMOS diode fed by 36 units, whose nine-unit fingers the pump's DN units copy.
 
 ## Charge pump
 
-Each of the five UP units is 36 DAC units (about 7 uA at tt). It is always on and is steered either into ctl or into a PMOS dump to ground, whose source sits near ctl. Each DN unit copies the vbn diode and is steered either out of ctl or out of an NMOS follower from vdd. Steering keeps the source devices' drains within about 0.2 V of ctl, so a pulse injects little charge and does not kick vbp. cp_en gates every unit through the same NAND that drives the switches. One unit moves the ring by 1.2 % (UP) to 1.3 % (DN) of its frequency at tt while it is on.
+Each of the five UP units is 38 DAC units and each DN unit is four fingers of the vbn diode (36 units). Both are built as DAC groups: units, a static cascode (vcasp for UP, vcasn for DN, each from its own diode in the pump) and a pair of switches to ctl or to a shared dump node. UP uses PMOS switches with a NAND pair, DN uses NMOS switches with a NOR pair, so neither pair ever conducts together. The idle UP units feed the idle DN units at the dump node, and 128 units of bias keep its NMOS diode level with ctl. cp_en gates every unit through the NAND that starts its path. On the DN side an extra inverter delays the signal that opens the switch to ctl, so both sides hold it one gate delay longer than the pulse, and the UP unit is a little larger to match the DN unit's charge (see clocking-pump-step.md).
 
 ## Phase buffers
 
-Each buffer is two inverters. The first (0.5u/1u) loads its tap by about 2 fF, the same on every tap. The second (2u/4u) drives a sampler clock input, the retimer's phase input and 20 fF of wire. The divider loads ph0 only.
+Each buffer has four inverters, skewed toward the rising edge, which starts every sampler's decision and clocks the retimer.
+
+| Stage | NMOS | PMOS | Fingers |
+|---|---|---|---|
+| 1 | 0.5u | 1u | 1 |
+| 2 | 0.8u | 3u | 1 |
+| 3 | 5u | 2u | 2 |
+| 4 | 5u | 16u | 4 |
+
+The first stage loads its tap by about 2 fF, the same on every tap. The last drives a sampler clock input, the retimer's phase input and 20 fF of wire. The divider loads ph0 only. The sizing runs are in clocking-clkbuf-edges.md.
 
 ## Ports
 
@@ -47,9 +66,26 @@ Each buffer is two inverters. The first (0.5u/1u) loads its tap by about 2 fF, t
 | tatrec_cp | up0 to up4 dn0 to dn4 cp_en vbp vbn ctl vdd vss |
 | tatrec_clkbuf | a y vdd vss |
 
+## Ring fixture
+
+spice/ring_fixture.sp holds the ring block as the lane loads it, for every bench that runs the ring: tatrec_bias feeding iref, the clock generator, the five detector slices taking every phase, and the retimer and divider, with the lane's wire estimates. The slices' own UP and DN outputs stay inside, so the bench alone drives the pump. A deck that uses it includes spice/tatrec_clocking.sp and spice/tatrec_detector.sp itself.
+
+| Port | Direction | Description |
+|---|---|---|
+| coarse0 to coarse6, fine0 to fine5 | in | DAC codes |
+| up0 to up4, dn0 to dn4 | in | pump inputs |
+| cp_en, ring_en | in | pump enable, ring release |
+| inp, inn | in | slice inputs |
+| ph0 to ph9 | out | phases |
+| clk_word | out | word clock |
+| vdd_clocking | supply | clock generator alone, so that its power can be read |
+| vdd, vss | supply | bias, slices and retimer |
+
 ## Ring bench
 
-spice/ring.sp loads the clock generator as in the lane: tatrec_bias feeds iref, the five detector slices take every phase with their inputs at 0.8 V common mode and 10 mV apart, and the real retimer and divider take their phases. The codes come from DC sources, so each run starts with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
+spice/ring.sp (written by spice/ring_gen.py) runs the fixture with the slice inputs at 0.8 V common mode and 10 mV apart behind 400 ohm, and every code, enable and pump input behind 200 ohm. The codes are DC, so each run starts from its own operating point with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
+
+The mid-code run comes first, in a 23 ns window that holds seven rising edges down to about 270 MHz. Every later window is sized for a ring at 500 MHz mid-code and is stretched by 500 MHz over fmid when the ring is slower, so the crossed corners keep their edges while the locked corners run in about the windows they always had. Both ring benches set rshunt to 1 Tohm. Without it the operating point does not converge at ss and -20 C (see the section on the operating point in Ring benches at the crossed corners).
 
 | Figure | Meaning |
 |---|---|
@@ -59,31 +95,28 @@ spice/ring.sp loads the clock generator as in the lane: tatrec_bias feeds iref, 
 | phase_err_ps | worst error of ph1 to ph9 against n/10 of the period after ph0, at mid-code |
 | clocking_mw | supply power of the whole clock generator at mid-code, buffers and divider included |
 | cp_up_ps, cp_dn_ps | phase step from one 400 ps pulse on up0 or dn0 at mid-code |
+| pump_up_pct, pump_dn_pct | frequency change with up0 or dn0 held on at mid-code, in percent of fmid (both printed as magnitudes) |
 
 A quarter coarse step is about 0.17 % at mid-code, which bounds the recentring figures. The four-period window resolves about 0.05 % at the highest frequencies.
 
-## Results
+## Code-step bench
 
-Ring bench, schematic, one run per corner with bias, slices, retimer and divider as loads.
+spice/ringstep.sp runs the same fixture and changes the codes while the ring runs. Each case starts from its own operating point at its first code, changes every bit of the next code through 200 ohm with 50 ps edges (and later every bit of a third code), and stops once three settled rising edges of ph0 follow each change. The change times come from a first run at (47, 57), the slowest first code. Its period plus 15 % sets them, so the first change falls just after the third rising edge of ph0, and each window after a change holds 1 ns and three such periods. At tt the changes fall near 6.4 ns and 15.6 ns. The pump is enabled with no votes, as in FINE between pulses.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_mhz | 246.5 | 263.9 | 253.0 |
-| fmax_mhz | 685.7 | 645.0 | 753.8 |
-| fmid_mhz | 494.2 | 496.9 | 528.5 |
-| recentre_pct_c32 | 0.011 | 0.013 | 0.011 |
-| recentre_pct_c64 | 0.007 | 0.009 | 0.007 |
-| recentre_pct_c96 | 0.006 | 0.006 | 0.006 |
-| fcoarse_lsb_pct | 0.67 | 0.56 | 0.73 |
-| phase_err_ps | 5.7 | 7.6 | 4.2 |
-| clocking_mw | 1.41 | 1.33 | 1.65 |
-| cp_up_ps | 4.8 | 3.9 | 5.1 |
-| cp_dn_ps | 5.3 | 4.9 | 5.6 |
+The phase step of a change is the time of the change less the time at which the line through the settled edges after it reaches the same fractional edge as the line through the edges before it. A pure frequency change therefore reads zero, and a positive step means the ring moved ahead. Edges within 1 ns after a change are left out. If any edge is missing, or a window overlaps a change, the deck names the change and withholds worst_step_ps, so the row fails rather than pass on a stale value. tests/test_ringstep.py runs the deck's own control block on a synthetic ph0 with known steps.
 
-The code range covers 432 to 572 MHz (450 to 550 MHz with 4 % to spare) at every corner, and mid-code stays within 6 % of 500 MHz. At tt, 500 MHz lies near code (65, 44), interpolated from the fine step of 0.21 MHz at mid-code.
+| Figure | Change |
+|---|---|
+| step_recentre_63_64_ps | (63, 57) to (64, 41), recentring up across the 63/64 segment boundary |
+| step_fine_41_40_ps | (64, 41) to (64, 40), a fine step of one |
+| step_recentre_64_63_ps | (64, 7) to (63, 23), recentring down across the same boundary |
+| step_carry_23_24_ps | (63, 23) to (63, 24), the carry from fine bits 0 to 2 into bit 3 |
+| step_recentre_47_48_ps | (47, 57) to (48, 41), recentring up across the 47/48 boundary |
+| step_recentre_48_47_ps | (48, 7) to (47, 23), recentring down across it |
+| step_carry_31_32_ps | (65, 31) to (65, 32), the largest fine carry |
+| step_carry_32_31_ps | (65, 32) to (65, 31), and back |
+| worst_step_ps | largest magnitude of the above |
 
-## Open points
+The project's row holds worst_step_ps to 40 ps (0.1 UI) at every corner. 500 MHz lies near (65, 44) at tt, (65, 34) at ss and (57, 25) at ff, so the 63/64 boundary is the nearest one at tt and ss, and the 47/48 and 63/64 boundaries bracket ff.
 
-- The pump step is measured with a 400 ps pulse. Scaled to the slice's measured UP/DN widths (215 to 300 ps at ss), one vote moves the phase by only 2.1 to 3.7 ps at ss, below the 4 ps that the loop plan needs. The UP unit is also about 20 % weaker than the DN unit at ss. Because the detector's widths at ss and ff differ by a factor of two, a larger unit alone cannot hold 4 to 8 ps at both corners.
-- The phase buffers' edges are too slow (clocking-clkbuf-edges.md).
-- No mismatch run has been made, so phase spacing and carry error are nominal figures only.
+RESULTS_PLACEHOLDER
