@@ -78,6 +78,9 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS
+# A comma inside a $(call) argument is written $(comma).
+comma := ,
+
 # $(call record,NAME,COMMAND) runs a signoff command, writes what it printed and its table to doc/runs/NAME.txt,
 # failures too, and keeps its exit status.
 define record

@@ -10,12 +10,15 @@ from benches import detector_post, measure, ngspice  # noqa: E402
 from benches.ngspice import BenchError  # noqa: E402
 
 RING_TARGET_HZ = 500e6
-JOBS = 3                    # ngspice runs of one bench at once
+JOBS = 8                    # ngspice runs of one bench at once, every first block run side by side
 
 # CTLE STEP
 STEP_AT = 7e-9              # transmitter edge, as in ctle_step.sp
 KICKBACK_FROM = 1e-9        # the samplers' kickback alone, whole clock periods from here to STEP_AT
 KICKBACK_PERIOD = 2e-9      # one ring cycle at 500 MHz, the samplers' clock
+KICKBACK_LAST = 4           # clock periods at the end of the run that give the kickback after the step
+SMOOTH_AFTER = 1.5e-9       # past the step's mid crossing, where the one-period average takes over
+SMOOTH_FADE = 1e-9
 TAIL_START = 10e-9          # after the step, where the slow pole is alone
 TAIL_SETTLED = 1e-4         # of the swing, where the extended tail stops
 TAIL_LONGEST = 400e-9
@@ -96,14 +99,48 @@ def extended_tail(time, step, level, step_at, final=None, start=TAIL_START, sett
     return np.concatenate((time, extra)), np.concatenate((step, continued)), float(tau)
 
 
+def kickback_removed(time, values, step_at=STEP_AT, period=KICKBACK_PERIOD):
+    """The step with the samplers' kickback taken out.
+
+    The kickback follows the sampler clocks, never the data, so a model that adds up step responses must not
+    carry it. Around the transition the ripple is taken from the clock periods before the step and at the end of
+    the run (its line taken out), blended by how far the step has gone. From SMOOTH_AFTER past the mid crossing
+    the step is the average over one clock period, which removes every harmonic of the ripple while the response
+    left there is slow; the run is cut half a period short so that every average is whole.
+
+    Returns time, step, the level before it, and the ripple's peak to peak before and after the step (V)."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    before, level = kickback_ripple(time, values, KICKBACK_FROM, step_at, period)
+    window = time >= time[-1] - KICKBACK_LAST * period
+    drift = np.polyval(np.polyfit(time[window], values[window], 1), time)
+    after, _ = kickback_ripple(time, values - drift, time[-1] - KICKBACK_LAST * period, time[-1] + period / 2,
+                               period)
+    final = float(np.mean(values[window]))
+    if not final - level > 0:
+        raise BenchError(f"the CTLE step does not rise: {level * 1e3:.1f} mV before, {final * 1e3:.1f} mV after")
+    share = np.clip((values - before - level) / (final - level), 0.0, 1.0)
+    near = values - before - (after - before) * share
+
+    middle = (level + final) / 2
+    crossed = np.flatnonzero((time > step_at) & (near >= middle))
+    if not crossed.size:
+        raise BenchError("the CTLE step never reaches its mid level")
+    samples = int(round(period / (time[1] - time[0])))
+    averaged = np.convolve(values, np.ones(samples) / samples, mode="same")
+    keep = time <= time[-1] - period / 2
+    fade = np.clip((time - time[crossed[0]] - SMOOTH_AFTER) / SMOOTH_FADE, 0.0, 1.0)
+    step = near * (1 - fade) + averaged * fade
+    return time[keep], step[keep], level, float(np.ptp(before)), float(np.ptp(after))
+
+
 def ctle_step_result(folder):
     time, vectors = read(Path(folder) / "ctle_step" / "ctle_step.txt", ["step"])
-    ripple, level = kickback_ripple(time, vectors["step"], KICKBACK_FROM, STEP_AT)
-    extended_time, extended, tau = extended_tail(time, vectors["step"] - ripple, level, STEP_AT)
+    time, step, level, before, after = kickback_removed(time, vectors["step"])
+    extended_time, extended, tau = extended_tail(time, step, level, STEP_AT)
     response = {"dt_s": float(time[1] - time[0]), "t0_s": STEP_AT - float(time[0]),
                 "volts": [round(float(value), 7) for value in extended]}
     return response, {"ctle_tail_tau_ns": tau * 1e9, "ctle_level_mv": level * 1e3,
-                      "ctle_kickback_mv_pp": float(np.ptp(ripple)) * 1e3,
+                      "ctle_kickback_mv_pp": before * 1e3, "ctle_kickback_after_mv_pp": after * 1e3,
                       "ctle_step_run_ns": float(time[-1] - STEP_AT) * 1e9}
 
 
@@ -126,14 +163,24 @@ def detector_result(folder):
 
 # CURRENT DAC
 
-def dac_run(settings):
-    return "dac_sweep", ngspice.deck_from_file(settings, "dac_sweep.sp"), {}
+DAC_SWEEPS = [("dac_coarse_low", "coarse", 0, 63), ("dac_coarse_high", "coarse", 64, 127), ("dac_fine", "fine", 0, 63)]
+
+
+def dac_runs(settings):
+    """The DAC sweeps, split into runs that can go side by side."""
+    text = ngspice.deck_from_file(settings, "dac_sweep.sp")
+    return [(folder, text, {"dac_sweep.param": f".param sweep_coarse={int(kind == 'coarse')} first_code={first} "
+                                               f"last_code={last}\n"})
+            for folder, kind, first, last in DAC_SWEEPS]
 
 
 def dac_result(folder):
     tables = {}
     for name, count in (("coarse", 128), ("fine", 64)):
-        codes, vectors = read(Path(folder) / "dac_sweep" / f"dac_{name}.txt", [f"{name}_ua"])
+        parts = [read(Path(folder) / run / f"dac_{kind}.txt", [f"{kind}_ua"])
+                 for run, kind, _, _ in DAC_SWEEPS if kind == name]
+        codes = np.concatenate([part[0] for part in parts])
+        vectors = {f"{name}_ua": np.concatenate([part[1][f"{name}_ua"] for part in parts])}
         if codes.size != count or np.any(np.abs(codes - np.arange(count)) > 1e-6):
             raise BenchError(f"the DAC sweep holds {codes.size} {name} codes, not 0 to {count - 1}")
         tables[name] = [round(float(value) * 1e-6, 12) for value in vectors[f"{name}_ua"]]
@@ -196,12 +243,11 @@ def code_near(table, points, target=RING_TARGET_HZ):
 def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS):
     """Every block measurement of the model at the corner, and the fit made from them (a dict for BlockFit)."""
     vdd = settings["vdd"]
-    first = [dac_run(settings), *(ring_point_run(settings, code) for code in SPREAD_CODES),
-             ctle_step_run(settings, common_mode), detector_run(settings)]
+    rings = [ring_point_run(settings, code) for code in SPREAD_CODES]
+    first = [*dac_runs(settings), *rings, ctle_step_run(settings, common_mode), detector_run(settings)]
     ngspice.run_all(folder, first, jobs)
     table = dac_result(folder)
-    points = [(code, ring_point_result(folder, name, vdd)["hz"]) for code, (name, _, _) in
-              zip(SPREAD_CODES, first[1:1 + len(SPREAD_CODES)])]
+    points = [(code, ring_point_result(folder, name, vdd)["hz"]) for code, (name, _, _) in zip(SPREAD_CODES, rings)]
 
     lock_code = code_near(table, points)
     name, text, files = ring_point_run(settings, lock_code, pump=True)

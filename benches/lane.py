@@ -20,13 +20,13 @@ UI = stimulus.UI
 RING_TARGET_HZ = 500e6
 WORD_PERIOD = 4e-9
 PRBS_PERIODS = 3
-RING_START = 2e-9
+RING_START = 2.2e-9         # near where the loop settles against the data at tt; from 2 ns it pulled in 200 ps over five words
 DATA_START = 1e-9
 # The print step also caps ngspice's internal step. 20 ps moved the ring period by 0.08 % against 5 ps,
 # at 40 % of the run time.
 TRAN_STEP = 20e-12
 HOLD_WINDOW_WORDS = 16      # phase held when every window of this many words spans less than HOLD_SPAN
-HOLD_SPAN = 60e-12
+HOLD_SPAN = 100e-12          # a quarter UI: the limit cycle spans up to 61 ps of 16 words at tt, pull-in moves 40 ps a word
 RESIDUAL_OF_HOLD = 1 / 3    # the handed codes' ring error must stay within this share of the hold range
 
 CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp", "tatrec_idac",
@@ -128,8 +128,7 @@ def lane_deck(settings, code, bits, common_mode):
                       ".end", ""])
 
 
-def lane_run(settings, folder, code, bits, common_mode):
-    ngspice.run(folder, "lane", lane_deck(settings, code, bits, common_mode))
+def lane_result(folder):
     names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
     names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", "charge"]
     return measure.read_wrdata(Path(folder) / "lane" / "lane.txt", names)
@@ -265,19 +264,19 @@ def main(mode):
     if mode == "model":
         return 0
 
-    # RING AT THE HANDED CODES
+    # RING AT THE HANDED CODES, BESIDE THE PRBS7 RUN THROUGH CHANNEL AND LANE
     code = (trained["code"][0] + settings["code_offset"], trained["code"][1])
-    name, text, files = blocks.ring_point_run(settings, code)
-    ngspice.run_all(folder, [(name, text, files)])
-    ring_hz = blocks.ring_point_result(folder, name, settings["vdd"])["hz"]
+    bits = stimulus.prbs7(PRBS_PERIODS * 127)
+    ring = blocks.ring_point_run(settings, code)
+    lane = ("lane", lane_deck(settings, code, bits, settings["common_mode"]), {})
+    ngspice.run_all(folder, [ring, lane], jobs=2)
+    ring_hz = blocks.ring_point_result(folder, ring[0], settings["vdd"])["hz"]
     ring_error = ring_hz / RING_TARGET_HZ - 1
     hold = loop["hold_fast_pct"] / 100 if ring_error > 0 else loop["hold_slow_pct"] / 100
     print_figures({"lane_coarse": code[0], "lane_fine": code[1], "ring_error_pct": ring_error * 100,
                    "ring_error_of_hold": abs(ring_error) / hold})
 
-    # PRBS7 THROUGH CHANNEL AND LANE
-    bits = stimulus.prbs7(PRBS_PERIODS * 127)
-    time, vectors = lane_run(settings, folder, code, bits, settings["common_mode"])
+    time, vectors = lane_result(folder)
     results = analyse(settings, time, vectors, bits)
     eye, _, _ = model_eye(fit, time, bits, results["first_bit"], results["bits"])
     results["model_eye_mv"] = eye * 1e3

@@ -7,7 +7,7 @@ LANE_RUNS := build/lane-runs
 .PHONY: lane-common-mode lane-mismatch-ss lane-code-offset
 
 lane-common-mode: netlist
-	$(call record,lane_common_mode,signoff sim signoff/tatrec.toml lane --corner tt,ss,ff --at vcm=0.7,0.9 -j 2 --out $(LANE_RUNS)/common_mode)
+	$(call record,lane_common_mode,signoff sim signoff/tatrec.toml lane --corner tt$(comma)ss$(comma)ff --at vcm=0.7$(comma)0.9 -j 2 --out $(LANE_RUNS)/common_mode)
 
 # Each deck of the bench draws its own mismatch, so the ring at the handed codes is not the lane's own ring.
 lane-mismatch-ss: netlist

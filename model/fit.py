@@ -144,8 +144,9 @@ class BlockFit:
         return cls(
             corner=data["corner"],
             ring_points=_ring_points(data["ring_points"]),
-            pump_up_frac=_number(data["pump_up_frac"], "pump_up_frac", 0, 0.2),
-            pump_dn_frac=_number(data["pump_dn_frac"], "pump_dn_frac", 0, 0.2),
+            # signed, so that a pump wired backwards reaches the loop model instead of being refused
+            pump_up_frac=_number(data["pump_up_frac"], "pump_up_frac", -0.2, 0.2),
+            pump_dn_frac=_number(data["pump_dn_frac"], "pump_dn_frac", -0.2, 0.2),
             pulse_width_s=_pulse_widths(data["pulse_width_s"]),
             detector_delay_s=_number(data["detector_delay_s"], "detector_delay_s", 0, 2e-9),
             step_response=_step_response(data["step_response"]),

@@ -51,6 +51,10 @@ xring coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 
 + up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 + clk_word vdd_clocking vdd 0 ring_fixture
 
+* The steered DAC's operating point can fail to converge at some codes (every gmin and source step fails), so
+* every node gets 1 Tohm to ground, far below any current that the ring or DAC draws.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

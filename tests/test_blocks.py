@@ -32,6 +32,34 @@ def test_kickback_ripple_needs_whole_periods():
         blocks.kickback_ripple(time, np.zeros_like(time), 1e-9, 7e-9, period=2.005e-9)
 
 
+def smooth_step(time, crossing, low=-0.2, high=0.16, rise=60e-12, tau=18e-9):
+    """A tanh edge at crossing whose last fifth settles by one slow pole."""
+    edge = 0.5 * (1 + np.tanh((time - crossing) / rise))
+    late = np.clip(time - crossing, 0, None)
+    return low + (high - low) * edge * (1 - 0.2 * np.exp(-late / tau))
+
+
+def test_level_dependent_kickback_is_taken_out():
+    time = np.arange(0, 27e-9 + STEP / 2, STEP)
+    crossing = blocks.STEP_AT + 2.2e-9
+    step = smooth_step(time, crossing)
+    share = (step - step[0]) / (0.16 - step[0])
+    spikes = np.exp(-((time % PERIOD) - 0.3e-9) ** 2 / (2 * (20e-12) ** 2))
+    ripple = (0.017 - 0.03 * share) * spikes
+    cut, found, level, before, after = blocks.kickback_removed(time, step + ripple)
+    assert level == pytest.approx(step[0] + ripple[:600].mean(), abs=1e-4)
+    assert before == pytest.approx(0.017, rel=0.01)
+    assert cut[-1] == pytest.approx(time[-1] - PERIOD / 2, abs=STEP)
+    # the ripple's mean stays, since it shifts the samplers' input as well
+    truth = smooth_step(cut, crossing)
+    late = cut > crossing + blocks.SMOOTH_AFTER + blocks.SMOOTH_FADE
+    kept = (0.017 - 0.03 * share[:cut.size]) * spikes[:400].mean()
+    assert np.abs(found - truth - kept)[late].max() < 1e-4
+    assert np.abs(np.diff(found[late])).max() < 0.05e-3
+    near = (cut > crossing - 1e-9) & (cut < crossing + 1e-9)
+    assert np.abs(found - truth)[near].max() < 3e-3
+
+
 def test_tail_is_extended_by_its_pole():
     time = np.arange(0, 27e-9 + STEP / 2, STEP)
     step = clean_step(time, blocks.STEP_AT, tau=8e-9)
@@ -109,10 +137,21 @@ def test_code_near_the_target():
     assert wanted == (70, 40)
 
 
+def write_dac_sweeps(folder, coarse_count):
+    for run, name, first, last in (("dac_coarse_low", "coarse", 0, 63), ("dac_coarse_high", "coarse", 64, coarse_count - 1),
+                                   ("dac_fine", "fine", 0, 63)):
+        (folder / run).mkdir()
+        (folder / run / f"dac_{name}.txt").write_text(
+            f"v-sweep {name}_ua\n" + "\n".join(f"{k} {k}" for k in range(first, last + 1)))
+
+
+def test_dac_table_reads_both_sweeps(tmp_path):
+    write_dac_sweeps(tmp_path, 128)
+    table = blocks.dac_result(tmp_path)
+    assert table["coarse"][127] == pytest.approx(127e-6) and table["fine"][63] == pytest.approx(63e-6)
+
+
 def test_dac_table_garbled_fails(tmp_path):
-    folder = tmp_path / "dac_sweep"
-    folder.mkdir()
-    (folder / "dac_coarse.txt").write_text("v-sweep coarse_ua\n" + "\n".join(f"{k} {k}" for k in range(100)))
-    (folder / "dac_fine.txt").write_text("v-sweep fine_ua\n" + "\n".join(f"{k} {k}" for k in range(64)))
+    write_dac_sweeps(tmp_path, 100)
     with pytest.raises(BenchError):
         blocks.dac_result(tmp_path)

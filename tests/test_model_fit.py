@@ -68,7 +68,7 @@ def test_optional_fields_default():
 
 GARBLED = [
     ("pump_up_frac", "0.012"),
-    ("pump_dn_frac", -0.01),
+    ("pump_dn_frac", -0.3),
     ("pump_up_frac", True),
     ("detector_delay_s", 599),
     ("corner", ""),

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -91,6 +92,20 @@ def test_two_percent_off_slips(offset):
     run(link, 200, code)
     assert link.slips > 5
     assert link.bit_errors > 0
+
+
+def test_backward_pump_samples_the_crossings():
+    # UP and DN units swapped: each vote pushes the clock away from the crossing it saw, so the loop settles with
+    # the edge samplers mid-bit and the data samplers near the crossings.
+    fit = BlockFit.from_json("tests/cases/provisional_fit_tt.json")
+    backward = dataclasses.replace(fit, pump_up_frac=-fit.pump_dn_frac, pump_dn_frac=-fit.pump_up_frac)
+    code = (66, 28)
+    link = Link(backward, Transmitter("prbs7", ppm=ppm_for_offset(Link(fit, Transmitter()).ring.hz(*code), 0.002)))
+    run(link, SETTLE_WORDS, code)
+    link.reset_counts()
+    run(link, HOLD_WORDS, code)
+    assert abs(link.phase_error_s) > UI / 4
+    assert link.bit_errors > 0.05 * link.bits_checked
 
 
 def test_vote_acts_after_the_detector_delay():

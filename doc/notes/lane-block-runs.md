@@ -1,12 +1,12 @@
 # Model bench block runs
 
 The model and lane benches (benches/lane.py) measure the blocks at their corner before the model is fitted. Every
-run is a plain deck in spice/ that the bench heads with the corner's models and cells and runs in a folder of its own,
-three at a time.
+run is a plain deck in spice/ that the bench heads with the corner's models and cells and runs in a folder of its own.
+The seven first runs go side by side, and the pump run at the code nearest 500 MHz follows them.
 
 | Deck | What it gives the fit |
 |---|---|
-| dac_sweep.sp | DAC output current into the held ring at every coarse code (fine 32) and every fine code (coarse 64) |
+| dac_sweep.sp | DAC output current into the held ring at every coarse code (fine 32) and every fine code (coarse 64), as two runs |
 | ring_point.sp | loaded ring frequency at coarse 32, 64 and 96 (fine 32) and at the code nearest 500 MHz, where one pump unit is then held on UP and DN in turn |
 | ctle_step.sp | differential CTLE output for a transmitter step through channel, pads and termination, loaded by the five clocked slices |
 | detector_pulse.sp | UP/DN widths at 200 mV and 20 mV and the edge clock to UP/DN delay at 20 mV, one slice with its neighbour |
@@ -30,8 +30,12 @@ A DAC fault that no single ring point would show, such as a miswired bit, still 
   two rising edges of ph0 fell in that window, so the run failed. The window now starts at the second rising edge,
   the runs last 10.6 ns and the outer points moved to coarse 32 and 96.
 - The clocked slices kick the CTLE output by about 20 mV pp at tt every ring cycle. Taken into the step response, that
-  ripple would add up over every transition of a pattern. The step now comes after three clock periods, whose average
-  is taken out of the whole run as the kickback.
+  ripple would add up over every transition of a pattern. The step comes after three clock periods, whose average
+  was first taken out of the whole run as the kickback. The ripple changes after the step, though, and what was left
+  cost a bit error in the model (model-kickback-in-step.md), so the step is now also averaged over one clock period
+  from 1.5 ns past its crossing.
+- With the steered DAC of the code-step fix the dc sweep grew from 57 s to about 6.5 minutes at ss under a full
+  machine, the longest of the first runs. The coarse and fine sweeps now run as two decks side by side.
 - The CTLE step response is still rising 20 ns after the step (a pole near 17 ns at tt, from the degeneration
   network). The model's sums need the whole tail, so the part past the run is continued by that pole, fitted on the
   last 10 ns, to the level the symmetric front end settles at. The fit's source says so.

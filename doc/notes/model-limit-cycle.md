@@ -22,3 +22,13 @@ The swing scales with the phase step per vote and not with the loop delay, and i
 ## Fix
 
 None in the model. The step at ff comes from the pump fraction and the widest UP/DN pulses of the three corners, while the step at ss is already below the plan's 4 ps (cp_step_ss). A smaller pump unit would take ss further down, which is the spread that doc/notes/clocking-design.md lists among its open points. The limit cycle stays open at 39.5 ps (ff, provisional fit) and must be rerun with the fits that the model bench measures, since the pattern's crossing spread depends on the real step response.
+
+## On the measured fits
+
+With the fits that `make fits` measured on the schematic (record doc/runs/model_fits.txt), the same command with the
+measured offset sigmas (`--ctle-sigma-mv 2.52 --sampler-sigma-mv 5.70`) gives 44.7, 23.9 and 55.4 ps pp at tt, ss and
+ff. The pump steps are larger than the provisional ones (5.9 ps at tt and 8.2 ps at ff for a 20 mV vote), and the
+measured step response spreads the pattern's crossings more than the first-order shape did. The eye width still
+leaves 239 ps or more for the 200 ps that the samplers need at every corner once all allowances are taken, so the
+miss costs margin, not bits. The allowance stays open as model_limit_cycle until the pump step's spread over the
+corners is narrowed.
