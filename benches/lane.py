@@ -19,9 +19,10 @@ from model.pulse import PulseResponse, eye_error_pct  # noqa: E402
 UI = stimulus.UI
 RING_TARGET_HZ = 500e6
 WORD_PERIOD = 4e-9
-PRBS_PERIODS = 3
+PRBS_PERIODS = 2
 RING_START = 2.2e-9         # near where the loop settles against the data at tt; from 2 ns it pulled in 200 ps over five words
 DATA_START = 1e-9
+DATA_ARRIVAL = 20e-9        # words before this after DATA_START still hold the idle line (about 6 ns at tt)
 # The print step also caps ngspice's internal step. 20 ps moved the ring period by 0.08 % against 5 ps,
 # at 40 % of the run time.
 TRAN_STEP = 20e-12
@@ -145,6 +146,7 @@ def analyse(settings, time, vectors, bits):
     held = measure.phase_hold_start(measure.phase_errors(word_edges, WORD_PERIOD), HOLD_WINDOW_WORDS, HOLD_SPAN)
     if held is None:
         raise BenchError("the recovered clock never holds its phase against the transmitter")
+    held = max(held, int(np.searchsorted(word_edges, DATA_START + DATA_ARRIVAL)))
 
     sample_times = word_edges + WORD_PERIOD / 2
     words = [measure.digitise(time, vectors[f"data{k}"], sample_times, vdd) for k in range(10)]

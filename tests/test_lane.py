@@ -63,7 +63,7 @@ def synthetic_lane(bits, locked_from_word=10, flip=None, drift=25e-12):
 
 @pytest.fixture(scope="module")
 def bits():
-    return stimulus.prbs7(lane.PRBS_PERIODS * 127)
+    return stimulus.prbs7(3 * 127)
 
 
 def test_clean_lane_has_no_errors(bits):
@@ -71,8 +71,9 @@ def test_clean_lane_has_no_errors(bits):
     results = lane.analyse({"vdd": VDD}, time, vectors, bits)
     assert results["errors"] == 0
     assert results["bits"] >= 127
-    # from word 8 every window of 16 words spans at most 50 ps, under the 60 ps bound, and from word 7 75 ps
-    assert results["hold_word"] == 8
+    # the clock drifts 25 ps a word up to word 10, so from word 7 every window of 16 words spans at most 75 ps,
+    # under the 100 ps bound, and from word 6 exactly 100 ps
+    assert results["hold_word"] == 7
     assert results["energy_pj_bit"] == pytest.approx(-SUPPLY_CURRENT * VDD * lane.UI * 1e12, rel=1e-3)
     assert results["ctle_eye_mv"] == pytest.approx(2 * EYE_AMPLITUDE * 1e3, rel=1e-3)
     assert results["channel_delay_ui"] == EYE_DELAY_UI
@@ -88,8 +89,15 @@ def test_one_flipped_bit_is_one_error(bits):
 def test_later_lock_compares_fewer_bits(bits):
     early = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=10), bits)
     late = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=20), bits)
-    assert late["hold_word"] == 18
+    assert late["hold_word"] == 17
     assert early["bits"] - late["bits"] == 100
+
+
+def test_comparison_waits_for_the_data(bits):
+    # a clock that holds from the first word still compares nothing before the data can have arrived
+    results = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=0), bits)
+    assert results["hold_word"] == 5
+    assert results["errors"] == 0
 
 
 def test_loop_that_never_holds_phase_fails(bits):
