@@ -25,7 +25,7 @@ def main(folder):
     codes.set_ylabel("coarse code")
     fine_axis.set_ylabel("fine code", color="tab:orange")
     codes.axvline(record["lock_time_us"], color="tab:green", lw=0.8)
-    codes.set_title(f"Training from reset, tt, RTL in Icarus around the model (make fits): lock at "
+    codes.set_title(f"Training from reset, tt, RTL in Icarus around the model (make fits)\nlock at "
                     f"{record['lock_time_us']:.2f} us, codes {record['code'][0]}/{record['code'][1]}", fontsize=9)
     codes.grid(True, alpha=0.3)
     states.step(time, [point[1] for point in trace], where="post", color="tab:gray")

@@ -20,8 +20,9 @@ def commit_name():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--short", "xschem", "spice", "benches", "model"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes to the netlists or benches" if changed else "")
+                             capture_output=True, text=True, check=True).stdout.split("\n")
+    paths = sorted(line[3:] for line in changed if line.strip())
+    return head + (f" with uncommitted changes to {', '.join(paths)}" if paths else "")
 
 
 def main(folder, corners):

@@ -1,7 +1,7 @@
 # CLOCK GENERATOR RUNS
-# The ring and code-step benches at the three locked corners, one record each in doc/runs/. About 90 CPU minutes.
-# The ring deck takes about 25 minutes at tt, more than the 20 that signoff/tatrec.toml allows it, so
-# CLOCK_CONFIG=benches/crossed.toml runs the same benches at the same corners with 40.
+# The ring, recentring and code-step benches at the three locked corners, one record each in doc/runs/. The first
+# records were made when the ring deck still held the recentring and pump runs and took 24 to 30 minutes a corner,
+# with CLOCK_CONFIG=benches/crossed.toml, whose limit is 40 minutes.
 
 CLOCK_RUNS := build/runs/clock
 CLOCK_CONFIG ?= signoff/tatrec.toml
@@ -10,4 +10,5 @@ CLOCK_CONFIG ?= signoff/tatrec.toml
 
 clock-corners: netlist
 	$(call record,clock_corners_ring,signoff sim $(CLOCK_CONFIG) ring --corner tt$(comma)ss$(comma)ff -j 3 --out $(CLOCK_RUNS)/ring)
+	$(call record,clock_corners_ringcodes,signoff sim signoff/tatrec.toml ringcodes --corner tt$(comma)ss$(comma)ff -j 3 --out $(CLOCK_RUNS)/ringcodes)
 	$(call record,clock_corners_ringstep,signoff sim $(CLOCK_CONFIG) ringstep --corner tt$(comma)ss$(comma)ff -j 3 --out $(CLOCK_RUNS)/ringstep)

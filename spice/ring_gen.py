@@ -19,6 +19,12 @@ RUNS = [  # name, coarse, fine, tstop ns, first rise, last rise
     ("c64a", 64, 40, 12.5, 2, 6), ("c64b", 65, 24, 12.5, 2, 6),
     ("c96a", 96, 40, 10.5, 2, 6), ("c96b", 97, 24, 10.5, 2, 6),
 ]
+# The CI bench takes the three runs that the specification's rows and the mid-code figures need, and the
+# datasheet bench the recentring steps, the coarse step and the pump.
+RING_RUNS = ("mid", "lo", "hi")
+CODE_RUNS = ("mid", "c32a", "c32b", "c64a", "c64b", "c96a", "c96b")
+TITLES = {"ring": "TATREC ring frequency at the end codes and mid-code, loaded as in the lane",
+          "codes": "TATREC ring recentring steps, coarse step and pump, loaded as in the lane"}
 LABEL = {"lo": "* LOWEST CODE", "hi": "* HIGHEST CODE", "mid": "* MID CODE, PHASE SPACING AND POWER"}
 for c in (32, 64, 96):
     LABEL[f"c{c}a"] = f"* RECENTRING AT COARSE {c}"
@@ -26,10 +32,10 @@ for c in (32, 64, 96):
 BITS = [f"coarse{i}" for i in range(7)] + [f"fine{i}" for i in range(6)]
 
 
-def deck():
+def deck(kind):
     lines = []
     w = lines.append
-    w("TATREC ring frequency over codes, loaded as in the lane")
+    w(TITLES[kind])
     w(f"* {generated_by(SCRIPT, 'deck')}")
     w("")
     w(".include spice/tatrec_clocking.sp")
@@ -105,7 +111,10 @@ def deck():
         w(f"let f_{tag} = {last - first}/(tb_{tag}-ta_{tag})/1e6")
         w(f"set f_{tag} = $&f_{tag}")
 
+    runs = RING_RUNS if kind == "ring" else CODE_RUNS
     for name, c, f, tstop, first, last in RUNS:
+        if name not in runs:
+            continue
         if LABEL[name]:
             w(LABEL[name])
         setcode(c, f)
@@ -143,6 +152,12 @@ def deck():
             w('echo "fmax_mhz = $&f_hi"')
         w("")
 
+    if kind == "ring":
+        w(".endc")
+        w("")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
     w("* PUMP UNIT AT MID CODE")
     setcode(64, 32)
     w("let pulse_at = 5e-9*stretch")
@@ -178,5 +193,6 @@ def deck():
 
 
 if __name__ == "__main__":
-    root = output_root("Writes the ring frequency testbench deck.")
-    write_file(root, "spice/ring.sp", deck())
+    root = output_root("Writes the ring frequency testbench decks.")
+    write_file(root, "spice/ring.sp", deck("ring"))
+    write_file(root, "spice/ring_codes.sp", deck("codes"))

@@ -15,7 +15,7 @@ GENERATORS = {
                                    "xschem/tatrec_retimer_latch.sch", "xschem/tatrec_retimer_latch.sym"],
     "xschem/generate/slice.py": ["xschem/tatrec_slice.sch"],
     "spice/retimer_gen.py": ["spice/retimer.sp"],
-    "spice/ring_gen.py": ["spice/ring.sp"],
+    "spice/ring_gen.py": ["spice/ring.sp", "spice/ring_codes.sp"],
 }
 
 
