@@ -3,8 +3,14 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reading only, in three passes (normal
 operation, limits and mode changes, budgets). Each finding below was fixed in the plan. The table keeps the failing
-case, its severity, the fix and the test or run that covers it. A later review of the plan added the cases at the end.
-Where a part is not built yet, its test is marked so and the part stands in signoff/pending.
+case, its severity, the fix and the test or run that covers it. Two later entries (11 and 12) came from reading the
+plan's loops against the first lane's measurements and from runs at the review of that lane, and a second review of
+the plan added the cases at the end. Where a part is not built yet, its test is marked so and the part stands in
+signoff/pending.
+
+"CI run" below means `signoff run signoff/tatrec.toml` as `.ci/run` runs it on a clean clone (schematic netlists),
+"make fits" the recorded model bench at tt, ss and ff (doc/runs/model_fits.txt), and "logic bench" the cocotb bench
+tb/logic.py on the fits that make fits wrote to tests/cases/.
 
 Findings of the plan review
 ---------------------------
@@ -24,70 +30,108 @@ Findings of the plan review
      - serious
      - t_cq at most 200 ps at 20 mV at ss, CP units mirrored from the DAC reference, a phase step of 4 to 8 ps a
        vote at every corner, and the model fed with measured pulse widths.
-     - The detector deck prints the UP/DN pulse width at 20 mV and at full swing at every corner. At ss the 20 mV
-       pulse is 170 ps (schematic, detector bench of the CI run), short of the plan's 300 ps, and stands on the open list. The model's hold range and pull-in
-       per corner: not built yet.
+     - The detector deck prints the UP/DN pulse width at 20 mV and at full swing at every corner (CI run). The
+       model bench prints the phase step per vote from the measured width and pump, the hold range and the pull-in
+       bits per corner (make fits). The step per vote is 6.1, 3.8 and 8.1 ps (UP) at tt, ss and ff, outside 4 to 8 ps
+       at ss and ff, so the lane holds by the other route: the model shows a hold range of 0.56 % at ss, which
+       covers the handed code's residual and 300 ppm, and the lane bench prints the residual as a share of that
+       range at every corner (row lane_code_residual). The step stands on the open list as cp_step.
    * - 2
      - Codes found on a model that knows the ring only at its end codes miss the transistor ring by 0.5 to 3.4 %,
        beyond the hold range, so the lane slips cycles.
      - serious
      - The ring is characterised by a sweep of coarse and fine codes, loaded as in the lane, and the lane bench checks
        the loaded ring at its codes before the PRBS run.
-     - The lane bench prints ring_error_pct at every corner. Until the model exists the codes come from the sweep
-       itself. The recorded case with the coarse code one LSB off: not built yet.
+     - The lane bench simulates the loaded ring at the codes that the controller found on the model and prints
+       ring_error_pct and ring_error_of_hold at every corner (CI run, row lane_code_residual). The recorded case
+       with the coarse code one LSB off is `make lane-code-offset` (doc/runs/lane_code_offset.txt).
    * - 3
      - A recentre that moves the fine code to mid-code while the coarse code steps by one leaves a frequency step of
        0.23 to 0.55 % against the loop.
      - serious
      - Coarse unit exactly 16 fine units from one mirror, and a recentre moves coarse by one and fine by 16 the other
        way in one update.
-     - The ring deck prints the recentring step at three coarse codes per corner. The model drift run and the logic
-       case: not built yet.
+     - The ring deck prints the recentring step at three coarse codes per corner (CI run). The logic bench case
+       recentre_every_code drifts the model ring so that the controller recentres up through every coarse code and
+       down once, with the code step of the ring_code_step row's limit, and requires no slip and no lock loss;
+       recentre_limits checks the code pair at both fine limits. The model drift run at ss is not built; the logic
+       case drifts the tt fit.
    * - 4
      - With no edges the search ends at code 0 or 127 and lock rises on an idle line, and a search left 10 % off is
        qualified too.
      - serious
      - WAIT state, search only with the pattern present, retries counted only with the pattern present, lock on
        positive evidence, idle test in FINE and LOCKED.
-     - Logic cases on the model: not built yet.
+     - Logic bench cases idle_line and idle_line_offsets (an idle line never starts a search), pattern_gap_coarse,
+       pattern_gap_timeout and pattern_gap_fine (the pattern removed mid-search and restored), lock_loss_retrain,
+       fail_unreachable (a ring that cannot reach 500 MHz ends in FAIL after four retries, lock never high) and
+       fail_search.
    * - 5
      - A position-slip measure aliases below 33 % slow and locks on the 2:1 harmonic.
      - serious
      - Count data samples between rising edges of the training pattern and step on the sign of the summed count
        minus 10.
-     - Unit tests of the count, and model and logic runs from eight pattern phases: not built yet. The ring deck
-       measures the mid-code frequency at every corner.
+     - Unit tests of the count (tests/test_rtl_units.py) and logic bench cases ring_slow_30, ring_fast_30 and
+       ring_harmonic, each locking within one coarse LSB of 500 MHz. The ring deck measures the mid-code frequency
+       at every corner (CI run).
    * - 6
      - At the slow corner a 60 mVppd eye less 3 sigma of sampler and CTLE offset leaves 6 mV to resolve.
      - serious
      - Eye target of 110 mVppd at ss in the plan, CTLE offset budget of 4 mV sigma, sampler designed for 6 mV sigma,
        t_cq qualified at 6 mV.
-     - The sampler deck prints t_cq at 20 mV and at 6 mV. It was run nominally on the schematic at tt, ss and ff
-       (384 ps at 6 mV at ss, over the 300 ps budget and on the open list), and signoff runs it at tt with 30 mismatch samples. The CTLE
-       mismatch deck and the lane with mismatch at ss: not built yet.
+     - The sampler deck prints t_cq at 20 mV and at 6 mV (CI run, tt with 30 mismatch samples). The CTLE offset
+       bench (ctle_offset.sp, row ctle_offset, 30 samples at tt, ss and ff in the CI run) and the lane at ss with
+       fixed-seed mismatch (`make lane-mismatch-ss`, doc/runs/lane_mismatch_ss.txt). t_cq at ss is still over the
+       plan's 200 and 300 ps and stands on the open list.
    * - 7
      - The controller's clock comes from the ring, which stops in reset, so synchronous resets never act.
      - moderate
      - ring_en follows rst_n through no flop, asynchronous resets with synchronised release.
-     - Icarus reset test and a cocotb relock case: not built yet.
+     - The logic bench's Icarus reset test (tb/reset_tb.sv) holds clk_word stopped while rst_n is low and counts
+       unknown outputs (row logic_reset), and the case reset_in_locked asserts rst_n in LOCKED and relocks.
    * - 8
      - Fine lock from a one-LSB coarse residual takes 4.2 us at ss, beyond a 3 us time-out.
      - moderate
      - Fine code preset from the last search count, one step per 4 net votes in FINE, time-out at least twice the
        slow-corner time.
-     - Model lock time at ss with the residual forced, and the logic case: not built yet.
+     - Logic bench cases fine_residual_up_ss and fine_residual_down_ss (one coarse LSB of residual with the ss fit
+       finishes FINE inside its time-out), and lock_time at every corner from the model bench (make fits, CI run).
    * - 9
      - The worst-case eye of peak distortion and the eye of one PRBS7 period differ by 27 to 61 mV with both right.
      - moderate
      - The agreement eye comes from the model's pulse response on the same bits, window and phase search as the lane.
-     - Model unit test and the tt lane run printing both model eyes: not built yet.
+     - Model unit test test_peak_distortion_against_prbs7_eye (a synthetic tailed pulse with a known gap between
+       the two eyes), and the lane bench at every corner printing the model's PRBS7 eye on the lane's bits beside
+       the transistor eye (eye_error_pct, row model_agreement) with the worst-case eye apart.
    * - 10
      - The input common-mode range is never simulated, and one shared retimer capture phase leaves 200 ps.
      - moderate
      - A recorded make target runs the CTLE and lane at 0.7 and 0.9 V, and each sampler output is captured on its
        own phase.
-     - The retimer captures each sampler on its own phase and the lane runs it at every corner. The common-mode make
-       target: not built yet.
+     - The lane runs the retimer with each sampler on its own phase at every corner (CI run). `make
+       ctle-common-mode` (doc/runs/ctle_common_mode.txt) and `make lane-common-mode`
+       (doc/runs/lane_common_mode.txt) run the CTLE and the lane at 0.7 and 0.9 V.
+   * - 11
+     - With one fine step per 4 net votes the integral path is unstable at ss once votes take more than about 3
+       controller cycles to reach the fine DAC, and FINE would time out into FAIL.
+     - serious
+     - One fine step per 8 net votes in FINE and 16 in LOCKED, and at most 32 ns from a vote at the samplers to the
+       fine DAC. The RTL takes 30.5 ns at 500 MHz (doc/controller.md), and the model carries that latency.
+     - Logic bench case fine_phases_ss (the ss fit and its measured pulse width, FINE entered from 8 phases across
+       the UI with residuals of 0 and 2 fine steps either way, each reaching LOCKED with no slip after it) and
+       vote_latency (the delay from a sample to the fine register). The model bench prints the integral gain
+       against the delayed-integrator limit at every corner (make fits).
+   * - 12
+     - A recentring across the coarse DAC's 63/64 segment boundary threw the running clock by 276 ps, because the
+       switched unit drains swung between vdd and the control node and about 500 units switched at once.
+     - serious
+     - Every DAC group steers its current between the control node and a dump node held at the control node's
+       level, behind a static cascode, with switch pairs that never conduct together (doc/notes, "DAC code steps
+       while the ring runs").
+     - The ringstep bench changes the codes while the ring runs and prints the worst phase step (row
+       ring_code_step, at most 40 ps at tt, ss and ff, CI run). The logic case recentre_every_code carries a step
+       of 40 ps at every code change.
+
 
 Cases of the second plan review
 -------------------------------
@@ -106,5 +150,36 @@ Cases of the second plan review
        sample at 1, every word holds transitions, slices 1 and 4 vote against each other, and lock never drops.
      - serious
      - A word also counts as idle when more than three quarters of its samples repeat those five UI earlier, and lock
-       drops after 256 such words. The rule is in the controller's description.
-     - A logic case with mixed sampler offsets: not built yet (the controller is on the open list).
+       drops after 256 such words (doc/controller.md).
+     - Logic bench case dead_line_offsets, with mixed sampler offsets in the model.
+   * - 2
+     - In lock the edge samplers see inputs from 0 to a few mV, where both StrongARM outputs fall together and the
+       valid gates could fire on a decision that does not exist, so the XOR latches could give both UP and DN.
+     - serious
+     - An unresolved sampler gives no vote: the valid gates fire only while a sampler's outputs differ.
+     - The detector deck holds a zero plateau over the edge clock between opposite data, sweeps transitions across
+       the edge clock so that the edge samplers see small inputs of both signs, and adds the hold runs, counting
+       every pulse in detector_glitches and detector_exclusive at every corner (CI run, schematic). The same runs on
+       the extracted slice are not built yet.
+   * - 3
+     - A search left at coarse 127 when the pattern goes away leaves the ring near 750 MHz, where WAIT never sees the
+       training pattern again, so the lane hangs until rst_n.
+     - serious
+     - Every entry to WAIT loads coarse 64 and fine 32 and turns the charge pump and the integral path off.
+     - Logic bench cases pattern_gap_coarse and pattern_gap_timeout (the pattern removed during COARSE and restored
+       relocks).
+   * - 4
+     - The controller clock follows the ring through every trial code, so a flow constrained at 125 and 250 MHz
+       passes paths that fail while the search runs the ring fast.
+     - serious
+     - The logic is held to the ring at 800 MHz (controller clock 5 ns, clk_word 2.5 ns), and its depth is kept to
+       that (doc/controller.md).
+     - The flow rows at those clocks: not built yet (flow on the open list). Yosys synthesis of rtl/ with
+       read_slang infers no latch (doc/controller.md, which gives the command).
+   * - 5
+     - No configuration checks the drawn slice or puts its extracted netlist in the benches, so layout capacitance
+       or an LVS error would go unseen.
+     - serious
+     - A configuration of kind analog for tatrec_slice, and its extracted netlist in the detector, sampler and lane
+       benches.
+     - Not built yet (slice_layout on the open list).

@@ -24,9 +24,13 @@ dynamic XOR latches), a charge pump straight into the ring's control node, a 7-b
 the five-stage current-starved ring, ten phase buffers, the word-clock divider and the retimer. Leaf cells are xschem
 schematics written by the generators in xschem/generate/, and the levels above them are hand-written SPICE in spice/.
 
-The controller, the model, the slice layout and the datasheet are not built yet (see signoff/pending). Until the
-controller and the model exist, the lane bench picks the ring codes for 500 MHz itself, from a sweep of the loaded
-transistor ring at the corner it runs, and holds them fixed while the proportional path tracks the phase.
+The controller (rtl/, SystemVerilog) trains the lane: it searches the coarse code on the training pattern by
+counting data samples between the pattern's rising edges, then runs an integral path on the fine code beside the
+charge pump's proportional path, and watches for lock loss (doc/controller.md). The Python model (model/) fits the
+channel and CTLE pulse response, the ring's tuning, the pump and the detector from block simulations of the
+transistor lane at each corner (doc/model.md). The controller is trained on that model, and the transistor lane
+runs at the codes that it found. The slice layout, the controller's standard-cell flow and the datasheet are not
+built yet (see signoff/pending).
 
 ## Results
 
@@ -68,53 +72,73 @@ loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice ac of the generat
 at tt is doc/plots/ctle_eye_tt.png, drawn by benches/plot_eye.py from a tt lane run of the same netlists (a
 `signoff run` on this tree that gave the same figures).
 
-## Lane bench
+## Model, lane and logic benches
 
-The lane bench (benches/lane.py) runs at each corner on the schematic netlists that signoff hands it, and checks first
-that every leaf cell is there and that cells and upper levels hold nothing but kit devices, instances and wire
-estimates.
+One script, benches/lane.py, is the model bench and the lane bench. Both run at each corner on the schematic
+netlists that signoff hands them, and check first that every leaf cell is there and that cells and upper levels hold
+nothing but kit devices, instances and wire estimates.
 
-- It measures the loaded ring (the whole lane, idle, with the charge pump off) at coarse codes 32, 64 and 96, then
-  brackets 500 MHz with pairs of codes, each from its own operating point, and prints the chosen code's error as
-  ring_error_pct.
-- It then runs the whole lane behind the channel model and the bench driver (600 mVppd into 100 ohm from 100 ohm,
-  60 ps edges, 0.8 V common mode) for five PRBS7 periods (635 bits) at boost 3 with the proportional path on.
-- Bits are compared from the first 4 ns word after which the UP and DN counts stay balanced (every window of eight
-  words has no more than half its votes plus two in excess), searching the latency. An alignment that does not stand
-  clear of the others counts every bit as an error.
-- ctle_eye_mv is the inner eye height of the CTLE output over the compared bits, on the transmitter's UI grid, at the
-  best of 40 phases and the best whole-UI delay.
+- As the model bench it measures the blocks at its corner: the CTLE's step response behind the channel with the
+  slices clocked (sampler kickback taken out), the loaded ring at coarse 32, 64 and 96 and at the code nearest
+  500 MHz with one pump unit held up and down, the DAC's current at every coarse code (fine 32) and every fine code (coarse 64), and the detector's
+  UP/DN pulse width against input amplitude. It fits the model, runs the controller's RTL in Icarus through cocotb
+  around the loop model from reset on the training pattern, holds 2000 words of PRBS7, and prints lock_time_us, the
+  codes (the most common pair over the last 1000 words) and jtol_uipp (1 MHz sinusoidal jitter with the transmitter
+  300 ppm fast and 2 ps rms random jitter, no sampler noise).
+- As the lane bench it goes on with those codes. It simulates the loaded ring at them and prints ring_error_pct and
+  ring_error_of_hold (the error as a share of the model's hold range), then runs the whole lane behind the channel
+  model and the bench driver (600 mVppd into 100 ohm from 100 ohm, 60 ps edges, 0.8 V common mode) for two PRBS7
+  periods (254 bits) at boost 3 with the proportional path on.
+- Bits are compared from the first word after which the loop holds its phase (every window of 16 words spans less
+  than 100 ps of word-clock phase) and no earlier than 20 ns after the data starts, searching the latency. An
+  alignment that does not stand clear of the others counts every bit as an error. The ring starts near the phase
+  at which the loop settles, so the comparison starts within a few words; the pull-in from any phase is the model's.
+- ctle_eye_mv is the inner eye height of the CTLE output over the compared bits, at the best of 40 phases and the
+  best whole-UI delay. model_eye_mv is the same measure of the model's waveform on the same bits, and eye_error_pct
+  compares the two.
 - energy_pj_bit is the energy drawn from the lane's supply over the compared bits, from termination to retimer with
   the phase buffers included, divided by the bits compared.
 
 ngspice's devices are silent in transient, so these runs prove no error rate: they show the lane's bits over the
 count printed.
 
+The logic bench, tb/logic.py, builds rtl/ in Icarus, runs the reset test (tb/reset_tb.sv, rst_n asserted with the
+word clock stopped, every output checked for unknowns) and then the cocotb cases of tb/cases.py around the model on
+the fits in tests/cases/, and prints failures, cases and unknown_outputs. A case that fails stays in and counts.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`), besides ngspice, xschem, make
-and Python 3. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the
-verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`), besides ngspice, xschem, Icarus
+Verilog, make and Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest, cocotb). Only a
+run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Use
 
-Run the lane at the typical corner:
+| Command | What it runs |
+|---|---|
+| `make lane`, `make model` | the lane or model bench at tt |
+| `make logic` | the logic bench |
+| `make check` | pytest, then `signoff run signoff/tatrec.toml`, then the open list |
+| `make schematics` | the generators of the leaf cells and generated decks |
+| `make fits` | the model bench at tt, ss and ff, whose fits become tests/cases/fit_CORNER.json |
+| `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
+| `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
+| `make crossed` | the block benches at the crossed corners of benches/crossed.toml |
 
-    make lane
-
-Run the tests (pytest, then `signoff run` on every configuration in signoff/, then the open list):
-
-    make check
-
-`.ci/run` installs what these use and runs `make check`.
+The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
+and runs it.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells |
+| xschem/ | leaf cells, and their generators in xschem/generate/ |
 | spice/ | upper levels, channel model and its generator, bench decks |
-| benches/ | lane bench, stimulus, measurement code, plots |
+| rtl/ | the controller, one module a file |
+| tb/ | logic bench, its cases and the Icarus reset test |
+| model/ | the lane model |
+| benches/ | model and lane bench, block runs, stimulus, measurement code, plots |
 | tests/ | pytest tests, test cases, planted faults |
-| signoff/ | configuration, locked limits copy, open list |
-| doc/ | design review, design notes, plots |
+| signoff/ | configuration, locked limits copies, open list |
+| mk/ | recorded make targets |
+| doc/ | controller and model descriptions, design review, design notes, run records, plots |

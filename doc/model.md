@@ -1,6 +1,6 @@
 # Lane model
 
-The model is the Python package model/ (numpy and scipy only). It takes one corner's block measurements as a BlockFit and derives from them the pulse response of channel and CTLE, the eyes that are compared with the transistor lane, the voltage and timing budgets, and a bang-bang loop model of the lane that the controller runs around in the cocotb bench. Every figure in this note comes from the model, and the fits behind it are provisional (see Results).
+The model is the Python package model/ (numpy and scipy only). It takes one corner's block measurements as a BlockFit and derives from them the pulse response of channel and CTLE, the eyes that are compared with the transistor lane, the voltage and timing budgets, and a bang-bang loop model of the lane that the controller runs around in the cocotb bench. Every figure in this note comes from the model, on fits measured from schematic block runs (see Results).
 
 ## Pulse response and eyes
 
@@ -111,37 +111,36 @@ We assume the following noise and jitter, and the result is an estimate on these
 
 ## Results
 
-Model figures of the provisional fits tests/cases/fit_tt.json, fit_ss.json and fit_ff.json, from `python3 -m model tests/cases/fit_CORNER.json --ctle-sigma-mv 5.4 --sampler-sigma-mv S`. The provisional fits were typed in from the schematic figures of the ring, detector and lane benches in README.md and doc/notes/clocking-design.md, and their step responses are a first-order shape behind the line delay, sized so that the eye equals the lane's CTLE eye. The eyes below therefore repeat the lane's by construction and test nothing. The sampler sigma S is 5.25, 5.86 and 5.15 mV (sampler bench, doc/notes/slice-detector.md), and the CTLE sigma is the 5.4 mV of the tt scratch runs at every corner.
+Model figures of the measured fits tests/cases/fit_tt.json, fit_ss.json and fit_ff.json, from `python3 -m model tests/cases/fit_CORNER.json --ctle-sigma-mv 2.52 --sampler-sigma-mv 5.70`. `make fits` wrote the fits from the model bench's block runs on the schematic at each corner (record doc/runs/model_fits.txt). The sigmas are the tt figures of the CTLE offset bench and the sampler bench with 30 samples each, used at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| code nearest 500 MHz (coarse, fine) | 66, 28 | 65, 34 | 57, 25 |
-| fine LSB (%) | 0.041 | 0.035 | 0.048 |
-| main cursor (mV) | 174 | 232 | 164 |
-| first post-cursor (mV) | 31.9 | 38.8 | 34.8 |
-| PRBS7 eye (mVppd) | 269 | 371 | 240 |
-| worst-case eye, peak distortion (mVppd) | 269 | 371 | 240 |
-| eye width at the CTLE output (ps, needs 200) | 351 | 358 | 337 |
-| left to resolve after root-sum offsets (mV) | 112 | 162 | 98 |
-| phase step per vote at 20 mV, UP / DN (ps) | 3.86 / 4.27 | 1.66 / 2.08 | 5.09 / 5.59 |
-| phase step per vote at full swing, UP / DN (ps) | 4.43 / 4.89 | 2.68 / 3.37 | 5.48 / 6.02 |
-| dead band (mV) | below 0.001 | 0.48 | below 0.001 |
-| integral gain per cycle, FINE / LOCKED (limit 0.347) | 0.107 / 0.054 | 0.212 / 0.106 | 0.095 / 0.047 |
-| hold range, ring fast / slow (%) | 0.61 / 0.53 | 0.42 / 0.32 | 0.75 / 0.67 |
-| pull-in (bits) | 82 | 126 | 183 |
-| limit cycle (ps pp, allowance 30) | 26.5 | 10.9 | 39.5 |
-| SJ tolerance at 1 MHz and 300 ppm, codes held (UIpp) | 4.7 | 2.95 | 5.75 |
+| code nearest 500 MHz (coarse, fine) | 68, 25 | 66, 36 | 59, 28 |
+| fine LSB (%) | 0.040 | 0.035 | 0.047 |
+| main cursor (mV) | 169 | 180 | 179 |
+| first and second post-cursor (mV) | -5.1, -25.4 | -18.6, -29.4 | -34.1, -3.0 |
+| PRBS7 eye (mVppd) | 242 | 236 | 242 |
+| worst-case eye, peak distortion (mVppd) | 165 | 170 | 160 |
+| eye width at the CTLE output (ps, needs 200) | 334 | 310 | 348 |
+| left to resolve after root-sum offsets, PRBS7 / worst case (mV) | 102 / 64 | 99 / 66 | 102 / 61 |
+| phase step per vote at 20 mV, UP / DN (ps) | 6.07 / 5.59 | 3.78 / 3.59 | 8.13 / 7.31 |
+| phase step per vote at full swing, UP / DN (ps) | 6.86 / 6.32 | 4.85 / 4.61 | 8.73 / 7.85 |
+| dead band (mV) | below 0.001 | 0.006 | below 0.001 |
+| integral gain per cycle, FINE / LOCKED (limit 0.347) | 0.072 / 0.036 | 0.096 / 0.048 | 0.064 / 0.032 |
+| hold range, ring fast / slow (%) | 0.79 / 0.86 | 0.56 / 0.59 | 0.98 / 1.09 |
+| pull-in (bits) | 54 | 297 | 48 |
+| limit cycle (ps pp, allowance 30) | 46.2 | 23.9 | 55.2 |
+| timing left after the allowances (ps, needs 200) | 238 | 236 | 243 |
+| SJ tolerance at 1 MHz and 300 ppm, codes held (UIpp) | 7.1 | 5.1 | 8 |
 
-- The phase step per vote at ss is 1.7 to 3.4 ps, below the plan's 4 to 8 ps, as the open item cp_step_ss already records.
-- The hold range at ss is 0.32 % with the ring slow, so the lane's codes must land within 0.11 % of the transmitter there.
-- The limit cycle at ff misses the 30 ps allowance (doc/notes/model-limit-cycle.md).
-- The integral gain stays below the delayed-integrator limit at every corner, with the most margin needed at ss.
-- The SJ row holds the codes fixed, so it is the proportional path alone. It is not the stretch figure, which needs the controller.
+- The phase step per vote is inside 4 to 8 ps only at tt. At ss it is 3.6 to 3.8 ps at 20 mV and at ff up to 8.1 ps, because the detector's pulse narrows from 447 ps at ff to 289 ps at ss. The lane rests instead on the hold range, 0.56 % at ss, which takes the handed code's residual and 300 ppm with room to spare; the lane bench prints the residual as a share of that range.
+- The limit cycle misses the 30 ps allowance at tt and ff (doc/notes/model-limit-cycle.md), while the eye width still leaves more than 200 ps once every allowance is taken.
+- The integral gain stays far below the delayed-integrator limit at every corner.
+- The SJ row holds the codes fixed, so it is the proportional path alone. The jitter_tolerance row of the model bench runs the controller around the model instead (make fits: 6, 4 and 8 UIpp at tt, ss and ff, with the codes 67/40, 67/19 and 59/27 that it handed on).
 
 ## Not run
 
-- No fit from block measurements exists yet, so no model figure here rests on a transistor step response or a measured ring sweep, and no code step (code_step_s is null in every provisional fit).
-- The comparison with the transistor eye (eye_error_pct), the lock time from reset and the jitter tolerance with the controller belong to the lane, model and logic benches, and none of them has run on this model.
+- The code step of a running code change is not in the fits (code_step_s is null). The logic bench carries the ring_code_step row's 40 ps limit at every code change instead.
 - The hold range, pull-in and limit cycle use PRBS7 only, at the code nearest 500 MHz.
 
 ## Tests

@@ -26,8 +26,8 @@ None in the model. The step at ff comes from the pump fraction and the widest UP
 ## On the measured fits
 
 With the fits that `make fits` measured on the schematic (record doc/runs/model_fits.txt), the same command with the
-measured offset sigmas (`--ctle-sigma-mv 2.52 --sampler-sigma-mv 5.70`) gives 44.7, 23.9 and 55.4 ps pp at tt, ss and
-ff. The pump steps are larger than the provisional ones (5.9 ps at tt and 8.2 ps at ff for a 20 mV vote), and the
+measured offset sigmas (`--ctle-sigma-mv 2.52 --sampler-sigma-mv 5.70`) gives 46.2, 23.9 and 55.2 ps pp at tt, ss and
+ff. The pump steps are larger than the provisional ones (6.1 ps at tt and 8.1 ps at ff for a 20 mV vote), and the
 measured step response spreads the pattern's crossings more than the first-order shape did. The eye width still
 leaves 239 ps or more for the 200 ps that the samplers need at every corner once all allowances are taken, so the
 miss costs margin, not bits. The allowance stays open as model_limit_cycle until the pump step's spread over the
