@@ -34,43 +34,61 @@ built yet (see signoff/pending).
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with the kit's models, estimated wire loads, no
-extraction) in ngspice. Lane, detector, sampler and ring rows are from `signoff run signoff/tatrec.toml`, run by
-`.ci/run` on a clean clone of commit 27c5880 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C). No figure comes from a model yet.
+The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
+fbc8fae on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+names another run. Transistor figures are from the schematic (xschem netlists with the kit's models, estimated wire
+loads, no extraction) in ngspice. Model figures are from the Python model fitted to that corner's block runs, with
+the controller's RTL running around it in Icarus.
 
-| Row (specification) | Limit | tt | ss | ff |
+| Row (specification) | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|
+| PRBS7 bit errors through channel (bits compared) | 0 | 0 (190) | 0 (190) | 0 (190) | schematic |
+| Eye height at CTLE output (mVppd) | at least 60 | 242 | 242 | 241 | schematic |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.45 | 2.94 | 4.20 | schematic |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | schematic |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | schematic |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 536 | 683 | 442 | schematic |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.70 | | | schematic |
+| Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
+| Ring at highest code (MHz) | at least 550 | 678 (a) | 641 | 741 (a) | schematic |
+| Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.33 | 9.66 | model and RTL |
+| Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | 8 | model and RTL |
+| Model against transistors, CTLE eye (%) | at most 20 | 0.15 | 2.48 | 0.36 | model and schematic |
+| Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
+
+(a) The ring bench at tt and ff ran out of its time limit in that run on a machine shared with other simulations,
+after printing the lowest code; the highest-code figures at tt and ff are from the record doc/runs/clock_corners_ring.txt
+(the same netlists and deck runs). Energy is judged at tt only; the ss and ff values are printed by the same bench.
+The jitter tolerance assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise and the fitted
+sampler offsets.
+
+Rows of the plan that the configuration adds:
+
+| Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 bit errors through channel (bits compared) | 0 | 0 (590) | 0 (560) | 0 (600) |
-| Eye height at CTLE output (mVppd) | at least 60 | 269 | 371 | 240 |
-| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.14 | 2.99 | 3.53 |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 599 | 791 | 491 |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.25 | | |
-| Ring at lowest code (MHz) | at most 450 | 246 | 264 | 253 |
-| Ring at highest code (MHz) | at least 550 | 686 | 645 | 754 |
-| Lock time, model (us) | at most 20 | not built | | |
-| Model against transistors, CTLE eye (%) | at most 20 | not built | | |
+| worst phase step of a running code change (ps) | at most 40 | 9.4 | 12.9 | 4.1 |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.007 | 0.055 | 0.019 |
+| edge clock to UP or DN at 20 mV, room for extraction (ps) | at most 700 | 536 | 683 | 442 |
+| CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.52 | | |
 
-Energy is judged at tt only; the ss and ff values are printed by the same bench. Other figures of the same runs:
+Other figures of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| loaded ring at the chosen code, error from 500 MHz (%) | -0.003 | +0.016 | -0.007 |
-| chosen code (coarse, fine) | 66, 28 | 65, 34 | 57, 25 |
-| ring at mid-code 64, 32 (MHz) | 494 | 497 | 528 |
-| one coarse step at mid-code (%) | 0.67 | 0.56 | 0.73 |
-| recentring step, coarse +1 and fine -16, at coarse 32, 64, 96 (%) | 0.011, 0.006, 0.006 | 0.013, 0.008, 0.006 | 0.006, 0.010, 0.005 |
-| worst phase spacing error (ps) | 5.7 | 7.7 | 4.2 |
-| phase step of one 400 ps UP / DN pulse (ps) | 4.8 / 5.3 | 3.9 / 4.9 | 5.2 / 5.5 |
-| UP/DN pulse width at 20 mV / full swing (ps) | 322 / 369 | 170 / 275 | 399 / 430 |
-| slice power (uW) | 369 | 327 | 420 |
-| clock generator power at mid-code (mW) | 1.41 | 1.33 | 1.65 |
+| codes the controller found on the model (coarse, fine) | 67, 40 | 67, 19 | 59, 27 |
+| loaded ring at those codes, error from 500 MHz (%) | -0.006 | -0.033 | +0.018 |
+| first compared word (phase held), latency (bits) | 5, 38 | 5, 38 | 5, 38 |
+| model eye on the lane's bits (mVppd) | 242.1 | 236.2 | 241.8 |
+| ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
+| worst phase spacing error at mid-code (ps) | 3.0 | 2.3 | 2.4 |
+| clock generator power at mid-code (mW) | 2.12 | 2.01 | 2.49 |
+| UP/DN pulse width at 20 mV / 200 mV (ps) | 384 / 437 | 282 / 367 | 447 / 480 |
+| slice power (uW) | 348 | 308 | 396 |
 
-The other figures come from the block benches (spice/ring.sp, spice/detector.sp) of the same run. The channel model
-loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice ac of the generated channel). The eye at the CTLE output
-at tt is doc/plots/ctle_eye_tt.png, drawn by benches/plot_eye.py from a tt lane run of the same netlists (a
-`signoff run` on this tree that gave the same figures).
+The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
+the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice
+ac of the generated channel). doc/plots/training_tt.png is the training trace of the tt run of `make fits`, and doc/plots/ctle_eye_tt.png the
+CTLE output eye of the tt lane bench of the run above, drawn by benches/plot_eye.py.
 
 ## Model, lane and logic benches
 
