@@ -26,6 +26,10 @@ benches/crossed.toml. All figures are from the schematic.
 | edge clock to UP/DN at 20 mV (ps, row 800, plan 700) | 692 (a) | 508 | 536 | 536 | 683 | 442 | crossed_detector.txt |
 | UP/DN pulse at 20 mV (ps) | 267 (a) | 402 | 384 | 384 | 282 | 447 | crossed_detector.txt |
 | sampler offset sigma, 30 samples (mV, row at most 8) | 5.11 | 8.78 | 5.70 | 5.70 | 6.48 | 6.94 (b) | (c) |
+| ring at mid-code (MHz) | 319 | 735 | 442 | 545 | 572 | 417 | crossed_ring.txt |
+| ring at lowest code (MHz, row at most 450) | 158 | 385 | 220 | 277 | 316 | 199 | crossed_ring.txt |
+| ring at highest code (MHz, row at least 550) | 451 | 948 | 620 | 745 | 714 | 603 | crossed_ring.txt |
+| worst phase step of a running code change (ps, at most 40) | 14.1 | 3.8 | 9.7 | 8.6 | 17.7 | 6.7 | crossed_ringstep.txt |
 
 (a) The detector bench's post script refused the ss_cold run, so signoff printed no figure there: in the hold run
 of the edge sampler, its two ports stayed below half supply together for only 226 to 276 ps of each cycle, under
@@ -47,10 +51,12 @@ and clock netlists and are superseded by the lines above and by Clock generator 
   detector's rows give no figure there. The main-run figures meet every row, and the edge clock to UP/DN at 20 mV
   (692 ps) keeps the plan's 700 ps. The bench's acceptance of a held sampler at the cold crossing is listed as
   crossed_detector_hold.
-- **Ring and DAC reference**: the DAC reference of the bias cell spreads from 13.7 to 30.9 uA over the crossings,
-  against 20.0 to 22.2 uA over the locked corners, and the ring's frequency follows it (doc/notes,
-  "DAC reference at the crossed corners"). The ring and code-step benches at the crossings are in doc/notes, "Ring
-  benches at the crossed corners". Listed as crossed_dac_reference.
+- **Ring at ss_cold**: the highest code reaches only 451 MHz, so the ring cannot run at 500 MHz and the lane cannot
+  train there, and ring_high (550 MHz) is missed. The DAC reference of the bias cell spreads from 13.7 to 30.9 uA
+  over the crossings, against 20.0 to 22.2 uA over the locked corners, and the ring's frequency follows it (doc/notes,
+  "DAC reference at the crossed corners" and "Ring benches at the crossed corners"). At ff_hot mid-code runs at
+  735 MHz, which the coarse search still covers (the lowest code is 385 MHz). Listed as crossed_dac_reference.
+- The code-step row holds at every crossing (17.7 ps at most).
 
 Nothing was mended at the crossings in this round, apart from the CTLE tail reference (doc/notes, "CTLE common mode
 at the crossed corners"), which now comes from an rppd so that the two stages keep their headroom at ff_hot and
