@@ -57,8 +57,8 @@ the controller's RTL running around it in Icarus.
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
 
 (a) The ring bench at tt and ff ran out of its time limit in that run on a machine shared with other simulations,
-after printing the lowest code; the highest-code figures at tt and ff are from the record doc/runs/clock_corners_ring.txt
-(the same netlists and deck runs). Energy is judged at tt only; the ss and ff values are printed by the same bench.
+after printing the lowest code; the highest-code figures at tt and ff are from the record
+doc/runs/clock_corners_ring.txt (`make clock-corners`, the same netlists and deck). Energy is judged at tt only; the ss and ff values are printed by the same bench.
 The jitter tolerance assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise and the fitted
 sampler offsets.
 

@@ -25,7 +25,12 @@ bank. Units that open only stop delivering, so nothing cancels the burst.
 | static cascode, cross-coupled NAND drivers (never both conduct) | -0.6 ps | kept |
 
 Every row comes from a scratch deck at tt on the schematic, run from its own operating point and measured as the
-ringstep bench measures. The bench's own figures for the kept design are in clocking-design.md.
+ringstep bench measures.
+
+The ringstep bench on the kept design (record clock_corners_ringstep in doc/runs, schematic) gives +1.9 ps for the
+same change at tt, where its change falls at 6.3 ns instead of 5.4 ns. Its worst step over all eight changes is
+9.4 ps at tt, 12.9 ps at ss and 4.1 ps at ff, so the ring_code_step row (at most 40 ps) holds at every locked corner
+and no circuit change was made. Every figure is in Clock generator, section Results.
 
 ## Fix
 

@@ -15,7 +15,7 @@ The stages invert, so five of them close the ring directly with no crossing betw
 | r1, r3 | complement outputs of stages 1, 3 | 200, 600 ps |
 | r5, r7, r9 | complement outputs of stages 0, 2, 4 | 1000, 1400, 1800 ps |
 
-While ring_en is low, reset devices hold r0 to r4 low and r5 to r9 high. This state is consistent everywhere except at stage 0, so the ring starts from the same edge every time. ctl and rbp are left running while the ring is held, because pulling ctl down disturbed the DAC reference for about 0.1 us after release (see clocking-vbp-kick.md). The held ring therefore draws the DAC current plus one starved stage fighting the reset devices. Every tap carries one NMOS and one PMOS reset-sized device (one of them a dummy), so the taps are loaded equally.
+While ring_en is low, reset devices hold r0 to r4 low and r5 to r9 high. This state is consistent everywhere except at stage 0, so the ring starts from the same edge every time. ctl and rbp are left running while the ring is held, because pulling ctl down disturbed the DAC reference for about 0.1 us after release (see DAC gate kick at ring start). The held ring therefore draws the DAC current plus one starved stage fighting the reset devices. Every tap carries one NMOS and one PMOS reset-sized device (one of them a dummy), so the taps are loaded equally.
 
 ## Current DAC
 
@@ -36,13 +36,13 @@ Each switched group has three parts:
 - a static PMOS cascode with its gate at vcas, so that the unit drains do not move when the group changes side,
 - a pair of PMOS switches to ctl and to the dump node, driven by cross-coupled NAND gates so that a switch closes only after its partner has opened.
 
-Switch and cascode widths scale with the group current (1.5 um and 2 um per 16 units, at least 0.15 um). vcas comes from a 0.3u/0.3u PMOS diode fed by 36 units, decoupled to vdd by a cap_cmim. The dump node is an NMOS diode of 14 fingers of the ctl diode's device, which sits within 2 mV of ctl at mid-code at every corner. The reasons for this arrangement, and the attempts before it, are in clocking-dac-code-step.md.
+Switch and cascode widths scale with the group current (1.5 um and 2 um per 16 units, at least 0.15 um). vcas comes from a 0.3u/0.3u PMOS diode fed by 36 units, decoupled to vdd by a cap_cmim. The dump node is an NMOS diode of 14 fingers of the ctl diode's device, which sits within 2 mV of ctl at mid-code at every corner. The reasons for this arrangement, and the attempts before it, are in DAC code steps while the ring runs.
 
 vbp is the reference diode's gate through a 2 kohm rppd, which together with the gate bank filters the bias line. vbn is an NMOS diode fed by 36 units, whose nine-unit fingers the pump's DN units copy.
 
 ## Charge pump
 
-Each of the five UP units is 38 DAC units and each DN unit is four fingers of the vbn diode (36 units). Both are built as DAC groups: units, a static cascode (vcasp for UP, vcasn for DN, each from its own diode in the pump) and a pair of switches to ctl or to a shared dump node. UP uses PMOS switches with a NAND pair, DN uses NMOS switches with a NOR pair, so neither pair ever conducts together. The idle UP units feed the idle DN units at the dump node, and 128 units of bias keep its NMOS diode level with ctl. cp_en gates every unit through the NAND that starts its path. On the DN side an extra inverter delays the signal that opens the switch to ctl, so both sides hold it one gate delay longer than the pulse, and the UP unit is a little larger to match the DN unit's charge (see clocking-pump-step.md).
+Each of the five UP units is 38 DAC units and each DN unit is four fingers of the vbn diode (36 units). Both are built as DAC groups: units, a static cascode (vcasp for UP, vcasn for DN, each from its own diode in the pump) and a pair of switches to ctl or to a shared dump node. UP uses PMOS switches with a NAND pair, DN uses NMOS switches with a NOR pair, so neither pair ever conducts together. The idle UP units feed the idle DN units at the dump node, and 128 units of bias keep its NMOS diode level with ctl. cp_en gates every unit through the NAND that starts its path. On the DN side an extra inverter delays the signal that opens the switch to ctl, so both sides hold it one gate delay longer than the pulse, and the UP unit is a little larger to match the DN unit's charge (see Charge pump step per vote).
 
 ## Phase buffers
 
@@ -55,7 +55,7 @@ Each buffer has four inverters, skewed toward the rising edge, which starts ever
 | 3 | 5u | 2u | 2 |
 | 4 | 5u | 16u | 4 |
 
-The first stage loads its tap by about 2 fF, the same on every tap. The last drives a sampler clock input, the retimer's phase input and 20 fF of wire. The divider loads ph0 only. The sizing runs are in clocking-clkbuf-edges.md.
+The first stage loads its tap by about 2 fF, the same on every tap. The last drives a sampler clock input, the retimer's phase input and 20 fF of wire. The divider loads ph0 only. The sizing runs are in Phase buffer edges.
 
 ## Ports
 
@@ -83,25 +83,28 @@ spice/ring_fixture.sp holds the ring block as the lane loads it, for every bench
 
 ## Ring bench
 
-spice/ring.sp (written by spice/ring_gen.py) runs the fixture with the slice inputs at 0.8 V common mode and 10 mV apart behind 400 ohm, and every code, enable and pump input behind 200 ohm. The codes are DC, so each run starts from its own operating point with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
+spice/ring.sp and spice/ring_codes.sp (both written by spice/ring_gen.py) run the fixture with the slice inputs at 0.8 V common mode and 10 mV apart behind 400 ohm, and every code, enable and pump input behind 200 ohm. The codes are DC, so each run starts from its own operating point with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
 
-The mid-code run comes first, in a 23 ns window that holds seven rising edges down to about 270 MHz. Every later window is sized for a ring at 500 MHz mid-code and is stretched by 500 MHz over fmid when the ring is slower, so the crossed corners keep their edges while the locked corners run in about the windows they always had. Both ring benches set rshunt to 1 Tohm. Without it the operating point does not converge at ss and -20 C (see the section on the operating point in Ring benches at the crossed corners).
+spice/ring.sp is the ring bench of the specification's rows (ring_low, ring_high) and gives the end codes and the mid-code figures. spice/ring_codes.sp (bench ringcodes) repeats the mid-code run and adds the recentring steps, the coarse step and the pump, which no row uses. Split this way the ring bench took 7 to 10 minutes a corner, against 24 to 30 minutes for the single deck it replaces, which ran past the ring bench's limit of 20 minutes (both on this machine while other runs shared it).
 
-| Figure | Meaning |
-|---|---|
-| fmin_mhz, fmax_mhz, fmid_mhz | codes (0, 0), (127, 63) and (64, 32) |
-| recentre_pct_c32, _c64, _c96 | change from (c, 40) to (c+1, 24), in percent |
-| fcoarse_lsb_pct | one coarse step at mid-code, from (64, 32) and (64, 40) |
-| phase_err_ps | worst error of ph1 to ph9 against n/10 of the period after ph0, at mid-code |
-| clocking_mw | supply power of the whole clock generator at mid-code, buffers and divider included |
-| cp_up_ps, cp_dn_ps | phase step from one 400 ps pulse on up0 or dn0 at mid-code |
-| pump_up_pct, pump_dn_pct | frequency change with up0 or dn0 held on at mid-code, in percent of fmid (both printed as magnitudes) |
+In both decks the mid-code run comes first, in a 23 ns window that holds seven rising edges down to about 270 MHz. Every later window is sized for a ring at 500 MHz mid-code and is stretched by 500 MHz over fmid when the ring is slower, so the crossed corners keep their edges while the locked corners run in about the windows they always had. Both ring benches set rshunt to 1 Tohm. Without it the operating point does not converge at ss and -20 C (see the section on the operating point in Ring benches at the crossed corners).
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| fmin_mhz, fmax_mhz | ring | codes (0, 0) and (127, 63) |
+| fmid_mhz | both | code (64, 32) |
+| recentre_pct_c32, _c64, _c96 | ringcodes | change from (c, 40) to (c+1, 24), in percent |
+| fcoarse_lsb_pct | ringcodes | one coarse step at mid-code, from (64, 32) and (64, 40) |
+| phase_err_ps | both | worst error of ph1 to ph9 against n/10 of the period after ph0, at mid-code |
+| clocking_mw | both | supply power of the whole clock generator at mid-code, buffers and divider included |
+| cp_up_ps, cp_dn_ps | ringcodes | phase step from one 400 ps pulse on up0 or dn0 at mid-code |
+| pump_up_pct, pump_dn_pct | ringcodes | frequency change with up0 or dn0 held on at mid-code, in percent of fmid (both printed as magnitudes) |
 
 A quarter coarse step is about 0.17 % at mid-code, which bounds the recentring figures. The four-period window resolves about 0.05 % at the highest frequencies.
 
 ## Code-step bench
 
-spice/ringstep.sp runs the same fixture and changes the codes while the ring runs. Each case starts from its own operating point at its first code, changes every bit of the next code through 200 ohm with 50 ps edges (and later every bit of a third code), and stops once three settled rising edges of ph0 follow each change. The change times come from a first run at (47, 57), the slowest first code. Its period plus 15 % sets them, so the first change falls just after the third rising edge of ph0, and each window after a change holds 1 ns and three such periods. At tt the changes fall near 6.4 ns and 15.6 ns. The pump is enabled with no votes, as in FINE between pulses.
+spice/ringstep.sp runs the same fixture and changes the codes while the ring runs. Each case starts from its own operating point at its first code, changes every bit of the next code through 200 ohm with 50 ps edges (and later every bit of a third code), and stops once three settled rising edges of ph0 follow each change. The change times come from a first run at (47, 57), the slowest first code. Its period plus 15 % sets them, so the first change falls just after the third rising edge of ph0, and each window after a change holds 1 ns and three such periods. At tt the changes fall near 6.3 ns and 15.5 ns, and a case with two changes runs to 24.7 ns. The pump is enabled with no votes, as in FINE between pulses.
 
 The phase step of a change is the time of the change less the time at which the line through the settled edges after it reaches the same fractional edge as the line through the edges before it. A pure frequency change therefore reads zero, and a positive step means the ring moved ahead. Edges within 1 ns after a change are left out. If any edge is missing, or a window overlaps a change, the deck names the change and withholds worst_step_ps, so the row fails rather than pass on a stale value. tests/test_ringstep.py runs the deck's own control block on a synthetic ph0 with known steps.
 
@@ -117,6 +120,47 @@ The phase step of a change is the time of the change less the time at which the 
 | step_carry_32_31_ps | (65, 32) to (65, 31), and back |
 | worst_step_ps | largest magnitude of the above |
 
-The project's row holds worst_step_ps to 40 ps (0.1 UI) at every corner. 500 MHz lies near (65, 44) at tt, (65, 34) at ss and (57, 25) at ff, so the 63/64 boundary is the nearest one at tt and ss, and the 47/48 and 63/64 boundaries bracket ff.
+The project's row holds worst_step_ps to 40 ps (0.1 UI) at every corner. 500 MHz lies near coarse 67 at tt, 66 at ss and 58 at ff (see Results), so the 63/64 boundary is the nearest one at tt and ss, and the 47/48 and 63/64 boundaries bracket ff.
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from the schematic (xschem netlists with the kit's models and the lane's wire estimates, no extraction, no mismatch), one nominal run per corner. They are the records clock_corners_ring, clock_corners_ringcodes and clock_corners_ringstep in doc/runs, made by `make clock-corners`, which runs the three benches at tt, ss and ff. An earlier run of the single ring deck, before the split, gave the same figures to the last printed digit.
+
+| Ring bench | tt | ss | ff |
+|---|---|---|---|
+| fmin_mhz, code (0, 0) | 245.4 | 262.8 | 251.6 |
+| fmax_mhz, code (127, 63) | 677.6 | 640.7 | 740.7 |
+| fmid_mhz, code (64, 32) | 488.7 | 493.7 | 519.8 |
+| recentre_pct_c32 | -0.0003 | 0.0000 | 0.0038 |
+| recentre_pct_c64 | 0.0000 | 0.0000 | 0.0169 |
+| recentre_pct_c96 | 0.0010 | 0.0000 | 0.0000 |
+| fcoarse_lsb_pct | 0.670 | 0.585 | 0.669 |
+| phase_err_ps | 3.0 | 2.3 | 2.4 |
+| clocking_mw | 2.12 | 2.01 | 2.49 |
+| cp_up_ps | 6.90 | 5.91 | 5.75 |
+| cp_dn_ps | 6.81 | 6.19 | 7.95 |
+| pump_up_pct | 1.59 | 1.35 | 1.65 |
+| pump_dn_pct | 1.51 | 1.33 | 1.61 |
+
+At every corner fmin stays at least 40 % below 450 MHz and fmax at least 16 % above 550 MHz, and mid-code lies within 4 % of 500 MHz. From fmid and the coarse step, 500 MHz lies near coarse 67 at tt, 66 at ss and 58 at ff. The steered DAC gives the same current at (c, 40) and (c+1, 24), so the recentring figures sit at the bench's resolution. Only a mismatch run can show the real recentring error. The clock generator draws 0.7 mW more than in the first lane at tt, about 0.5 mW of it in the four-stage phase buffers and most of the rest in the DAC's full-scale current. The pump figures are discussed in Charge pump step per vote.
+
+| Code-step bench (ps) | tt | ss | ff |
+|---|---|---|---|
+| step_recentre_63_64_ps | 1.9 | -0.6 | -0.8 |
+| step_fine_41_40_ps | 0.4 | 0.3 | 0.1 |
+| step_recentre_64_63_ps | 4.7 | 4.5 | 2.2 |
+| step_carry_23_24_ps | -0.5 | -0.6 | -0.7 |
+| step_recentre_47_48_ps | -2.1 | -12.9 | -3.4 |
+| step_recentre_48_47_ps | 9.4 | 8.7 | 4.1 |
+| step_carry_31_32_ps | -0.2 | 0.0 | -0.3 |
+| step_carry_32_31_ps | 0.7 | 1.1 | 1.3 |
+| worst_step_ps | 9.4 | 12.9 | 4.1 |
+
+The ring_code_step row (at most 40 ps) is met at every locked corner, with 12.9 ps at ss as the worst. The largest steps come at the 47/48 boundary. The same groups change side there as at 63/64 (the four binary coarse groups and one segment), but the dump diode is level with ctl only near mid-code. At (47, 57) the ctl diode carries about 63 units a finger and the dump diode about 92, so a group that changes side is likely to move its cascode drain further. Every fine step and carry stays within 1.4 ps.
+
+## Open points
+
+- No mismatch run has been made, so phase spacing, recentring and the code steps are nominal figures only.
+- ringcodes took 23 to 28 minutes a corner on this machine while other runs shared it, against its limit of 40 minutes.
+- The DN pulse moves the phase 38 % further than the UP pulse at ff (Charge pump step per vote).
+- At ss_cold the highest code gives 451 MHz, so the ring cannot reach 500 MHz and misses ring_high at that crossing (Ring benches at the crossed corners).

@@ -33,13 +33,32 @@ over the current of the unit held on.
 - The UP and DN dump switches share one node. The idle UP units feed the idle DN units there, and 128 units of bias
   keep its NMOS diode level with ctl.
 - The DN side closes through one more inverter, so that both sides hold their switch to ctl one gate longer than the
-  pulse, and the UP unit is 48 units against the DN unit's 45 (five fingers of the vbn diode) to even out what is left.
-  UP and DN now agree within 4 % at every corner.
-- The units are about 30 % larger than before, so that one unit held on moves the ring by about 1.6 %.
+  pulse, and the UP unit is a little larger than the DN unit to even out what is left. The scratch runs in the table
+  used UP 48 and DN 45 units. The generated pump has UP units of 38 DAC units and DN units of four vbn fingers
+  (36 units).
+
+## Bench figures
+
+The ringcodes bench on the generated pump gives the figures below (schematic, mid-code, record
+clock_corners_ringcodes in doc/runs, made by `make clock-corners`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cp_up_ps, one 400 ps UP pulse (ps) | 6.90 | 5.91 | 5.75 |
+| cp_dn_ps, one 400 ps DN pulse (ps) | 6.81 | 6.19 | 7.95 |
+| pump_up_pct, up0 held on (%) | 1.59 | 1.35 | 1.65 |
+| pump_dn_pct, dn0 held on (%) | 1.51 | 1.33 | 1.61 |
+| DN step over UP step | 0.99 | 1.05 | 1.38 |
+
+The held figures agree within 6 % at every corner, so the unit currents match. The pulse steps agree at tt and ss
+but not at ff, where a DN pulse moves the phase 38 % further than an UP pulse. The extra DN charge at ff must come
+with the switching, since the held currents match, and the 48/45 scratch sizing did not show it. The model's step
+per vote is built from the held figures, so it does not see this either. It is left open, because no project row
+covers it and the model fits were made from the present pump.
 
 ## Status
 
-The step per vote still follows the detector's pulse width. With the widths of the first lane it comes to about 3 ps
-at ss and 7 ps at ff, so 4 to 8 ps cannot hold at ss until the slice's pulse is widened. The ring bench prints
-pump_up_pct and pump_dn_pct, from which the model takes the step at the measured width. Figures are in
-clocking-design.md.
+The step per vote still follows the detector's pulse width. The model takes it from pump_up_pct and pump_dn_pct at
+the slice's measured width, and gives 6.07 / 5.59 ps (UP / DN) at tt, 3.78 / 3.59 ps at ss and 8.13 / 7.31 ps at ff
+(Lane model, section Results). 4 to 8 ps therefore holds at tt only, and cannot hold at ss until the slice's pulse
+is widened.
