@@ -44,7 +44,7 @@ Findings of the plan review
        the loaded ring at its codes before the PRBS run.
      - The lane bench simulates the loaded ring at the codes that the controller found on the model and prints
        ring_error_pct and ring_error_of_hold at every corner (CI run, row lane_code_residual). The recorded case
-       with the coarse code one LSB off is `make lane-code-offset` (doc/runs/lane_code_offset.txt).
+       with the coarse code one LSB off is the target `make lane-code-offset`, not yet run on this lane (listed).
    * - 3
      - A recentre that moves the fine code to mid-code while the coarse code steps by one leaves a frequency step of
        0.23 to 0.55 % against the loop.
@@ -81,8 +81,8 @@ Findings of the plan review
        t_cq qualified at 6 mV.
      - The sampler deck prints t_cq at 20 mV and at 6 mV (CI run, tt with 30 mismatch samples). The CTLE offset
        bench (ctle_offset.sp, row ctle_offset, 30 samples at tt, ss and ff in the CI run) and the lane at ss with
-       fixed-seed mismatch (`make lane-mismatch-ss`, doc/runs/lane_mismatch_ss.txt). t_cq at ss is still over the
-       plan's 200 and 300 ps and stands on the open list.
+       fixed-seed mismatch (the target `make lane-mismatch-ss`, not yet run on this lane, listed). t_cq at ss is
+       still over the plan's 200 and 300 ps and stands on the open list.
    * - 7
      - The controller's clock comes from the ring, which stops in reset, so synchronous resets never act.
      - moderate
@@ -109,8 +109,8 @@ Findings of the plan review
      - A recorded make target runs the CTLE and lane at 0.7 and 0.9 V, and each sampler output is captured on its
        own phase.
      - The lane runs the retimer with each sampler on its own phase at every corner (CI run). `make
-       ctle-common-mode` (doc/runs/ctle_common_mode.txt) and `make lane-common-mode`
-       (doc/runs/lane_common_mode.txt) run the CTLE and the lane at 0.7 and 0.9 V.
+       ctle-common-mode` (doc/runs/ctle_common_mode.txt) runs the CTLE at 0.7, 0.8 and 0.9 V. The lane's target
+       `make lane-common-mode` is not yet run on this lane (listed).
    * - 11
      - With one fine step per 4 net votes the integral path is unstable at ss once votes take more than about 3
        controller cycles to reach the fine DAC, and FINE would time out into FAIL.

@@ -58,9 +58,9 @@ the controller's RTL running around it in Icarus.
 
 (a) The ring bench at tt and ff ran out of its time limit in that run on a machine shared with other simulations,
 after printing the lowest code; the highest-code figures at tt and ff are from the record
-doc/runs/clock_corners_ring.txt (`make clock-corners`, the same netlists and deck). Energy is judged at tt only; the ss and ff values are printed by the same bench.
-The jitter tolerance assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise and the fitted
-sampler offsets.
+doc/runs/clock_corners_ring.txt (`make clock-corners`, the same netlists and deck). Energy is judged at tt only;
+the ss and ff values are printed by the same bench. The jitter tolerance assumes 2 ps rms of random jitter on every
+transmitter edge, no sampler noise and the fitted sampler offsets.
 
 Rows of the plan that the configuration adds:
 
