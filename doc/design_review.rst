@@ -80,7 +80,7 @@ Findings of the plan review
      - Eye target of 110 mVppd at ss in the plan, CTLE offset budget of 4 mV sigma, sampler designed for 6 mV sigma,
        t_cq qualified at 6 mV.
      - The sampler deck prints t_cq at 20 mV and at 6 mV (CI run, tt with 30 mismatch samples). The CTLE offset
-       bench (ctle_offset.sp, row ctle_offset, 30 samples at tt, ss and ff in the CI run) and the lane at ss with
+       bench (ctle_offset.sp, row ctle_offset, 30 samples at tt in the CI run and at each crossing) and the lane at ss with
        fixed-seed mismatch (the target `make lane-mismatch-ss`, not yet run on this lane, listed). t_cq at ss is
        still over the plan's 200 and 300 ps and stands on the open list.
    * - 7
