@@ -39,7 +39,7 @@ The UP/DN pulse width against the edge sampler's input v is fitted through the d
 
     w(v) = w_full - tau ln(v_full / |v|),    tau = (w_full - w_20) / ln(v_full / 0.02)
 
-It is clipped to zero below the dead band v_full exp(-w_full / tau), and to w_full above full swing because the pulse ends when the data clock falls. A vote moves the clock by w(v) times the pump fraction (pump_up_frac or pump_dn_frac, the fractional frequency change with one pump unit held on), an advance for UP. We take v as the sampler's overdrive, its input plus its own offset.
+It is clipped to zero below the dead band v_full exp(-w_full / tau), and to w_full above full swing because the pulse ends when the data clock falls. A vote moves the clock by w(v) times the pump fraction (pump_up_frac or pump_dn_frac, the fractional frequency change with one pump unit held on), an advance for UP. The fractions are signed as measured, so a pump wired backwards reaches the loop model instead of being refused. We take v as the sampler's overdrive, its input plus its own offset.
 
 ## Loop model
 

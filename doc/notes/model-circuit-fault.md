@@ -22,3 +22,6 @@ so both pump fractions come out negative, and the fit now accepts signed fractio
 the tt fit's fractions swapped and negated, the controller around the model never qualified lock in the 40 us run
 (556 slips and 575 bit errors over the 2000-word hold), and tests/test_model_link.py holds the same case on the loop
 model alone: the loop settles with the data samplers near the crossings.
+
+In the clean-clone CI run of fbc8fae the planted fault never locked at tt, ss or ff (lock time 39.6 to 40.3 us of
+the 40 us run, jitter tolerance 0), with pump fractions of -1.3 to -1.8 % measured on the faulty copy.
