@@ -24,8 +24,8 @@ TAIL_SETTLED = 1e-4         # of the swing, where the extended tail stops
 TAIL_LONGEST = 400e-9
 
 # RING
-PUMP_UP_AT = 7e-9           # as ring_point.sp
-PUMP_DN_AT = 13e-9
+PUMP_UP_AT = 9e-9           # as ring_point.sp
+PUMP_DN_AT = 15e-9
 PUMP_SETTLE = 1.5e-9
 SPREAD_CODES = [(32, 32), (64, 32), (96, 32)]
 DAC_FINE_AT = 32            # dac_sweep.sp: coarse codes at fine 32, fine codes at coarse 64
@@ -194,9 +194,12 @@ def dac_current(table, code):
 
 # RING
 
-def ring_point_run(settings, code, pump=False):
-    parameters = f".param coarse={code[0]} fine={code[1]} pump={int(pump)}\n"
-    name = f"ring_c{code[0]}_f{code[1]}" + "_pump" * pump
+def ring_point_run(settings, code, pump=False, loaded=False):
+    """The ring block at one code. The model's points load the phase buffers with capacitors in place of the slices and
+    retimer (doc/notes/model-ring-phase-load.md), and the check at the handed codes with the slices and retimer."""
+    load = ROOT / "spice" / ("phase_load.sp" if loaded else "phase_load_caps.sp")
+    parameters = f".param coarse={code[0]} fine={code[1]} pump={int(pump)}\n.include \"{load}\"\n"
+    name = f"ring_c{code[0]}_f{code[1]}" + "_pump" * pump + "_loaded" * loaded
     return name, ngspice.deck_from_file(settings, "ring_point.sp"), {"ring_point.param": parameters}
 
 

@@ -19,7 +19,9 @@ from model.pulse import PulseResponse, eye_error_pct  # noqa: E402
 UI = stimulus.UI
 RING_TARGET_HZ = 500e6
 WORD_PERIOD = 4e-9
-PRBS_PERIODS = 2
+# Bits sent: the comparison starts at DATA_ARRIVAL and leaves out the last 40 received bits (the latency search),
+# so 224 bits give about 160 compared at hold word 5, and 127 still at hold word 8.
+PRBS_BITS = 224
 RING_START = 2.2e-9         # near where the loop settles against the data at tt; from 2 ns it pulled in 200 ps over five words
 DATA_START = 1e-9
 DATA_ARRIVAL = 20e-9        # words before this after DATA_START still hold the idle line (about 6 ns at tt)
@@ -268,8 +270,8 @@ def main(mode):
 
     # RING AT THE HANDED CODES, BESIDE THE PRBS7 RUN THROUGH CHANNEL AND LANE
     code = (trained["code"][0] + settings["code_offset"], trained["code"][1])
-    bits = stimulus.prbs7(PRBS_PERIODS * 127)
-    ring = blocks.ring_point_run(settings, code)
+    bits = stimulus.prbs7(PRBS_BITS)
+    ring = blocks.ring_point_run(settings, code, loaded=True)
     lane = ("lane", lane_deck(settings, code, bits, settings["common_mode"]), {})
     ngspice.run_all(folder, [ring, lane], jobs=2)
     ring_hz = blocks.ring_point_result(folder, ring[0], settings["vdd"])["hz"]

@@ -130,7 +130,9 @@ xpump_next_up next_up 0 pump_load
 xpump_next_dn next_dn 0 pump_load
 
 .control
-tran 2p 65n
+* The internal step is capped at 10 ps under the 2 ps print step. Against a 2 ps cap at tt, the delay moved by
+* 0.9 ps and the pulse widths by 1.2 ps, in a quarter of the run time.
+tran 2p 65n 0 10p
 
 * WAVEFORMS FOR THE POST SCRIPT
 let supply = v(vdd_dut)
@@ -156,7 +158,7 @@ echo "power_uw = $&power_uw"
 * HOLD RUNS
 * Four 200 mV cycles with a transition between the data and neighbour clocks, so D and DX differ.
 alter rhold_edge = 1
-tran 2p 9n
+tran 2p 9n 0 10p
 let supply = v(vdd_dut)
 let clock_data = v(clk_d)
 let up = v(up)
@@ -167,7 +169,7 @@ wrdata detector_hold_edge.txt supply clock_data up dn held held_b
 
 alter rhold_edge = 1e12
 alter rhold_data = 1
-tran 2p 9n
+tran 2p 9n 0 10p
 let supply = v(vdd_dut)
 let clock_data = v(clk_d)
 let up = v(up)
@@ -178,7 +180,7 @@ wrdata detector_hold_data.txt supply clock_data up dn held held_b
 
 alter rhold_data = 1e12
 alter rhold_next = 1
-tran 2p 9n
+tran 2p 9n 0 10p
 let supply = v(vdd_dut)
 let clock_data = v(clk_d)
 let up = v(up)

@@ -75,7 +75,8 @@ xpump_next_up next_up 0 pump_load
 xpump_next_dn next_dn 0 pump_load
 
 .control
-tran 2p 17n
+* The internal step is capped at 10 ps, as in detector.sp.
+tran 2p 17n 0 10p
 let supply = v(vdd_dut)
 let clock_data = v(clk_d)
 let clock_edge = v(clk_e)

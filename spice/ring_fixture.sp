@@ -1,5 +1,5 @@
 .subckt ring_fixture coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5
-+ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
++ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 + clk_word vdd_clocking vdd vss
 
 * BIAS
@@ -10,16 +10,5 @@ xbias bias_vbn iref vdd vss tatrec_bias
 xclocking iref coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5
 + up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_word
 + vdd_clocking vss tatrec_clocking
-
-* SLICES
-* Their UP and DN outputs stay inside so that the bench alone drives the pump.
-xdetector inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 d0 db0 d1 db1 d2 db2 d3 db3 d4 db4 e0 eb0 e1 eb1
-+ e2 eb2 e3 eb3 e4 eb4 slice_up0 slice_up1 slice_up2 slice_up3 slice_up4 slice_dn0 slice_dn1 slice_dn2
-+ slice_dn3 slice_dn4 vdd vss tatrec_detector
-
-* RETIMER
-xretimer d0 db0 d1 db1 d2 db2 d3 db3 d4 db4 e0 eb0 e1 eb1 e2 eb2 e3 eb3 e4 eb4 ph0 ph1 ph2 ph3 ph4 ph5 ph6
-+ ph7 ph8 ph9 clk_word data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 edge0 edge1 edge2 edge3
-+ edge4 edge5 edge6 edge7 edge8 edge9 vdd vss tatrec_retimer
 
 .ends ring_fixture

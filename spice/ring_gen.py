@@ -23,8 +23,8 @@ RUNS = [  # name, coarse, fine, tstop ns, first rise, last rise
 # datasheet bench the recentring steps, the coarse step and the pump.
 RING_RUNS = ("mid", "lo", "hi")
 CODE_RUNS = ("mid", "c32a", "c32b", "c64a", "c64b", "c96a", "c96b")
-TITLES = {"ring": "TATREC ring frequency at the end codes and mid-code, loaded as in the lane",
-          "codes": "TATREC ring recentring steps, coarse step and pump, loaded as in the lane"}
+TITLES = {"ring": "TATREC ring frequency at the end codes and mid-code, phases loaded by the clock inputs",
+          "codes": "TATREC ring recentring steps, coarse step and pump, phases loaded by the clock inputs"}
 LABEL = {"lo": "* LOWEST CODE", "hi": "* HIGHEST CODE", "mid": "* MID CODE, PHASE SPACING AND POWER"}
 for c in (32, 64, 96):
     LABEL[f"c{c}a"] = f"* RECENTRING AT COARSE {c}"
@@ -39,8 +39,8 @@ def deck(kind):
     w(f"* {generated_by(SCRIPT, 'deck')}")
     w("")
     w(".include spice/tatrec_clocking.sp")
-    w(".include spice/tatrec_detector.sp")
     w(".include spice/ring_fixture.sp")
+    w(".include spice/phase_load_caps.sp")
     w("")
     w("* SUPPLIES")
     w("vdd vdd 0 {vdd}")
@@ -48,8 +48,8 @@ def deck(kind):
     w("vhalf half 0 {vdd/2}")
     w("")
     w("* CONVERGENCE")
-    w("* The retimer's dynamic nodes float while the clocks stand still, and at ss and -20 C their leakage is too")
-    w("* small for any operating point to converge. 1 Tohm to ground on every node settles them and draws about 1 pA.")
+    w("* The steered DAC's operating point can fail to converge at some codes (every gmin and source step fails), so")
+    w("* every node gets 1 Tohm to ground, far below any current that the ring or DAC draws.")
     w(".option rshunt=1e12")
     w("")
     w("* CODES")
@@ -74,18 +74,12 @@ def deck(kind):
         for k in range(1, 5):
             w(f"r{tag}{k} idle {tag}{k} 200")
     w("")
-    w("* SLICE INPUTS")
-    w("* 10 mV apart so that no sampler hangs at every edge, behind the CTLE's 400 ohm loads.")
-    w("vinp inp_drive 0 0.805")
-    w("vinn inn_drive 0 0.795")
-    w("rinp inp_drive inp 400")
-    w("rinn inn_drive inn 400")
-    w("")
     w("* RING BLOCK")
     w("xring " + " ".join(BITS))
     w("+ " + " ".join(f"up{k}" for k in range(5)) + " " + " ".join(f"dn{k}" for k in range(5))
-      + " cp_en ring_en inp inn " + " ".join(f"ph{n}" for n in range(10)))
+      + " cp_en ring_en " + " ".join(f"ph{n}" for n in range(10)))
     w("+ clk_word vdd_clocking vdd 0 ring_fixture")
+    w("xload " + " ".join(f"ph{n}" for n in range(10)) + " 0 phase_caps")
     w("")
     w(".control")
     w("set num_threads=1")

@@ -1,15 +1,17 @@
-TATREC loaded ring at one code, then with one pump unit held up and down
+TATREC ring block at one code, then with one pump unit held up and down
 
 .include spice/tatrec_clocking.sp
 .include spice/tatrec_detector.sp
 .include spice/ring_fixture.sp
 .include spice/code_sources.sp
 
-* The bench sets coarse, fine and pump in ring_point.param. With pump=1 the UP unit is held on from up_at and the DN
-* unit from dn_at, each long enough for two settled periods.
+* The bench sets coarse, fine and pump in ring_point.param, and includes there the definition of phase_load: the
+* slices and retimer (phase_load.sp) for the check at the handed codes, or their clock inputs as capacitors
+* (phase_load_caps.sp) for the model's points. With pump=1 the UP unit is held on from up_at and the DN unit from
+* dn_at, each long enough for two settled periods after three before.
 .include ring_point.param
-.param up_at=7n dn_at=13n
-.csparam stop_time={10.6n + pump*8.4n}
+.param up_at=9n dn_at=15n
+.csparam stop_time={10.6n + pump*10.9n}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -42,14 +44,15 @@ vdn3 dn3 0 0
 vdn4 dn4 0 0
 
 * SLICE INPUTS
-* 10 mV apart, so that no sampler hangs at its balance point.
+* 10 mV apart, so that no sampler of the phase load hangs at its balance point.
 vinp inp 0 0.805
 vinn inn 0 0.795
 
 * RING BLOCK
 xring coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5
-+ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
++ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 + clk_word vdd_clocking vdd 0 ring_fixture
+xload inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_word vdd 0 phase_load
 
 * The steered DAC's operating point can fail to converge at some codes (every gmin and source step fails), so
 * every node gets 1 Tohm to ground, far below any current that the ring or DAC draws.

@@ -1,8 +1,8 @@
 TATREC ring block with its codes changed while it runs
 
 .include spice/tatrec_clocking.sp
-.include spice/tatrec_detector.sp
 .include spice/ring_fixture.sp
+.include spice/phase_load_caps.sp
 
 * CODES AND CHANGE TIMES
 * Each case holds (c0, f0) at its operating point, changes to (c1, f1) at t1 and to (c2, f2) at t2. The control
@@ -12,8 +12,8 @@ TATREC ring block with its codes changed while it runs
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * CONVERGENCE
-* The retimer's dynamic nodes float while the clocks stand still, and at ss and -20 C their leakage is too
-* small for any operating point to converge. 1 Tohm to ground on every node settles them and draws about 1 pA.
+* The steered DAC's operating point can fail to converge at some codes (every gmin and source step fails), so
+* every node gets 1 Tohm to ground, far below any current that the ring or DAC draws.
 .option rshunt=1e12
 
 * SUPPLIES
@@ -68,17 +68,11 @@ rdn2 votes dn2 200
 rdn3 votes dn3 200
 rdn4 votes dn4 200
 
-* SLICE INPUTS
-* 10 mV apart so that no sampler hangs, behind the CTLE's 400 ohm loads.
-vinp inp_drive 0 0.805
-vinn inn_drive 0 0.795
-rinp inp_drive inp 400
-rinn inn_drive inn 400
-
 * RING BLOCK
 xring coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5
-+ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en inp inn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
++ up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
 + clk_word vdd_clocking vdd 0 ring_fixture
+xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 phase_caps
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -12,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SEED = 20261219
+ALONE = ("fine_phases_ss", "recentre_every_code")  # about a hundred seconds each, so each runs in its own group
+GROUPS = 4
 RESET_FIGURES = ("unknown_outputs", "wrong_outputs")
 
 
@@ -117,11 +120,56 @@ def run_cases(work, names):
     return case_entries(results, report)
 
 
-def main(names):
+def case_names():
+    """Every case of tb/cases.py, in file order."""
+    text = (TB / "cases.py").read_text()
+    return re.findall(r"(?m)^@cocotb\.test\(\)\nasync def (\w+)\(", text)
+
+
+def case_groups(names):
+    """The long cases alone, and the others dealt out over the remaining groups."""
+    alone = [[name] for name in names if name in ALONE]
+    others = [name for name in names if name not in ALONE]
+    count = max(GROUPS - len(alone), 1)
+    return alone + [others[index::count] for index in range(count) if others[index::count]]
+
+
+def run_groups(work, groups):
+    """Each group in its own Icarus run and folder, side by side; the cases come back in file order."""
+    children = []
+    for index, names in enumerate(groups):
+        folder = work / f"group{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        log = open(folder / "group.log", "w")
+        child = subprocess.Popen([sys.executable, __file__, "--group", *names], stdout=log, stderr=subprocess.STDOUT,
+                                 env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+        children.append((folder, child, log))
+    entries = []
+    for folder, child, log in children:
+        child.wait()
+        log.close()
+        if child.returncode:
+            raise BenchError(f"the case group in {folder} stopped with code {child.returncode} ({folder / 'group.log'})")
+        entries += case_entries(folder / "cases.jsonl", folder / "results.xml")
+    order = {name: index for index, name in enumerate(case_names())}
+    return sorted(entries, key=lambda entry: order.get(entry["case"], len(order)))
+
+
+def main(arguments):
     work = work_dir()
+    if arguments[:1] == ["--group"]:
+        try:
+            run_cases(work, arguments[1:])
+        except (BenchError, subprocess.SubprocessError, OSError) as error:
+            print(f"case group could not run: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         reset = run_reset(work)
-        cases = run_cases(work, names)
+        names = arguments or case_names()
+        if not names:
+            raise BenchError("tb/cases.py names no case")
+        cases = run_groups(work, case_groups(names))
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1

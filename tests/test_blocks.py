@@ -108,7 +108,7 @@ def test_ring_point_frequency(tmp_path):
 
 
 def test_ring_point_pump_fractions_keep_their_signs(tmp_path):
-    write_ph0(tmp_path / "pump", 500e6, pump=(0.015, 0.012), stop=19e-9)
+    write_ph0(tmp_path / "pump", 500e6, pump=(0.015, 0.012), stop=21.5e-9)
     result = blocks.ring_point_result(tmp_path, "pump", 1.2, pump=True)
     assert result["pump_up_frac"] == pytest.approx(0.015, abs=1e-3)
     assert result["pump_dn_frac"] == pytest.approx(0.012, abs=1e-3)

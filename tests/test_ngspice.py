@@ -22,7 +22,7 @@ def test_deck_keeps_its_title_first(tmp_path):
     settings = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}
     text = ngspice.deck_from_file(settings, "ring_point.sp")
     lines = text.splitlines()
-    assert lines[0].startswith("TATREC loaded ring")
+    assert lines[0].startswith("TATREC ring block at one code")
     assert lines[1:3] == ['.include "/h.spice"', '.include "/n.spice"']
 
 

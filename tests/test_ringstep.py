@@ -31,7 +31,7 @@ def cases():
 def run(tmp_path, scale=1, offset=0, second=1, stop="1", amplitude=1):
     deck = DECK.read_text()
     deck = re.sub(r"(?m)^\.include .*\n", "", deck)
-    deck, count = re.subn(r"(?ms)^xring .*?ring_fixture\n", "", deck)
+    deck, count = re.subn(r"(?ms)^xring .*?ring_fixture\nxload .*?phase_caps\n", "", deck)
     assert count == 1
     source = SYNTHETIC.format(scale=scale, offset=offset, second=second, stop=stop, amplitude=amplitude)
     deck = deck.replace("* RING BLOCK\n", "* RING BLOCK\n" + source)

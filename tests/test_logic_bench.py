@@ -1,0 +1,26 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+
+import logic  # noqa: E402
+
+
+def test_every_case_is_found_once():
+    names = logic.case_names()
+    assert len(names) == len(set(names)) == 25
+    assert names[0] == "lock_tt"
+    assert set(logic.ALONE) <= set(names)
+
+
+def test_groups_hold_every_case_once_with_the_long_ones_alone():
+    names = logic.case_names()
+    groups = logic.case_groups(names)
+    assert len(groups) == logic.GROUPS
+    assert sorted(name for group in groups for name in group) == sorted(names)
+    for name in logic.ALONE:
+        assert [name] in groups
+
+
+def test_a_short_list_makes_fewer_groups():
+    assert logic.case_groups(["registers", "fine_phases_ss"]) == [["fine_phases_ss"], ["registers"]]

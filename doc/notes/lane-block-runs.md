@@ -7,17 +7,20 @@ The seven first runs go side by side, and the pump run at the code nearest 500 M
 | Deck | What it gives the fit |
 |---|---|
 | dac_sweep.sp | DAC output current into the held ring at every coarse code (fine 32) and every fine code (coarse 64), as two runs |
-| ring_point.sp | loaded ring frequency at coarse 32, 64 and 96 (fine 32) and at the code nearest 500 MHz, where one pump unit is then held on UP and DN in turn |
+| ring_point.sp | ring frequency at coarse 32, 64 and 96 (fine 32) and at the code nearest 500 MHz, where one pump unit is then held on UP and DN in turn, the phases loaded by the clock inputs' capacitance (model-ring-phase-load.md) |
 | ctle_step.sp | differential CTLE output for a transmitter step through channel, pads and termination, loaded by the five clocked slices |
 | detector_pulse.sp | UP/DN widths at 200 mV and 20 mV and the edge clock to UP/DN delay at 20 mV, one slice with its neighbour |
 
-## Ring as DAC current and four loaded points
+The lane bench then runs ring_point.sp once more at the handed codes with the five slices and the retimer on the
+phases, beside the lane itself, and prints the error of that ring against 500 MHz.
+
+## Ring as DAC current and four points
 
 A sweep of the loaded ring over every eighth coarse code, as first planned, needs 17 or more transients of the ring
 block. The ring bench's block (clock generator, five slices, retimer) runs at about 4.7 CPU seconds per simulated ns
-at tt, so that sweep alone would have cost 15 CPU minutes a corner, twice over (model and lane bench). The loaded
+at tt, so that sweep alone would have cost 15 CPU minutes a corner, twice over (model and lane bench). The
 ring's frequency depends on the current into its control node alone, so we measure that current at every code with
-a dc sweep of the DAC into the held ring (57 s at tt), and the loaded ring only at four codes. The model fits
+a dc sweep of the DAC into the held ring (57 s at tt), and the ring only at four codes. The model fits
 f = I / (a + b I) through the four points, with the residual interpolated, and reads I for any code from the sweep.
 A DAC fault that no single ring point would show, such as a miswired bit, still reaches the model this way.
 
