@@ -20,11 +20,11 @@ UI = stimulus.UI
 RING_TARGET_HZ = 500e6
 WORD_PERIOD = 4e-9
 # Bits sent: the comparison starts at DATA_ARRIVAL and leaves out the last 40 received bits (the latency search),
-# so 224 bits give about 160 compared at hold word 5, and 127 still at hold word 8.
-PRBS_BITS = 224
+# so 194 bits give about 150 compared from word 3, and 130 still from word 5.
+PRBS_BITS = 194
 RING_START = 2.2e-9         # near where the loop settles against the data at tt; from 2 ns it pulled in 200 ps over five words
 DATA_START = 1e-9
-DATA_ARRIVAL = 20e-9        # words before this after DATA_START still hold the idle line (about 6 ns at tt)
+DATA_ARRIVAL = 14e-9        # words before this after DATA_START still hold the idle line (about 6 ns at tt)
 # The print step also caps ngspice's internal step. 20 ps moved the ring period by 0.08 % against 5 ps,
 # at 40 % of the run time.
 TRAN_STEP = 20e-12

@@ -40,8 +40,8 @@ Findings of the plan review
      - Codes found on a model that knows the ring only at its end codes miss the transistor ring by 0.5 to 3.4 %,
        beyond the hold range, so the lane slips cycles.
      - serious
-     - The ring is characterised by a sweep of coarse and fine codes, loaded as in the lane, and the lane bench checks
-       the loaded ring at its codes before the PRBS run.
+     - The ring is characterised by a sweep of coarse and fine codes, and the lane bench checks the ring at its
+       codes, loaded by the slices and the retimer as in the lane, beside the PRBS run.
      - The lane bench simulates the loaded ring at the codes that the controller found on the model and prints
        ring_error_pct and ring_error_of_hold at every corner (CI run, row lane_code_residual). The recorded case
        with the coarse code one LSB off is the target `make lane-code-offset`, not yet run on this lane (listed).

@@ -96,7 +96,7 @@ def test_later_lock_compares_fewer_bits(bits):
 def test_comparison_waits_for_the_data(bits):
     # a clock that holds from the first word still compares nothing before the data can have arrived
     results = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, locked_from_word=0), bits)
-    assert results["hold_word"] == 5
+    assert results["hold_word"] == 3
     assert results["errors"] == 0
 
 

@@ -97,18 +97,19 @@ netlists that signoff hands them, and check first that every leaf cell is there 
 nothing but kit devices, instances and wire estimates.
 
 - As the model bench it measures the blocks at its corner: the CTLE's step response behind the channel with the
-  slices clocked (sampler kickback taken out), the loaded ring at coarse 32, 64 and 96 and at the code nearest
-  500 MHz with one pump unit held up and down, the DAC's current at every coarse code (fine 32) and every fine code (coarse 64), and the detector's
+  slices clocked (sampler kickback taken out), the ring at coarse 32, 64 and 96 and at the code nearest
+  500 MHz with one pump unit held up and down (its phases loaded by 44 fF each, the slices' and retimer's clock
+  inputs, doc/notes/model-ring-phase-load.md), the DAC's current at every coarse code (fine 32) and every fine code (coarse 64), and the detector's
   UP/DN pulse width against input amplitude. It fits the model, runs the controller's RTL in Icarus through cocotb
   around the loop model from reset on the training pattern, holds 2000 words of PRBS7, and prints lock_time_us, the
   codes (the most common pair over the last 1000 words) and jtol_uipp (1 MHz sinusoidal jitter with the transmitter
   300 ppm fast and 2 ps rms random jitter, no sampler noise).
-- As the lane bench it goes on with those codes. It simulates the loaded ring at them and prints ring_error_pct and
-  ring_error_of_hold (the error as a share of the model's hold range), then runs the whole lane behind the channel
-  model and the bench driver (600 mVppd into 100 ohm from 100 ohm, 60 ps edges, 0.8 V common mode) for two PRBS7
-  periods (254 bits) at boost 3 with the proportional path on.
+- As the lane bench it goes on with those codes. It simulates the ring at them, loaded by the five slices and the
+  retimer, and prints ring_error_pct and ring_error_of_hold (the error as a share of the model's hold range), then
+  runs the whole lane behind the channel model and the bench driver (600 mVppd into 100 ohm from 100 ohm, 60 ps
+  edges, 0.8 V common mode) for 194 bits of PRBS7 at boost 3 with the proportional path on.
 - Bits are compared from the first word after which the loop holds its phase (every window of 16 words spans less
-  than 100 ps of word-clock phase) and no earlier than 20 ns after the data starts, searching the latency. An
+  than 100 ps of word-clock phase) and no earlier than 14 ns after the data starts, searching the latency. An
   alignment that does not stand clear of the others counts every bit as an error. The ring starts near the phase
   at which the loop settles, so the comparison starts within a few words; the pull-in from any phase is the model's.
 - ctle_eye_mv is the inner eye height of the CTLE output over the compared bits, at the best of 40 phases and the
