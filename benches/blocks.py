@@ -243,18 +243,18 @@ def code_near(table, points, target=RING_TARGET_HZ):
 
 # FIT
 
-def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS):
+def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS, niceness=0):
     """Every block measurement of the model at the corner, and the fit made from them (a dict for BlockFit)."""
     vdd = settings["vdd"]
     rings = [ring_point_run(settings, code) for code in SPREAD_CODES]
     first = [*dac_runs(settings), *rings, ctle_step_run(settings, common_mode), detector_run(settings)]
-    ngspice.run_all(folder, first, jobs)
+    ngspice.run_all(folder, first, jobs, {name: niceness for name, _, _ in first})
     table = dac_result(folder)
     points = [(code, ring_point_result(folder, name, vdd)["hz"]) for code, (name, _, _) in zip(SPREAD_CODES, rings)]
 
     lock_code = code_near(table, points)
     name, text, files = ring_point_run(settings, lock_code, pump=True)
-    ngspice.run_all(folder, [(name, text, files)], jobs)
+    ngspice.run_all(folder, [(name, text, files)], jobs, {name: niceness})
     lock = ring_point_result(folder, name, vdd, pump=True)
     points.append((lock_code, lock["hz"]))
 

@@ -31,6 +31,9 @@ TRAN_STEP = 20e-12
 HOLD_WINDOW_WORDS = 16      # phase held when every window of this many words spans less than HOLD_SPAN
 HOLD_SPAN = 100e-12          # a quarter UI: the limit cycle spans up to 61 ps of 16 words at tt, pull-in moves 40 ps a word
 RESIDUAL_OF_HOLD = 1 / 3    # the handed codes' ring error must stay within this share of the hold range
+# The model bench's runs and the lane's ring check are niced, so that the lanes' long transients keep their cores
+# when every bench of a CI run shares the machine.
+BACKGROUND_NICENESS = 10
 
 CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp", "tatrec_idac",
          "tatrec_ring", "tatrec_clkbuf", "tatrec_div2", "tatrec_retimer"]
@@ -236,9 +239,9 @@ def training_figures(trained):
     }
 
 
-def model_part(settings, folder):
+def model_part(settings, folder, niceness=0):
     """Block runs, fit, and the controller trained on the fitted model."""
-    fit_dict, block_figures = blocks.measure_blocks(settings, folder, settings["common_mode"])
+    fit_dict, block_figures = blocks.measure_blocks(settings, folder, settings["common_mode"], niceness=niceness)
     fit_path = folder / "fit.json"
     fit_path.write_text(json.dumps(fit_dict) + "\n")
     try:
@@ -264,7 +267,7 @@ def main(mode):
     folder = Path(settings["SIGNOFF_DIR"])
     ngspice.spiceinit(folder)
     check_transistors(settings["SIGNOFF_NETLIST"])
-    fit, trained, loop = model_part(settings, folder)
+    fit, trained, loop = model_part(settings, folder, BACKGROUND_NICENESS if mode == "model" else 0)
     if mode == "model":
         return 0
 
@@ -273,7 +276,7 @@ def main(mode):
     bits = stimulus.prbs7(PRBS_BITS)
     ring = blocks.ring_point_run(settings, code, loaded=True)
     lane = ("lane", lane_deck(settings, code, bits, settings["common_mode"]), {})
-    ngspice.run_all(folder, [ring, lane], jobs=2)
+    ngspice.run_all(folder, [ring, lane], jobs=2, niceness={ring[0]: BACKGROUND_NICENESS})
     ring_hz = blocks.ring_point_result(folder, ring[0], settings["vdd"])["hz"]
     ring_error = ring_hz / RING_TARGET_HZ - 1
     hold = loop["hold_fast_pct"] / 100 if ring_error > 0 else loop["hold_slow_pct"] / 100

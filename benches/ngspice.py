@@ -81,10 +81,12 @@ def run(folder, name, text):
     run_all(folder, [(name, text, {})])
 
 
-def run_all(folder, runs, jobs=1):
+def run_all(folder, runs, jobs=1, niceness=None):
     """Run (name, deck, files) in folders of their own under folder, up to jobs at once, and return the logs.
 
-    files maps a file name to the text written beside the deck (a parameter file the deck includes)."""
+    files maps a file name to the text written beside the deck (a parameter file the deck includes), and niceness
+    a run's name to the amount by which it is niced (none by default)."""
+    niceness = niceness or {}
     folder = Path(folder)
     pending = list(runs)
     active = []
@@ -100,8 +102,10 @@ def run_all(folder, runs, jobs=1):
                 (place / file_name).write_text(content)
             (place / f"{name}.sp").write_text(text)
             log = open(place / f"{name}.log", "w")
+            level = niceness.get(name, 0)
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment,
-                                       stdout=log, stderr=subprocess.STDOUT, text=True)
+                                       stdout=log, stderr=subprocess.STDOUT, text=True,
+                                       preexec_fn=(lambda: os.nice(level)) if level else None)
             active.append((name, place, process, log))
         finished = [entry for entry in active if entry[2].poll() is not None]
         if not finished:

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from benches import ngspice
@@ -50,3 +52,12 @@ def test_failing_run_among_good_ones_fails(tmp_path):
     assert set(logs) == {"one", "two"}
     with pytest.raises(BenchError, match="three"):
         ngspice.run_all(tmp_path, [("one", good, {}), ("three", bad, {})], jobs=2)
+
+
+def test_named_runs_are_niced(tmp_path):
+    deck = "niceness\nv1 a 0 1\nr1 a 0 1\n.control\nop\nshell nice | tee niceness.txt\n.endc\n.end\n"
+    ngspice.spiceinit(tmp_path)
+    ngspice.run_all(tmp_path, [("low", deck, {}), ("plain", deck, {})], jobs=2, niceness={"low": 5})
+    own = os.nice(0)
+    assert int((tmp_path / "low" / "niceness.txt").read_text()) == min(own + 5, 19)
+    assert int((tmp_path / "plain" / "niceness.txt").read_text()) == own
