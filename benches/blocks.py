@@ -247,15 +247,27 @@ def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS, niceness=0):
     """Every block measurement of the model at the corner, and the fit made from them (a dict for BlockFit)."""
     vdd = settings["vdd"]
     rings = [ring_point_run(settings, code) for code in SPREAD_CODES]
-    first = [*dac_runs(settings), *rings, ctle_step_run(settings, common_mode), detector_run(settings)]
-    ngspice.run_all(folder, first, jobs, {name: niceness for name, _, _ in first})
-    table = dac_result(folder)
-    points = [(code, ring_point_result(folder, name, vdd)["hz"]) for code, (name, _, _) in zip(SPREAD_CODES, rings)]
+    dacs = dac_runs(settings)
+    first = [*dacs, *rings, ctle_step_run(settings, common_mode), detector_run(settings)]
+    needed = {name for name, _, _ in [*dacs, *rings]}
+    found = {}
 
-    lock_code = code_near(table, points)
-    name, text, files = ring_point_run(settings, lock_code, pump=True)
-    ngspice.run_all(folder, [(name, text, files)], jobs, {name: niceness})
-    lock = ring_point_result(folder, name, vdd, pump=True)
+    def pump_run(ended):
+        # The pump run starts at the lock point once the DAC sweeps and the ring points are in, beside the CTLE step.
+        if found or not needed <= ended:
+            return []
+        table = dac_result(folder)
+        points = [(code, ring_point_result(folder, name, vdd)["hz"])
+                  for code, (name, _, _) in zip(SPREAD_CODES, rings)]
+        found.update(table=table, points=points, code=code_near(table, points))
+        found["run"] = ring_point_run(settings, found["code"], pump=True)
+        return [found["run"]]
+
+    ngspice.run_all(folder, first, jobs, niceness, follow=pump_run)
+    if not found:
+        raise BenchError("the DAC sweeps and ring points ended without the pump run")
+    table, points, lock_code = found["table"], found["points"], found["code"]
+    lock = ring_point_result(folder, found["run"][0], vdd, pump=True)
     points.append((lock_code, lock["hz"]))
 
     step_response, step_figures = ctle_step_result(folder)

@@ -81,17 +81,18 @@ def run(folder, name, text):
     run_all(folder, [(name, text, {})])
 
 
-def run_all(folder, runs, jobs=1, niceness=None):
+def run_all(folder, runs, jobs=1, niceness=0, follow=None):
     """Run (name, deck, files) in folders of their own under folder, up to jobs at once, and return the logs.
 
-    files maps a file name to the text written beside the deck (a parameter file the deck includes), and niceness
-    a run's name to the amount by which it is niced (none by default)."""
-    niceness = niceness or {}
+    files maps a file name to the text written beside the deck (a parameter file the deck includes). niceness is the
+    amount by which every run is niced, or a dict of it by run name. follow, if given, is called with the names of
+    the runs that have ended well so far each time one ends, and returns more runs to start."""
     folder = Path(folder)
     pending = list(runs)
     active = []
     logs = {}
     failures = []
+    ended_well = set()
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     while pending or active:
         while pending and len(active) < max(1, jobs):
@@ -102,7 +103,7 @@ def run_all(folder, runs, jobs=1, niceness=None):
                 (place / file_name).write_text(content)
             (place / f"{name}.sp").write_text(text)
             log = open(place / f"{name}.log", "w")
-            level = niceness.get(name, 0)
+            level = niceness.get(name, 0) if isinstance(niceness, dict) else niceness
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment,
                                        stdout=log, stderr=subprocess.STDOUT, text=True,
                                        preexec_fn=(lambda: os.nice(level)) if level else None)
@@ -121,6 +122,13 @@ def run_all(folder, runs, jobs=1, niceness=None):
             failure = _failure(text, process.returncode)
             if failure:
                 failures.append(f"ngspice failed on {name}: {failure}")
+            else:
+                ended_well.add(name)
+                if follow and not failures:
+                    try:
+                        pending += follow(set(ended_well))
+                    except BenchError as error:
+                        failures.append(str(error))
     if failures:
         raise BenchError("; ".join(failures))
     return logs

@@ -61,3 +61,29 @@ def test_named_runs_are_niced(tmp_path):
     own = os.nice(0)
     assert int((tmp_path / "low" / "niceness.txt").read_text()) == min(own + 5, 19)
     assert int((tmp_path / "plain" / "niceness.txt").read_text()) == own
+
+
+GOOD = "good\nv1 a 0 1\nr1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+def test_follow_starts_a_run_once_its_inputs_ended(tmp_path):
+    seen = []
+
+    def follow(ended):
+        seen.append(set(ended))
+        return [("three", GOOD, {})] if {"one", "two"} <= ended and "three" not in ended and len(seen) == 2 else []
+
+    ngspice.spiceinit(tmp_path)
+    logs = ngspice.run_all(tmp_path, [("one", GOOD, {}), ("two", GOOD, {})], jobs=2, follow=follow)
+    assert set(logs) == {"one", "two", "three"}
+    assert seen[-1] == {"one", "two", "three"}
+
+
+def test_follow_that_fails_fails_the_runs(tmp_path):
+    def follow(ended):
+        raise BenchError("no lock point")
+
+    ngspice.spiceinit(tmp_path)
+    with pytest.raises(BenchError, match="no lock point"):
+        ngspice.run_all(tmp_path, [("one", GOOD, {}), ("two", GOOD, {})], jobs=1, follow=follow)
+    assert (tmp_path / "two" / "two.log").exists()
