@@ -224,7 +224,11 @@ def print_figures(values):
 def settings_for_run():
     settings = ngspice.settings_from_environment()
     settings["common_mode"] = float(os.environ.get("SIGNOFF_VCM", stimulus.COMMON_MODE))
-    settings["code_offset"] = int(os.environ.get("SIGNOFF_CODE_OFFSET", "0"))
+    # signoff hands parameters on as decimals (1.0), and a code offset must be a whole number of coarse steps
+    offset = float(os.environ.get("SIGNOFF_CODE_OFFSET", "0"))
+    if offset != round(offset):
+        raise BenchError(f"the code offset must be a whole number of coarse steps, not {offset:g}")
+    settings["code_offset"] = int(round(offset))
     return settings
 
 

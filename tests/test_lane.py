@@ -138,3 +138,17 @@ def test_header_of_the_corner_passes():
 def test_header_of_another_corner_fails(process, temperature, vdd):
     with pytest.raises(lane.BenchError):
         ngspice.check_corner(HEADER, process, temperature, vdd)
+
+
+@pytest.mark.parametrize("text, offset", [("1.0", 1), ("-1", -1), ("0", 0)])
+def test_code_offset_as_signoff_hands_it_on(monkeypatch, text, offset):
+    monkeypatch.setattr(lane.ngspice, "settings_from_environment", lambda: {})
+    monkeypatch.setenv("SIGNOFF_CODE_OFFSET", text)
+    assert lane.settings_for_run()["code_offset"] == offset
+
+
+def test_code_offset_between_steps_fails(monkeypatch):
+    monkeypatch.setattr(lane.ngspice, "settings_from_environment", lambda: {})
+    monkeypatch.setenv("SIGNOFF_CODE_OFFSET", "0.5")
+    with pytest.raises(ngspice.BenchError):
+        lane.settings_for_run()
