@@ -44,7 +44,9 @@ Findings of the plan review
        codes, loaded by the slices and the retimer as in the lane, beside the PRBS run.
      - The lane bench simulates the loaded ring at the codes that the controller found on the model and prints
        ring_error_pct and ring_error_of_hold at every corner (CI run, row lane_code_residual). The recorded case
-       with the coarse code one LSB off is the target `make lane-code-offset`, not yet run on this lane (listed).
+       with the coarse code one LSB off is the target `make lane-code-offset` (doc/runs/lane_code_offset.txt): at
+       tt the ring then runs 0.86 of the hold range fast, beyond the row's 0.333, and the lane still compares 150
+       bits with no error (listed as a case that misses the row).
    * - 3
      - A recentre that moves the fine code to mid-code while the coarse code steps by one leaves a frequency step of
        0.23 to 0.55 % against the loop.
@@ -81,7 +83,8 @@ Findings of the plan review
        t_cq qualified at 6 mV.
      - The sampler deck prints t_cq at 20 mV and at 6 mV (CI run, tt with 30 mismatch samples). The CTLE offset
        bench (ctle_offset.sp, row ctle_offset, 30 samples at tt in the CI run and at each crossing) and the lane at ss with
-       fixed-seed mismatch (the target `make lane-mismatch-ss`, not yet run on this lane, listed). t_cq at ss is
+       fixed-seed mismatch (the target `make lane-mismatch-ss`, doc/runs/lane_mismatch_ss.txt: both mismatch samples
+       fail, one in its ring check's operating point and one never holding phase, listed). t_cq at ss is
        still over the plan's 200 and 300 ps and stands on the open list.
    * - 7
      - The controller's clock comes from the ring, which stops in reset, so synchronous resets never act.
@@ -110,7 +113,8 @@ Findings of the plan review
        own phase.
      - The lane runs the retimer with each sampler on its own phase at every corner (CI run). `make
        ctle-common-mode` (doc/runs/ctle_common_mode.txt) runs the CTLE at 0.7, 0.8 and 0.9 V. The lane's target
-       `make lane-common-mode` is not yet run on this lane (listed).
+       `make lane-common-mode` (doc/runs/lane_common_mode.txt) runs the lane at 0.7 and 0.9 V at tt, ss and ff:
+       no error over 150 bits in any of the six, CTLE eye 235 to 243 mV.
    * - 11
      - With one fine step per 4 net votes the integral path is unstable at ss once votes take more than about 3
        controller cycles to reach the fine DAC, and FINE would time out into FAIL.

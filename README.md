@@ -35,30 +35,28 @@ built yet (see signoff/pending).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-fbc8fae on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+0b06ff9 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
 names another run. Transistor figures are from the schematic (xschem netlists with the kit's models, estimated wire
 loads, no extraction) in ngspice. Model figures are from the Python model fitted to that corner's block runs, with
 the controller's RTL running around it in Icarus.
 
 | Row (specification) | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through channel (bits compared) | 0 | 0 (190) | 0 (190) | 0 (190) | schematic |
-| Eye height at CTLE output (mVppd) | at least 60 | 242 | 242 | 241 | schematic |
-| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.45 | 2.94 | 4.20 | schematic |
+| PRBS7 bit errors through channel (bits compared) | 0 | 0 (150) | 0 (150) | 0 (150) | schematic |
+| Eye height at CTLE output (mVppd) | at least 60 | 239 | 240 | 237 | schematic |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.44 | 2.94 | 4.20 | schematic |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | schematic |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | schematic |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 536 | 683 | 442 | schematic |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 537 | 684 | 443 | schematic |
 | Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.70 | | | schematic |
 | Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
-| Ring at highest code (MHz) | at least 550 | 678 (a) | 641 | 741 (a) | schematic |
-| Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.33 | 9.66 | model and RTL |
+| Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
+| Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | 8 | model and RTL |
-| Model against transistors, CTLE eye (%) | at most 20 | 0.15 | 2.48 | 0.36 | model and schematic |
+| Model against transistors, CTLE eye (%) | at most 20 | 0.41 | 2.73 | 0.56 | model and schematic |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
 
-(a) The ring bench at tt and ff ran out of its time limit in that run on a machine shared with other simulations,
-after printing the lowest code; the highest-code figures at tt and ff are from the record
-doc/runs/clock_corners_ring.txt (`make clock-corners`, the same netlists and deck). Energy is judged at tt only;
+Energy is judged at tt only;
 the ss and ff values are printed by the same bench. The jitter tolerance assumes 2 ps rms of random jitter on every
 transmitter edge, no sampler noise and the fitted sampler offsets.
 
@@ -66,24 +64,32 @@ Rows of the plan that the configuration adds:
 
 | Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| worst phase step of a running code change (ps) | at most 40 | 9.4 | 12.9 | 4.1 |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.007 | 0.055 | 0.019 |
-| edge clock to UP or DN at 20 mV, room for extraction (ps) | at most 700 | 536 | 683 | 442 |
+| worst phase step of a running code change (ps) | at most 40 | 9.9 | 13.6 | 6.5 |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.007 | 0.016 | 0.011 |
+| edge clock to UP or DN at 20 mV, room for extraction (ps) | at most 700 | 537 | 684 | 443 |
 | CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.52 | | |
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes the controller found on the model (coarse, fine) | 67, 40 | 67, 19 | 59, 27 |
-| loaded ring at those codes, error from 500 MHz (%) | -0.006 | -0.033 | +0.018 |
-| first compared word (phase held), latency (bits) | 5, 38 | 5, 38 | 5, 38 |
-| model eye on the lane's bits (mVppd) | 242.1 | 236.2 | 241.8 |
+| codes the controller found on the model (coarse, fine) | 67, 40 | 67, 20 | 59, 27 |
+| loaded ring at those codes, error from 500 MHz (%) | -0.006 | +0.009 | +0.010 |
+| first compared word (phase held), latency (bits) | 3, 18 | 3, 18 | 3, 18 |
+| model eye on the lane's bits (mVppd) | 238.3 | 233.0 | 238.0 |
 | ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
-| worst phase spacing error at mid-code (ps) | 3.0 | 2.3 | 2.4 |
-| clock generator power at mid-code (mW) | 2.12 | 2.01 | 2.49 |
-| UP/DN pulse width at 20 mV / 200 mV (ps) | 384 / 437 | 282 / 367 | 447 / 480 |
+| worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.9 | 1.1 | 1.6 |
+| clock generator power at mid-code (mW) | 2.14 | 2.04 | 2.49 |
+| UP/DN pulse width at 20 mV / 200 mV (ps) | 384 / 436 | 280 / 366 | 446 / 479 |
 | slice power (uW) | 348 | 308 | 396 |
+
+Recorded lane runs (`make` targets on the schematic, records in doc/runs/):
+
+| Target | Runs | Result |
+|---|---|---|
+| `make lane-common-mode` | tt, ss and ff at 0.7 and 0.9 V input common mode | no error over 150 bits in each, CTLE eye 235 to 243 mV, model within 3.1 % |
+| `make lane-code-offset` | tt with the coarse code one LSB above the handed code | no error over 150 bits, ring 0.86 of the hold range fast (row lane_code_residual missed, listed) |
+| `make lane-mismatch-ss` | ss without mismatch and two fixed-seed mismatch samples | no error over 150 bits without mismatch; both samples fail (the ring check of one finds no operating point, the lane of the other never holds its phase), listed |
 
 The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
 the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice
@@ -143,6 +149,7 @@ run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/p
 | `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
 | `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
 | `make crossed` | the block benches at the crossed corners of benches/crossed.toml |
+| `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
 and runs it.

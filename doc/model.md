@@ -138,6 +138,14 @@ Model figures of the measured fits tests/cases/fit_tt.json, fit_ss.json and fit_
 - The integral gain stays far below the delayed-integrator limit at every corner.
 - The SJ row holds the codes fixed, so it is the proportional path alone. The jitter_tolerance row of the model bench runs the controller around the model instead (make fits: 6, 4 and 8 UIpp at tt, ss and ff, with the codes 67/40, 67/19 and 59/27 that it handed on).
 
+## In CI
+
+The model bench in CI fits the ring and the pump on the ring block with its phases loaded by capacitors in place of
+the slices and retimer (doc/notes/model-ring-phase-load.md). In the clean-clone CI run of commit 0b06ff9 it gave a
+phase step per vote at 20 mV of 5.85 / 5.58, 3.71 / 3.51 and 8.04 / 7.05 ps (UP / DN) at tt, ss and ff, a hold
+range of 0.78 / 0.83, 0.55 / 0.59 and 0.95 / 1.08 % (ring fast / slow) and a limit cycle of 36.1, 23.4 and 53.2 ps
+pp. The tables above are from `make fits` on the earlier bench, whose fits the logic bench still uses.
+
 ## Not run
 
 - The code step of a running code change is not in the fits (code_step_s is null). The logic bench carries the ring_code_step row's 40 ps limit at every code change instead.

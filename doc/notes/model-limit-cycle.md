@@ -32,3 +32,7 @@ measured step response spreads the pattern's crossings more than the first-order
 leaves 239 ps or more for the 200 ps that the samplers need at every corner once all allowances are taken, so the
 miss costs margin, not bits. The allowance stays open as model_limit_cycle until the pump step's spread over the
 corners is narrowed.
+
+The model bench of the clean-clone CI run of commit 0b06ff9, whose ring points and pump run load the phases with
+capacitors in place of the slices (model-ring-phase-load.md), gives 36.1, 23.4 and 53.2 ps pp at tt, ss and ff.
+The pump's share at tt is 3 % smaller there than on the loaded ring, and the limit cycle follows the step per vote.
