@@ -11,7 +11,6 @@ from benches.ngspice import BenchError  # noqa: E402
 
 RING_TARGET_HZ = 500e6
 JOBS = 8                    # ngspice runs of one bench at once, every first block run side by side
-SHORT_RUN_NICENESS = 10     # beyond the bench's own, for every block run but the CTLE step, the longest
 
 # CTLE STEP
 STEP_AT = 7e-9              # transmitter edge, as in ctle_step.sp
@@ -249,8 +248,7 @@ def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS, niceness=0):
     vdd = settings["vdd"]
     rings = [ring_point_run(settings, code) for code in SPREAD_CODES]
     dacs = dac_runs(settings)
-    step = ctle_step_run(settings, common_mode)
-    first = [*dacs, *rings, step, detector_run(settings)]
+    first = [*dacs, *rings, ctle_step_run(settings, common_mode), detector_run(settings)]
     needed = {name for name, _, _ in [*dacs, *rings]}
     found = {}
 
@@ -263,12 +261,9 @@ def measure_blocks(settings, folder, common_mode=0.8, jobs=JOBS, niceness=0):
                   for code, (name, _, _) in zip(SPREAD_CODES, rings)]
         found.update(table=table, points=points, code=code_near(table, points))
         found["run"] = ring_point_run(settings, found["code"], pump=True)
-        levels[found["run"][0]] = niceness
         return [found["run"]]
 
-    # The CTLE step, the longest run, keeps its core while the machine is full, so that it does not end last.
-    levels = {name: min(niceness + (0 if name == step[0] else SHORT_RUN_NICENESS), 19) for name, _, _ in first}
-    ngspice.run_all(folder, first, jobs, levels, follow=pump_run)
+    ngspice.run_all(folder, first, jobs, niceness, follow=pump_run)
     if not found:
         raise BenchError("the DAC sweeps and ring points ended without the pump run")
     table, points, lock_code = found["table"], found["points"], found["code"]
