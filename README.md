@@ -35,7 +35,7 @@ built yet (see signoff/pending).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-0b06ff9 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+64e2535 on this machine (31.1 minutes, doc/notes/ci-time.md), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
 names another run. Transistor figures are from the schematic (xschem netlists with the kit's models, estimated wire
 loads, no extraction) in ngspice. Model figures are from the Python model fitted to that corner's block runs, with
 the controller's RTL running around it in Icarus.
@@ -152,7 +152,8 @@ run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/p
 | `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
-and runs it.
+and runs it. On a clean clone it took 31.1 minutes on this machine's 8 cores, a minute over the plan's 30
+(doc/notes/ci-time.md, listed).
 
 ## Layout
 

@@ -1,0 +1,44 @@
+# CI time
+
+## What was seen
+
+The plan asks for a clean-clone `.ci/run` within 30 minutes on 8 cores. These are the clean-clone runs on this
+machine since the controller, the model and the handed codes came in, each with an empty HOME:
+
+| Run | Commit | Whole run | Spec group | Faults | Changed before the run |
+|---|---|---|---|---|---|
+| 1 | fbc8fae | 99 min | 70 min | 28 min | controller, model and lane with handed codes (machine shared with other simulations) |
+| 2 | fd20c3c | not seen | 52 min | not seen | ring bench cut to the end codes and mid-code |
+| 3 | 47cfb0d | 76 min | not kept | not kept | docs and open list only (the CI of that stop) |
+| 4 | d18bf2d | 31.2 min | 23.4 min | 7.1 min | ring runs with the phases loaded by capacitors, detector decks with a 10 ps step cap, 224 bits a lane run, logic cases in four groups |
+| 5 | 059c545 | 31.6 min | 23.3 min | 7.5 min | comparison from 14 ns after the data starts, 194 bits a lane run |
+| 6 | 0b06ff9 | 31.2 min | 22.8 min | 7.4 min | model bench runs and the lane's ring check niced |
+| 7 | d0e1d09 | stopped | | | the CTLE step niced less than the other block runs: the DAC sweeps ended last, and the lanes' block runs and training took 5.9, 7.2 and 8.4 minutes at tt, ff and ss against 5.4 to 5.7 in run 6, so the run was stopped in its spec group |
+| 8 | 64e2535 | 31.1 min | 22.5 min | 7.7 min | that change taken back; the pump run starts beside the CTLE step (57a719c) |
+
+## Cause
+
+A clean-clone CI run is the spec group and then the faults. The spec group lasts as long as the slowest lane bench,
+which measures its blocks (about 6 CPU minutes) while every other bench starts beside it, then simulates the whole
+transistor lane: 94.6 ns of it in 12 to 17 minutes, ff the slowest. signoff then gives each of the three faults a
+third of the cores, two corners at a time, so the pump fault runs the model bench twice in a row.
+
+Before this work the ring runs carried the five slices and the retimer on their phases, the model bench's and the
+lane bench's block runs together held 21 or more simulations against the three lane transients, the detector decks
+stepped at 2 ps, and the lane sent 254 bits and compared from 20 ns.
+
+## Fix
+
+- Ring runs load the phases with 44 fF each (model-ring-phase-load.md): 4 times faster, the lane's own ring check
+  keeps the slices.
+- The detector decks cap the internal step at 10 ps (0.9 ps on the delay at tt): 4 times faster.
+- The lane sends 194 bits and compares from 14 ns after the data starts, 150 bits compared at every corner.
+- The logic bench runs its cases in four groups side by side.
+- The model bench's runs and the lane's ring check are niced by 10, so the lane transients keep their cores. Within
+  the block runs all keep one niceness (run 7).
+- The pump run starts as soon as the DAC sweeps and ring points are in, beside the CTLE step.
+
+Runs 4 to 8 print the same figures where their benches are the same, and every row but the flow rows is met in
+each. The aim of 30 minutes is still missed by about a minute after these attempts, and stays on the open list.
+What is left is the lane transient itself. Fewer bits than 150 compared would leave the prbs_bits row no room for a
+later hold word, and the model bench's CTLE step (about 90 s alone) sets the length of each fault round.
