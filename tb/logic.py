@@ -123,7 +123,10 @@ def run_cases(work, names):
 def case_names():
     """Every case of tb/cases.py, in file order."""
     text = (TB / "cases.py").read_text()
-    return re.findall(r"(?m)^@cocotb\.test\(\)\nasync def (\w+)\(", text)
+    names = re.findall(r"(?m)^@cocotb\.test\(\)\nasync def (\w+)\(", text)
+    if len(names) != len(re.findall(r"(?m)^@cocotb\.test", text)):
+        raise BenchError("a cocotb.test in tb/cases.py is not written as @cocotb.test() over its async def")
+    return names
 
 
 def case_groups(names):
@@ -144,13 +147,17 @@ def run_groups(work, groups):
         child = subprocess.Popen([sys.executable, __file__, "--group", *names], stdout=log, stderr=subprocess.STDOUT,
                                  env=dict(os.environ, SIGNOFF_DIR=str(folder)))
         children.append((folder, child, log))
-    entries = []
-    for folder, child, log in children:
+    for _, child, log in children:
         child.wait()
         log.close()
+    entries = []
+    for (folder, child, _), names in zip(children, groups):
         if child.returncode:
             raise BenchError(f"the case group in {folder} stopped with code {child.returncode} ({folder / 'group.log'})")
-        entries += case_entries(folder / "cases.jsonl", folder / "results.xml")
+        found = case_entries(folder / "cases.jsonl", folder / "results.xml")
+        if sorted(entry["case"] for entry in found) != sorted(names):
+            raise BenchError(f"the case group in {folder} ran {[entry['case'] for entry in found]}, not {names}")
+        entries += found
     order = {name: index for index, name in enumerate(case_names())}
     return sorted(entries, key=lambda entry: order.get(entry["case"], len(order)))
 

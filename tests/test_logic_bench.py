@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 
 import logic  # noqa: E402
@@ -24,3 +26,11 @@ def test_groups_hold_every_case_once_with_the_long_ones_alone():
 
 def test_a_short_list_makes_fewer_groups():
     assert logic.case_groups(["registers", "fine_phases_ss"]) == [["fine_phases_ss"], ["registers"]]
+
+
+def test_a_case_written_otherwise_fails(tmp_path, monkeypatch):
+    (tmp_path / "cases.py").write_text("@cocotb.test()\nasync def one(dut):\n    pass\n\n"
+                                       "@cocotb.test(timeout_time=1)\nasync def two(dut):\n    pass\n")
+    monkeypatch.setattr(logic, "TB", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.case_names()
