@@ -44,3 +44,9 @@ A DAC fault that no single ring point would show, such as a miswired bit, still 
   last 10 ns, to the level the symmetric front end settles at. The fit's source says so.
 - The first runner waited for its runs in the order they started, so a short run that ended first kept its slot
   until the longest one ended. It now waits for whichever run ends.
+- The pump run held UP from 7 ns, and its base window ran from the ring's second rising edge to there. At 500 MHz
+  that window held three edges (2.96, 4.96 and 6.96 ns at tt), the fewest the measurement takes, and a trial with the
+  pump run at coarse 64 (489 MHz) found only two and stopped the model bench. UP now starts at 9 ns and DN at 15 ns,
+  and the run lasts 21.5 ns.
+- `make lane-code-offset` stopped at once: signoff hands the offset on as 1.0, and the bench read it as an integer.
+  It now reads a decimal and refuses any offset that is not a whole number of coarse steps.
