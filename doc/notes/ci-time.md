@@ -15,6 +15,7 @@ machine since the controller, the model and the handed codes came in, each with 
 | 6 | 0b06ff9 | 31.2 min | 22.8 min | 7.4 min | model bench runs and the lane's ring check niced |
 | 7 | d0e1d09 | stopped | | | the CTLE step niced less than the other block runs: the DAC sweeps ended last, and the lanes' block runs and training took 5.9, 7.2 and 8.4 minutes at tt, ff and ss against 5.4 to 5.7 in run 6, so the run was stopped in its spec group |
 | 8 | 64e2535 | 31.1 min | 22.5 min | 7.7 min | that change taken back; the pump run starts beside the CTLE step (57a719c) |
+| 9 | 504ed25 | 32.8 min | 25.0 min | 7.0 min | logic bench checks of its case groups only; the same benches as run 8 |
 
 ## Cause
 
