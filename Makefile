@@ -9,7 +9,7 @@ CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac 
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all netlist schematics channel plots eye-plot test signoff pending check lane model logic clean
+.PHONY: all netlist schematics channel layout layout-plot plots eye-plot test signoff pending check lane model logic clean
 
 all: netlist
 
@@ -34,6 +34,23 @@ schematics:
 	$(PYTHON) spice/retimer_gen.py
 	$(PYTHON) spice/ring_gen.py
 
+# LAYOUT
+# Magic exits 0 when its script fails, so the GDS is removed first and must be there afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/tatrec_slice.gds
+
+build/layout/tatrec_slice.gds: layout/tatrec_slice.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/tatrec_slice.log 2>&1 < /dev/null
+	@grep '^slice:' build/layout/tatrec_slice.log || true
+	@test -s $@ || { tail -20 build/layout/tatrec_slice.log; exit 1; }
+
+layout-plot: build/layout/tatrec_slice.gds
+	$(PYTHON_EXE) layout/plot_layout.py
+
 # CHANNEL
 channel: spice/tatrec_channel.sp
 
@@ -55,8 +72,12 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # The verdict's exit code is kept, so the open list is printed on a failing run too.
-signoff: netlist
+# The slice's own configuration runs beside the lane's; its report follows the lane's.
+signoff: netlist layout
+	signoff run signoff/tatrec_slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
 	status=0; signoff run signoff/tatrec.toml || status=$$?; \
+	wait $$slice || status=$$?; \
+	echo "== signoff/tatrec_slice.toml"; cat build/signoff_slice.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:
