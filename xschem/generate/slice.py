@@ -27,13 +27,13 @@ def inverter(s, g, name, a, y, wp, wn, note=None):
     nmos(s, g, f"{name}_n", wn, y, a, "vss")
 
 
-def and2(s, g, name, a, b, wn, wp):
+def and2(s, g, name, a, b, wn, wp, wp_out, note=None):
     inverted, stack = f"{name}_n", f"{name}_stack"
     pmos(s, g, f"{name}_pa", wp, inverted, a, "vdd")
     pmos(s, g, f"{name}_pb", wp, inverted, b, "vdd")
     nmos(s, g, f"{name}_na", wn, inverted, a, stack)
     nmos(s, g, f"{name}_nb", wn, stack, b, "vss")
-    inverter(s, g, name, inverted, name, wp, wn)
+    inverter(s, g, name, inverted, name, wp_out, wn, note=note)
 
 
 def valid_gate(s, g, name, ports, sides, sizes, note):
@@ -90,18 +90,20 @@ def pulse_latch(s, g, name, branches):
     pmos(s, g, f"{name}_reset_next", "1u", hold, "next_valid", "vdd", note="clears the latch between windows")
     pmos(s, g, f"{name}_reset_edge", "1u", hold, "edge_valid", "vdd")
     pmos(s, g, f"{name}_keeper", "0.15u", hold, name, "vdd", note="weak keeper against charge sharing")
-    nmos(s, g, f"{name}_next_valid", "3u", hold, "next_valid", top, note="the two late valids sit next to the output")
-    nmos(s, g, f"{name}_edge_valid", "3u", top, "edge_valid", branch)
+    nmos(s, g, f"{name}_next_valid", "4u", hold, "next_valid", top,
+         note="the two late valids sit next to the output. 4u for the hold node's drawn wiring")
+    nmos(s, g, f"{name}_edge_valid", "4u", top, "edge_valid", branch)
 
     for index, (gates, nodes) in enumerate(branches):
         chain = [branch, *nodes, "vss"]
         for k, gate in enumerate(gates):
             note = "neighbour side first, then the own decisions" if index == 0 and k == 0 else None
-            nmos(s, g, f"{name}_{gate}", "3u", chain[k], gate, chain[k + 1], note=note)
+            nmos(s, g, f"{name}_{gate}", "4u", chain[k], gate, chain[k + 1], note=note)
 
     stack = f"{name}_nor_stack"
-    pmos(s, g, f"{name}_nor_pa", "3u", stack, "clk_d_n", "vdd", note="data clock ends the pulse ahead of the precharge")
-    pmos(s, g, f"{name}_nor_pb", "3u", name, hold, stack)
+    pmos(s, g, f"{name}_nor_pa", "6u", stack, "clk_d_n", "vdd",
+         note="data clock ends the pulse ahead of the precharge. 6u to drive the pump and the drawn output wire")
+    pmos(s, g, f"{name}_nor_pb", "6u", name, hold, stack)
     nmos(s, g, f"{name}_nor_na", "1u", name, hold, "vss")
     nmos(s, g, f"{name}_nor_nb", "1u", name, "clk_d_n", "vss")
 
@@ -123,16 +125,17 @@ def slice_cell():
     inverter(s, g, "next_one", "dbx", "next_one", "4u", "1u")
     valid_gate(s, g, "data_valid", ("d", "db"), ("data_zero", "data_one"), ("1u", "1u", "2u", "1u"),
                "high only while the ports differ, light on the decided-side nodes")
-    valid_gate(s, g, "edge_valid", ("e", "eb"), ("edge_zero", "edge_one"), ("1u", "1u", "6u", "5u"),
-               "wide port devices, since a late edge decision sets the vote delay")
+    valid_gate(s, g, "edge_valid", ("e", "eb"), ("edge_zero", "edge_one"), ("1u", "1u", "9u", "7.5u"),
+               "wide port devices, since a late edge decision sets the vote delay; widened for the drawn wiring")
     inverter(s, g, "next_low", "dnx", "next_low", "3u", "0.3u",
              note="high threshold and light load, so it closes the valid gate before the port devices open")
     inverter(s, g, "next_low_b", "dbx", "next_low_b", "3u", "0.3u")
     valid_gate(s, g, "next_valid", ("dnx", "dbx"), ("next_low", "next_low_b"), ("2u", "2u", "6u", "5u"),
                "last to arrive. The side devices stay narrower than the port devices, "
                "or the gate pulses while the ports of a held neighbour fall")
-    and2(s, g, "data_zero_valid", "data_zero", "data_valid", "1u", "1u")
-    and2(s, g, "data_one_valid", "data_one", "data_valid", "1u", "1u")
+    and2(s, g, "data_zero_valid", "data_zero", "data_valid", "1u", "1u", "2u",
+         note="drives the vote stacks across the drawn slice")
+    and2(s, g, "data_one_valid", "data_one", "data_valid", "1u", "1u", "2u")
     inverter(s, g, "clock", "clk_d", "clk_d_n", "1u", "0.5u", note="inverted data clock for the output gates")
 
     pulse_latch(s, column(s, 3, "up latch"), "up",
