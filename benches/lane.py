@@ -108,7 +108,11 @@ def lane_instance():
 def lane_deck(settings, code, bits, common_mode):
     """The whole transistor lane behind the channel and the bench driver, the supply's charge integrated."""
     vdd = settings["vdd"]
-    body = stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START, common_mode=common_mode)
+    # With the extracted slices the lane's operating point did not converge from a common-mode line. The driver
+    # is parked at the first bit, so no sampler holds a balanced input, and 1 Gohm from every node to ground
+    # (about 1 nA, 0.1 mV a cycle on a 10 fF dynamic node) lets gmin stepping through.
+    body = [".option rshunt=1e9"]
+    body += stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START, common_mode=common_mode, parked=True)
     body += ["xchannel tx_p tx_n rxp rxn tatrec_channel"]
     body += control_sources(vdd, code, boost=3, cp_en=1) + [lane_instance()]
     saves = ["v(clk_word)"] + [f"v(data{k})" for k in range(10)] + [f"v(edge{k})" for k in range(10)]

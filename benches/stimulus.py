@@ -50,7 +50,7 @@ def checked_bits(bits):
     return [int(bit) for bit in bits]
 
 
-def leg_points(bits, polarity, start=0.0, idle_bits=0, common_mode=COMMON_MODE):
+def leg_points(bits, polarity, start=0.0, idle_bits=0, common_mode=COMMON_MODE, parked=False):
     bits = checked_bits(bits)
     idle_bits = count(idle_bits, "idle_bits")
     if polarity not in (1, -1):
@@ -58,10 +58,11 @@ def leg_points(bits, polarity, start=0.0, idle_bits=0, common_mode=COMMON_MODE):
     if not start >= 0:
         raise ValueError(f"start must not be negative, got {start!r}")
 
-    # the line idles at common mode until the first bit, and each edge starts on its UI boundary
+    # the line idles at common mode, or parked at the first bit's level, until the first bit, and each edge starts
+    # on its UI boundary
     first = start + idle_bits * UI
-    points = [(0.0, common_mode)]
-    level = common_mode
+    level = common_mode + polarity * LEG_AMPLITUDE * (1 if bits[0] else -1) if parked else common_mode
+    points = [(0.0, level)]
     for index, bit in enumerate(bits):
         target = common_mode + polarity * LEG_AMPLITUDE * (1 if bit else -1)
         if target == level:
@@ -82,11 +83,11 @@ def pwl(points, per_line=4):
     return lines
 
 
-def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0, common_mode=COMMON_MODE):
+def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0, common_mode=COMMON_MODE, parked=False):
     lines = []
     for leg, node, polarity in (("p", positive, 1), ("n", negative, -1)):
         source = f"{name}_{leg}_source"
         lines.append(f"V{name}_{leg} {source} 0")
-        lines += pwl(leg_points(bits, polarity, start, idle_bits, common_mode))
+        lines += pwl(leg_points(bits, polarity, start, idle_bits, common_mode, parked))
         lines.append(f"R{name}_{leg} {source} {node} {SOURCE:g}")
     return lines

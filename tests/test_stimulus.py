@@ -84,6 +84,14 @@ def test_edge_times():
         assert value == pytest.approx(want_value)
 
 
+def test_parked_line_starts_at_first_bit():
+    points = stimulus.leg_points([0, 0, 1], 1, start=1e-9, parked=True)
+    assert points[0] == (0.0, pytest.approx(0.5))
+    assert [value for _, value in points].count(pytest.approx(0.8)) == 0
+    assert points[1] == (pytest.approx(1.8e-9), pytest.approx(0.5))
+    assert points[2] == (pytest.approx(1.86e-9), pytest.approx(1.1))
+
+
 def test_edge_at_time_zero_has_no_repeated_point():
     points = stimulus.leg_points([0, 1], -1)
     assert points[:3] == [(0.0, 0.8), (pytest.approx(60e-12), pytest.approx(1.1)), (pytest.approx(400e-12), pytest.approx(1.1))]
