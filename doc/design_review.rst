@@ -163,8 +163,10 @@ Cases of the second plan review
      - An unresolved sampler gives no vote: the valid gates fire only while a sampler's outputs differ.
      - The detector deck holds a zero plateau over the edge clock between opposite data, sweeps transitions across
        the edge clock so that the edge samplers see small inputs of both signs, and adds the hold runs, counting
-       every pulse in detector_glitches and detector_exclusive at every corner (CI run, schematic). The same runs on
-       the extracted slice are not built yet.
+       every pulse in detector_glitches and detector_exclusive at every corner. Since the slice was drawn the deck
+       runs on its extracted netlist (signoff/tatrec.toml gives tatrec_slice its layout), and the slice
+       configuration's run gave 0 glitches, 0 intervals with both and 0 false votes in the hold runs at tt, ss and
+       ff (extracted).
    * - 3
      - A search left at coarse 127 when the pattern goes away leaves the ring near 750 MHz, where WAIT never sees the
        training pattern again, so the lane hangs until rst_n.
@@ -186,4 +188,7 @@ Cases of the second plan review
      - serious
      - A configuration of kind analog for tatrec_slice, and its extracted netlist in the detector, sampler and lane
        benches.
-     - Not built yet (slice_layout on the open list).
+     - signoff/tatrec_slice.toml (kind analog): DRC and LVS clean, slice_delay met at tt, ss and ff on the
+       extracted netlist (794 ps at ss), and the layout fault slice_vote_gate_crossed caught by LVS; its
+       `signoff run` printed SIGNOFF PASS. The detector, sampler and lane benches of signoff/tatrec.toml run the
+       extracted slice.

@@ -29,8 +29,9 @@ counting data samples between the pattern's rising edges, then runs an integral 
 charge pump's proportional path, and watches for lock loss (doc/controller.md). The Python model (model/) fits the
 channel and CTLE pulse response, the ring's tuning, the pump and the detector from block simulations of the
 transistor lane at each corner (doc/model.md). The controller is trained on that model, and the transistor lane
-runs at the codes that it found. The slice layout, the controller's standard-cell flow and the datasheet are not
-built yet (see signoff/pending).
+runs at the codes that it found. The detector slice is drawn in Magic Tcl (layout/tatrec_slice.tcl), and every
+bench that holds a slice simulates its extracted netlist. The controller's standard-cell flow and the datasheet are
+not built yet (see signoff/pending).
 
 ## Results
 
@@ -131,11 +132,39 @@ The logic bench, tb/logic.py, builds rtl/ in Icarus, runs the reset test (tb/res
 word clock stopped, every output checked for unknowns) and then the cocotb cases of tb/cases.py around the model on
 the fits in tests/cases/, and prints failures, cases and unknown_outputs. A case that fails stays in and counts.
 
+## Detector slice layout
+
+layout/tatrec_slice.tcl draws one slice in Magic (`make layout` writes build/layout/tatrec_slice.gds) on the kit's
+Magic technology, with no generator or router beyond the script itself. Devices stand in six rows that follow the
+signal: the two input pairs, the samplers' NMOS, their PMOS, the valid gates, the vote stacks and the output gates.
+Gates are contacted above each row and sources and drains below it, each terminal reaches its net's Metal3 track in
+the channel by a vertical stub, and Metal4 trunks join a net's tracks. Each sampler is mirror-symmetric about its
+input pair, whose fingers run AA BB BB AA BB AA AA BB on a common tail with the tail device split to both ends. The
+supply tracks and the input lines run the slice's full width, so five slices abut in a row.
+
+signoff/tatrec_slice.toml judges the drawn slice alone: DRC with the kit's deck, LVS against the schematic, the
+extraction, and the row slice_delay from the detector deck at tt, ss and ff, with the layout fault
+tests/faults/slice_vote_gate_crossed.patch. Its run on this machine (`signoff run signoff/tatrec_slice.toml`,
+before the commit that added this section) printed SIGNOFF PASS:
+
+| Figure (extracted slice) | tt | ss | ff |
+|---|---|---|---|
+| edge clock to UP or DN at 20 mV, limit 800 (ps) | 688 | 794 | 492 |
+| UP/DN pulse width at 20 mV (ps) | 303 | 274 | 446 |
+| slice power (uW) | 477 | 425 | 537 |
+
+The slice measures 36.0 by 57.7 um (2076 um2) and carries 373 fF of extracted wiring capacitance (c only). The
+sampler deck on the extracted slice gives t_cq of 230 ps at tt and 342 ps at ss at 20 mV, and a nominal offset of
+-1.8 mV at tt. doc/plots/slice_layout.png is drawn from the GDS by layout/plot_layout.py (KLayout, run with
+$PYTHON_EXE). The notes slice-layout-offset.md, slice-layout-delay.md and lane-extracted-operating-point.md in
+doc/notes/ record the failures met while drawing it.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`), besides ngspice, xschem, Icarus
-Verilog, make and Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest, cocotb). Only a
-run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`), besides ngspice, xschem, Magic,
+Icarus Verilog, make and Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest, cocotb).
+The layout plot needs Python with the klayout module. Only a run whose last line is SIGNOFF PASS is signed off.
+While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Use
 
@@ -143,7 +172,8 @@ run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/p
 |---|---|
 | `make lane`, `make model` | the lane or model bench at tt |
 | `make logic` | the logic bench |
-| `make check` | pytest, then `signoff run signoff/tatrec.toml`, then the open list |
+| `make check` | pytest, then `signoff run` on signoff/tatrec.toml and signoff/tatrec_slice.toml side by side, then the open list |
+| `make layout`, `make layout-plot` | the slice's GDS from layout/tatrec_slice.tcl, and its plot |
 | `make schematics` | the generators of the leaf cells and generated decks |
 | `make fits` | the model bench at tt, ss and ff, whose fits become tests/cases/fit_CORNER.json |
 | `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
@@ -166,6 +196,7 @@ and runs it. On a clean clone it took 31.1 minutes on this machine's 8 cores, a 
 | model/ | the lane model |
 | benches/ | model and lane bench, block runs, stimulus, measurement code, plots |
 | tests/ | pytest tests, test cases, planted faults |
-| signoff/ | configuration, locked limits copies, open list |
+| layout/ | the detector slice's Magic script and its plot script |
+| signoff/ | configurations, locked limits copies, open list |
 | mk/ | recorded make targets |
 | doc/ | controller and model descriptions, design review, design notes, run records, plots |
