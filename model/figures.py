@@ -76,7 +76,9 @@ def hold_range(fit, code=None, words=HOLD_WORDS, steps=HOLD_SEARCH_STEPS, top=HO
 
 
 def pull_in_bits(fit, code=None, words=PULL_IN_WORDS, starts=PULL_IN_STARTS, band_ui=PULL_IN_BAND_UI):
-    """Bits until the phase first comes within band_ui of where it settles, worst of starts spread over one UI."""
+    """Bits until the phase first comes within band_ui of where it settles, worst of starts spread over one UI.
+    A loop whose phase never comes within the band, such as one with its pump wired backwards, gives the run's
+    length in bits."""
     code = code or _code(fit)
     ppm = ppm_for_offset(_ring_hz(fit, code), 0.0)
     worst = 0
@@ -85,7 +87,7 @@ def pull_in_bits(fit, code=None, words=PULL_IN_WORDS, starts=PULL_IN_STARTS, ban
         errors = np.array([link.word(*code, 1).phase_errors_s for _ in range(words)]).ravel()
         settled = np.mean(errors[-len(errors) // 5:])
         inside = np.flatnonzero(np.abs(errors - settled) <= band_ui * UI)
-        worst = max(worst, int(inside[0]))
+        worst = max(worst, int(inside[0]) if len(inside) else len(errors))
     return worst
 
 

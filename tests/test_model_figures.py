@@ -43,6 +43,20 @@ def test_integral_gain_per_cycle():
     assert drift == pytest.approx(2.8e-12, rel=0.05)
 
 
+def test_pull_in_never_reached_gives_the_run_length(monkeypatch):
+    # a phase that swings 0.3 UI either side of its mean never comes within the band
+    class Swinging:
+        def __init__(self, *args, **kwargs):
+            self.sign = 1
+
+        def word(self, *args):
+            self.sign = -self.sign
+            return type("Word", (), {"phase_errors_s": np.full(10, 0.3 * UI * self.sign)})()
+
+    monkeypatch.setattr(figures, "Link", Swinging)
+    assert figures.pull_in_bits(fit(), code=(64, 32), words=20, starts=2) == 200
+
+
 def test_hold_range_against_the_saturated_pump():
     tt = fit("tt")
     hold = figures.hold_range(tt, (66, 28), words=300, steps=6)
