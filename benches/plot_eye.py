@@ -36,7 +36,7 @@ def main(folder):
     axes.axvline(0, color="tab:red", lw=0.8)
     axes.set_xlabel("time from best sampling phase (ps)")
     axes.set_ylabel("CTLE output, differential (mV)")
-    axes.set_title(f"CTLE output eye, tt, schematic, lane bench: {results['bits']} bits, "
+    axes.set_title(f"CTLE output eye, tt, lane bench with extracted slices: {results['bits']} bits, "
                    f"inner eye {results['ctle_eye_mv']:.0f} mV", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

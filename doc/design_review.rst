@@ -164,9 +164,9 @@ Cases of the second plan review
      - The detector deck holds a zero plateau over the edge clock between opposite data, sweeps transitions across
        the edge clock so that the edge samplers see small inputs of both signs, and adds the hold runs, counting
        every pulse in detector_glitches and detector_exclusive at every corner. Since the slice was drawn the deck
-       runs on its extracted netlist (signoff/tatrec.toml gives tatrec_slice its layout), and the slice
-       configuration's run gave 0 glitches, 0 intervals with both and 0 false votes in the hold runs at tt, ss and
-       ff (extracted).
+       runs on its extracted netlist (signoff/tatrec.toml gives tatrec_slice its layout), and the clean-clone CI
+       run of 38e6740 gave 0 glitches, 0 intervals with both and 0 false votes in the hold runs at tt, ss and ff
+       (extracted).
    * - 3
      - A search left at coarse 127 when the pattern goes away leaves the ring near 750 MHz, where WAIT never sees the
        training pattern again, so the lane hangs until rst_n.
@@ -189,6 +189,6 @@ Cases of the second plan review
      - A configuration of kind analog for tatrec_slice, and its extracted netlist in the detector, sampler and lane
        benches.
      - signoff/tatrec_slice.toml (kind analog): DRC and LVS clean, slice_delay met at tt, ss and ff on the
-       extracted netlist (794 ps at ss), and the layout fault slice_vote_gate_crossed caught by LVS; its
-       `signoff run` printed SIGNOFF PASS. The detector, sampler and lane benches of signoff/tatrec.toml run the
-       extracted slice.
+       extracted netlist (794 ps at ss), and the layout fault slice_vote_gate_crossed caught by LVS; in the
+       clean-clone CI run of 38e6740 it printed SIGNOFF PASS. The detector, sampler and lane benches of
+       signoff/tatrec.toml run the extracted slice.

@@ -36,25 +36,26 @@ not built yet (see signoff/pending).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-64e2535 on this machine (31.1 minutes, doc/notes/ci-time.md), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
-names another run. Transistor figures are from the schematic (xschem netlists with the kit's models, estimated wire
-loads, no extraction) in ngspice. Model figures are from the Python model fitted to that corner's block runs, with
-the controller's RTL running around it in Icarus.
+38e6740 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
+its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
+netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
+with the controller's RTL running around it in Icarus.
 
 | Row (specification) | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through channel (bits compared) | 0 | 0 (150) | 0 (150) | 0 (150) | schematic |
-| Eye height at CTLE output (mVppd) | at least 60 | 239 | 240 | 237 | schematic |
-| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.44 | 2.94 | 4.20 | schematic |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | schematic |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | schematic |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 537 | 684 | 443 | schematic |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.70 | | | schematic |
+| PRBS7 bit errors through channel (bits compared) | 0 | 0 (140) | 0 (140) | 0 (140) | extracted slice, schematic blocks |
+| Eye height at CTLE output (mVppd) | at least 60 | 227 | 224 | 221 | extracted slice, schematic blocks |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.72 | 3.21 | 4.49 | extracted slice, schematic blocks |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 688 | 794 | 492 | extracted slice |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.99 | | | extracted slice |
 | Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
 | Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | 8 | model and RTL |
-| Model against transistors, CTLE eye (%) | at most 20 | 0.41 | 2.73 | 0.56 | model and schematic |
+| Model against transistors, CTLE eye (%) | at most 20 | 6.38 | 4.85 | 7.78 | model and extracted lane |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
 
 Energy is judged at tt only;
@@ -66,8 +67,8 @@ Rows of the plan that the configuration adds:
 | Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | worst phase step of a running code change (ps) | at most 40 | 9.9 | 13.6 | 6.5 |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.007 | 0.016 | 0.011 |
-| edge clock to UP or DN at 20 mV, room for extraction (ps) | at most 700 | 537 | 684 | 443 |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.011 | 0.005 | 0.006 |
+| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps) | at most 700 | 688 | 794 (missed, listed) | 492 |
 | CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.52 | | |
 
 Other figures of the same run:
@@ -75,14 +76,14 @@ Other figures of the same run:
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | codes the controller found on the model (coarse, fine) | 67, 40 | 67, 20 | 59, 27 |
-| loaded ring at those codes, error from 500 MHz (%) | -0.006 | +0.009 | +0.010 |
-| first compared word (phase held), latency (bits) | 3, 18 | 3, 18 | 3, 18 |
-| model eye on the lane's bits (mVppd) | 238.3 | 233.0 | 238.0 |
+| loaded ring at those codes, error from 500 MHz (%) | -0.009 | +0.003 | +0.006 |
+| first compared word (phase held), latency (bits) | 4, 23 | 4, 23 | 4, 23 |
+| model eye on the lane's bits (mVppd) | 241.7 | 235.2 | 238.5 |
 | ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
 | worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.9 | 1.1 | 1.6 |
 | clock generator power at mid-code (mW) | 2.14 | 2.04 | 2.49 |
-| UP/DN pulse width at 20 mV / 200 mV (ps) | 384 / 436 | 280 / 366 | 446 / 479 |
-| slice power (uW) | 348 | 308 | 396 |
+| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 303 / 447 | 274 / 375 | 446 / 486 |
+| slice power (uW, extracted slice) | 477 | 425 | 537 |
 
 Recorded lane runs (`make` targets on the schematic, records in doc/runs/):
 
@@ -144,8 +145,8 @@ supply tracks and the input lines run the slice's full width, so five slices abu
 
 signoff/tatrec_slice.toml judges the drawn slice alone: DRC with the kit's deck, LVS against the schematic, the
 extraction, and the row slice_delay from the detector deck at tt, ss and ff, with the layout fault
-tests/faults/slice_vote_gate_crossed.patch. Its run on this machine (`signoff run signoff/tatrec_slice.toml`,
-before the commit that added this section) printed SIGNOFF PASS:
+tests/faults/slice_vote_gate_crossed.patch. In the `.ci/run` of 38e6740 above it printed SIGNOFF PASS, with DRC
+clean, LVS matched (114 devices after parallel fingers merge, 14 ports) and the layout fault caught by LVS:
 
 | Figure (extracted slice) | tt | ss | ff |
 |---|---|---|---|
@@ -182,8 +183,8 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 | `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
-and runs it. On a clean clone it took 31.1 minutes on this machine's 8 cores, a minute over the plan's 30
-(doc/notes/ci-time.md, listed).
+and runs it. On a clean clone of 38e6740 it took 39.8 minutes on this machine's 8 cores against the plan's 30, the
+first run with the extracted slice (doc/notes/ci-time.md, listed).
 
 ## Layout
 

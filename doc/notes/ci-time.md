@@ -16,6 +16,7 @@ machine since the controller, the model and the handed codes came in, each with 
 | 7 | d0e1d09 | stopped | | | the CTLE step niced less than the other block runs: the DAC sweeps ended last, and the lanes' block runs and training took 5.9, 7.2 and 8.4 minutes at tt, ff and ss against 5.4 to 5.7 in run 6, so the run was stopped in its spec group |
 | 8 | 64e2535 | 31.1 min | 22.5 min | 7.7 min | that change taken back; the pump run starts beside the CTLE step (57a719c) |
 | 9 | 504ed25 | 32.8 min | 25.0 min | 7.0 min | logic bench checks of its case groups only; the same benches as run 8 |
+| 10 | 38e6740 | 39.8 min | 30.4 min | 8.6 min | the detector slice extracted from its layout in every bench that holds a slice, and signoff/tatrec_slice.toml run beside signoff/tatrec.toml |
 
 ## Cause
 
@@ -43,3 +44,8 @@ Runs 4 to 8 print the same figures where their benches are the same, and every r
 each. The aim of 30 minutes is still missed by about a minute after these attempts, and stays on the open list.
 What is left is the lane transient itself. Fewer bits than 150 compared would leave the prbs_bits row no room for a
 later hold word, and the model bench's CTLE step (about 90 s alone) sets the length of each fault round.
+
+Run 10 is the first with the extracted slice. Each slice now holds 176 devices (fingers drawn apart) and about 700
+capacitors where the schematic had 114 devices, and the lane transients and the model bench's detector runs grew
+with it: the spec group took 30.4 minutes against 22.5 to 25.0 before. The slice's own configuration ran beside it
+and ended within the spec group.
