@@ -100,9 +100,10 @@ CTLE output eye of the tt lane bench of the run above, drawn by benches/plot_eye
 
 ## Model, lane and logic benches
 
-One script, benches/lane.py, is the model bench and the lane bench. Both run at each corner on the schematic
-netlists that signoff hands them, and check first that every leaf cell is there and that cells and upper levels hold
-nothing but kit devices, instances and wire estimates.
+One script, benches/lane.py, is the model bench and the lane bench. Both run at each corner on the netlists that
+signoff hands them (the slice's extraction, the other cells' schematics), and check first that every leaf cell is
+there and that cells and upper levels hold nothing but kit devices, instances and wire estimates or extracted
+capacitors.
 
 - As the model bench it measures the blocks at its corner: the CTLE's step response behind the channel with the
   slices clocked (sampler kickback taken out), the ring at coarse 32, 64 and 96 and at the code nearest
