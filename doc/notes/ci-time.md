@@ -48,4 +48,7 @@ later hold word, and the model bench's CTLE step (about 90 s alone) sets the len
 Run 10 is the first with the extracted slice. Each slice now holds 176 devices (fingers drawn apart) and about 700
 capacitors where the schematic had 114 devices, and the lane transients and the model bench's detector runs grew
 with it: the spec group took 30.4 minutes against 22.5 to 25.0 before. The slice's own configuration ran beside it
-and ended within the spec group.
+and ended within the spec group. Read from the run folder's file times: the lanes' block runs took 9 minutes
+(5.4 before), since the two detector benches (the lane configuration's and the slice's, 9 minutes a corner on the
+extracted slices) and the 30 sampler samples ran beside them; the lane transients then took 16.5 to 20 minutes, ff
+the longest; and the niced model benches ended last, a minute after the ff lane.
