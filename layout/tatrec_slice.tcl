@@ -35,19 +35,9 @@ proc rect {layer x1 y1 x2 y2} {
 # An island is {type width sequence ?length?}: sequence alternates source/drain nets and gate nets, and a gate
 # may carry its own length as net/length. Types n and p are transistors, ptap and ntap are ties.
 proc island_width {island} {
-    global contact_to_poly contact_to_poly_narrow contact diff_over_contact tap_length
-    lassign $island type width sequence length
-    if {$type in {ptap ntap}} { return $tap_length }
-    set cp [expr {$width < 0.3 ? $contact_to_poly_narrow : $contact_to_poly}]
-    set total [expr {2 * ($diff_over_contact + $contact + $cp)}]
-    foreach {sd gate} [lrange $sequence 0 end-1] {
-        lassign [split $gate /] net l
-        if {$l eq ""} { set l [expr {$length eq "" ? 0.13 : $length}] }
-        set total [expr {$total + $l}]
-    }
-    set gates [expr {([llength $sequence] - 1) / 2}]
-    set total [expr {$total + ($gates - 1) * (2 * $cp + $contact)}]
-    return $total
+    global contact diff_over_contact tap_length
+    if {[lindex $island 0] in {ptap ntap}} { return $tap_length }
+    return [expr {[lindex [island_terminals $island 0] end 2] + $contact / 2 + $diff_over_contact}]
 }
 
 # Terminals of an island placed at x: a list of {kind net x width length} with kind sd or gate.
@@ -256,6 +246,8 @@ set rows [list \
         {p 3.0 {dn dn_hold dn_nor_stack clk_d_n vdd clk_d_n dn_nor_stack dn_hold dn}}]]
 
 set ports {inp inn clk_d clk_e dnx dbx d db e eb up dn vdd vss}
+# Full-width tracks: the supplies and inputs for abutment, and vdd once more in the pair's drain channel, where
+# it shields the far side of mid_b as vss shields mid.
 set rails {vdd {0 lower} vdd {1 upper} vss {last upper} inp {0 lower} inn {0 lower}}
 set supply_trunks 3
 
