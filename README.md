@@ -158,10 +158,9 @@ clean, LVS matched (114 devices after parallel fingers merge, 14 ports) and the 
 The slice measures 36.0 by 57.7 um (2076 um2) and carries 373 fF of extracted wiring capacitance (c only). The
 sampler deck on the extracted slice, run by `signoff sim` at tt and ss from a scratch configuration that adds
 it to the slice's (nominal runs, not part of CI), gives t_cq of 230 ps at tt and 342 ps at ss at 20 mV, and a
-nominal offset of -1.8 mV at tt. doc/plots/slice_layout.png is drawn from the GDS by layout/plot_layout.py (KLayout, run with
-$PYTHON_EXE). The notes slice-layout-offset.md, slice-layout-delay.md, lane-extracted-operating-point.md and
-model-pull-in-no-lock.md in
-doc/notes/ record the failures met while drawing it.
+nominal offset of -1.8 mV at tt. doc/plots/slice_layout.png is drawn from the GDS by layout/plot_layout.py
+(KLayout, run with $PYTHON_EXE). The notes slice-layout-offset.md, slice-layout-delay.md,
+lane-extracted-operating-point.md and model-pull-in-no-lock.md in doc/notes/ record the failures met on the way.
 
 ## Tools
 

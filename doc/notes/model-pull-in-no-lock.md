@@ -11,7 +11,8 @@ caught fault.
 
 pull_in_bits takes the first bit at which the phase comes within a band of where it settles. With the pump
 reversed the phase at ss swung about its mean and never entered the band, so the list of bits inside it was empty
-and its first element did not exist. On the schematic slice the same fault had entered the band by chance.
+and its first element did not exist. On the schematic slice the faulted phase did enter the band: earlier CI runs caught the same fault without this
+error.
 
 ## Fix
 
