@@ -185,8 +185,8 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 | `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
-and runs it. On a clean clone of 38e6740 it took 39.8 minutes on this machine's 8 cores against the plan's 30, the
-first run with the extracted slice (doc/notes/ci-time.md, listed).
+and runs it. On clean clones of 38e6740 and 34b8314 it took 39.8 and 42.1 minutes on this machine's 8 cores
+against the plan's 30, the first runs with the extracted slice (doc/notes/ci-time.md, listed).
 
 ## Layout
 

@@ -17,6 +17,7 @@ machine since the controller, the model and the handed codes came in, each with 
 | 8 | 64e2535 | 31.1 min | 22.5 min | 7.7 min | that change taken back; the pump run starts beside the CTLE step (57a719c) |
 | 9 | 504ed25 | 32.8 min | 25.0 min | 7.0 min | logic bench checks of its case groups only; the same benches as run 8 |
 | 10 | 38e6740 | 39.8 min | 30.4 min | 8.6 min | the detector slice extracted from its layout in every bench that holds a slice, and signoff/tatrec_slice.toml run beside signoff/tatrec.toml |
+| 11 | 34b8314 | 42.1 min | 32.0 min | 9.2 min | layout script tidied with an identical extraction, fault patches rebased, docs; the same figures as run 10 |
 
 ## Cause
 
