@@ -180,8 +180,10 @@ Cases of the second plan review
      - serious
      - The logic is held to the ring at 800 MHz (controller clock 5 ns, clk_word 2.5 ns), and its depth is kept to
        that (doc/controller.md).
-     - The flow rows at those clocks: not built yet (flow on the open list). Yosys synthesis of rtl/ with
-       read_slang infers no latch (doc/controller.md, which gives the command).
+     - The flow bench (flow/run_flow.py, the kit's stock OpenROAD flow) constrains clk_word at 2.5 ns and clk_ctrl
+       at 5 ns with the 5 % derate and prints the flow rows (CI run). The routed controller met them with 0
+       routing violations and setup and hold slack of 0.306 and 0.226 ns slow, 1.100 and 0.084 ns fast
+       (doc/notes/flow-timing.md).
    * - 5
      - No configuration checks the drawn slice or puts its extracted netlist in the benches, so layout capacitance
        or an LVS error would go unseen.

@@ -32,7 +32,10 @@ changes on a clk_ctrl rising edge, which also keeps RTL simulation free of races
 
 For the flow, clk_word is 2.5 ns and clk_ctrl is a generated clock of half its rate from the Q pin of
 u_gearbox.clk_ctrl, the ring at 800 MHz. data and edge change 0.45 ns after clk_word at most, and the register port is
-synchronous to clk_ctrl. No path needs an exception.
+synchronous to clk_ctrl. The clk_word registers that clk_ctrl logic reads never change at a rising edge of clk_ctrl,
+so their hold is checked one word edge later (a multicycle in flow/tatrec_ctrl.sdc). Without it the timer checks
+hold at the shared edge, which no such path uses, and at the slow corner the deeper clk_ctrl tree turned that into
+762 misses that the flow could not repair (doc/notes/flow-timing.md).
 
 ## Gearbox and received data
 
@@ -263,16 +266,22 @@ idle words) and 25 passing cases.
 
 ### Synthesis and timing
 
-`yosys -p "read_slang rtl/*.sv; synth -top tatrec_ctrl"` reads the RTL with no slang warning and infers no latch, with 691
-flops and 3976 cells. The standard-cell flow was not run here. A scratch check (Yosys mapped to the kit's slow
-library at 1.08 V and 125 C, OpenROAD buffering and sizing without placement, ideal clocks, 5 % derate) left +0.53 ns
-on the worst clk_ctrl path and +0.11 ns on the worst clk_word path, the phase flop of the vote counts driving about 120
-loads that the check left unbuffered. The reset net, left at a fanout of 263, missed its recovery check into clk_ctrl
-by 0.76 ns. These figures leave out wires and clock trees, and the flow's buffering of those two nets decides them
-(doc/notes/controller-integral-timing.md).
+`yosys -p "read_slang rtl/*.sv; synth -top tatrec_ctrl"` reads the RTL with no slang warning and infers no latch.
+The kit's stock OpenROAD flow takes the controller to a routed block (flow/, `make flow`, doc/notes/flow-timing.md)
+with 5115 cells besides fill, 691 of them flops. Timed with each corner alone on the routed design, with the flow's
+SPEF and the 5 % derate, it leaves the slack below, with no routing violation (attempt 3 of the flow note, the
+bench run by `signoff sim signoff/tatrec.toml flow`).
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
+|---|---|---|
+| setup slack (ns) | 0.306 | 1.100 |
+| hold slack (ns) | 0.226 | 0.084 |
+
+The worst setup path at the slow corner runs from the vote sums (u_votes.gain) to the coarse code on clk_ctrl. The
+worst hold at both corners is from edge[9] into u_votes.last_edge, with the retimer's shortest clock-to-output
+taken as zero.
 
 ## Open points
 
 - The logic bench ran on the provisional fits. It must be rerun on the fits that the model bench records, and
   recentre_every_code with the measured code-change step.
-- The timing of the flow at 800 MHz with the 5 % derate is not known until the flow runs.
