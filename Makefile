@@ -9,7 +9,7 @@ CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac 
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all netlist schematics channel layout layout-plot plots eye-plot test signoff pending check lane model logic clean
+.PHONY: all netlist schematics channel layout layout-plot plots test signoff pending check lane model logic flow clean
 
 all: netlist
 
@@ -58,11 +58,8 @@ spice/tatrec_channel.sp: spice/channel_gen.py
 	$(PYTHON) spice/channel_gen.py
 
 # PLOTS
-# The eye is drawn from the waveforms of the last `make lane`.
+# The eye is drawn from the waveforms of the last `make lane` (mk/datasheet.mk).
 plots: doc/plots/channel_loss.png eye-plot
-
-eye-plot:
-	$(PYTHON) benches/plot_eye.py build/signoff/tatrec.sim.lane/spec/lane/tt
 
 doc/plots/channel_loss.png: benches/plot_channel.py spice/tatrec_channel.sp
 	$(PYTHON) benches/plot_channel.py
@@ -94,6 +91,9 @@ model: netlist
 
 logic:
 	signoff sim signoff/tatrec.toml logic
+
+flow:
+	signoff sim signoff/tatrec.toml flow
 
 clean:
 	rm -rf build
