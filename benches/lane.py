@@ -105,21 +105,23 @@ def lane_instance():
     return "xlane " + " ".join(ports) + " tatrec_lane"
 
 
-def lane_deck(settings, code, bits, common_mode):
-    """The whole transistor lane behind the channel and the bench driver, the supply's charge integrated."""
+def lane_deck(settings, code, bits, common_mode, cp_en=1, data_delay=0.0):
+    """The whole transistor lane behind the channel and the bench driver, the supply's charge integrated, the
+    transmitter's data delayed by data_delay (s)."""
     vdd = settings["vdd"]
     # With the extracted slices the lane's operating point did not converge from a common-mode line. The driver
     # is parked at the first bit, so no sampler holds a balanced input, and 1 Gohm from every node to ground
     # (about 1 nA, 0.1 mV a cycle on a 10 fF dynamic node) lets gmin stepping through.
     body = [".option rshunt=1e9"]
-    body += stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START, common_mode=common_mode, parked=True)
+    body += stimulus.driver_lines(bits, "tx_p", "tx_n", start=DATA_START + data_delay, common_mode=common_mode,
+                                  parked=True)
     body += ["xchannel tx_p tx_n rxp rxn tatrec_channel"]
-    body += control_sources(vdd, code, boost=3, cp_en=1) + [lane_instance()]
+    body += control_sources(vdd, code, boost=3, cp_en=cp_en) + [lane_instance()]
     saves = ["v(clk_word)"] + [f"v(data{k})" for k in range(10)] + [f"v(edge{k})" for k in range(10)]
     saves += [f"v(xlane.up{k})" for k in range(5)] + [f"v(xlane.dn{k})" for k in range(5)]
     saves += ["v(xlane.outp)", "v(xlane.outn)"]
     written = saves + ["charge"]
-    stop = DATA_START + len(bits) * UI + 4 * WORD_PERIOD
+    stop = DATA_START + data_delay + len(bits) * UI + 4 * WORD_PERIOD
     includes = [f'.include "{settings["SIGNOFF_HEADER"]}"', f'.include "{settings["SIGNOFF_NETLIST"]}"']
     includes += [f'.include "{ROOT / "spice" / name}"' for name in [*UPPER_LEVELS, "tatrec_channel.sp"]]
     control = [
@@ -138,10 +140,10 @@ def lane_deck(settings, code, bits, common_mode):
                       ".end", ""])
 
 
-def lane_result(folder):
+def lane_result(folder, run="lane"):
     names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
     names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", "charge"]
-    return measure.read_wrdata(Path(folder) / "lane" / "lane.txt", names)
+    return measure.read_wrdata(Path(folder) / run / "lane.txt", names)
 
 
 # LANE ANALYSIS

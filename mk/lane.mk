@@ -17,3 +17,15 @@ lane-mismatch-ss: netlist
 
 lane-code-offset: netlist
 	$(call record,lane_code_offset,signoff sim signoff/tatrec.toml lane --corner tt --at code_offset=1 --out $(LANE_RUNS)/code_offset)
+
+# SAMPLING PHASE SCAN
+# A short open-loop probe of the lane's own ring at the handed codes, then eight open-loop lane runs at the fine code
+# trimmed by its error, with the data delayed across one UI, MARGIN_JOBS (default 4) at once. The recorded run took
+# 41 minutes with the block runs.
+.PHONY: margin-scan margin-plot
+
+margin-scan: netlist
+	$(call record,margin_scan_tt,signoff sim signoff/tatrec.toml margin --corner tt --out $(LANE_RUNS)/margin)
+
+margin-plot:
+	$(PYTHON) benches/plot_margin.py $(LANE_RUNS)/margin/spec/margin/tt
