@@ -268,6 +268,37 @@ def phase_hold_start(errors, window, span):
 
 def eye_height(t, v, ui, t0, sent_bits, latency_ui, phases):
     """Best inner eye (V) of v over phases (s) and its phase, bit n sampled at t0 + (n + latency_ui) * ui + phase."""
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    heights = eye_heights(t, v, ui, t0, sent_bits, latency_ui, phases)
+    best = int(np.argmax(heights))
+    return float(heights[best]), float(phases[best])
+
+
+def eye_width(t, v, ui, t0, sent_bits, latency_ui, phases, level=0.0):
+    """Width (s) of the run of phases around the best one where the inner eye stays above level.
+
+    The phases must step evenly across exactly one UI, and each open phase counts one step. The run stops at the
+    grid's ends, since a phase a UI on samples the next bit, so the grid is best centred on the eye."""
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    count = phases.size
+    step = ui / count if count else 0.0
+    if count < 2 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=0):
+        raise ValueError("the phases must step evenly across one UI")
+    heights = eye_heights(t, v, ui, t0, sent_bits, latency_ui, phases)
+    best = int(np.argmax(heights))
+    if heights[best] <= level:
+        return 0.0
+    open_phases = 1
+    for direction in (+1, -1):
+        index = best + direction
+        while 0 <= index < count and heights[index] > level:
+            open_phases += 1
+            index += direction
+    return open_phases * step
+
+
+def eye_heights(t, v, ui, t0, sent_bits, latency_ui, phases):
+    """Inner eye (V) of v at each of phases (s), bit n sampled at t0 + (n + latency_ui) * ui + phase."""
     t, v = _trace(t, v)
     bits = np.asarray(sent_bits)
     phases = np.atleast_1d(np.asarray(phases, dtype=float))
@@ -280,13 +311,11 @@ def eye_height(t, v, ui, t0, sent_bits, latency_ui, phases):
         raise ValueError("ui must be positive and phases not empty")
 
     grid = t0 + (np.arange(bits.size) + latency_ui) * ui
-    best_eye, best_phase = None, None
+    heights = []
     for phase in phases:
         levels = sample_levels(t, v, grid + phase)
-        eye = levels[ones].min() - levels[~ones].max()
-        if best_eye is None or eye > best_eye:
-            best_eye, best_phase = float(eye), float(phase)
-    return best_eye, best_phase
+        heights.append(levels[ones].min() - levels[~ones].max())
+    return np.array(heights)
 
 
 def energy_per_bit(t, supply_current, vdd, t_start, t_stop, bits):

@@ -8,12 +8,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
+from benches import lane, measure, stimulus  # noqa: E402
 
-OUTPUT = ROOT / "doc" / "plots" / "ctle_eye_tt.png"
+PLOTS = ROOT / "doc" / "plots"
+PHASES = 40
 
 
-def main(folder):
+def eye_width(time, difference, results, bits):
+    """Open width of the inner eye on a grid centred on the lane's best phase, at its channel delay."""
+    step = lane.UI / PHASES
+    phases = results["eye_phase_ps"] * 1e-12 + (np.arange(PHASES) - PHASES // 2) * step
+    first = max(results["first_bit"], 0)
+    window = bits[first:first + results["bits"]]
+    t0 = lane.DATA_START + first * lane.UI
+    return measure.eye_width(time, difference, lane.UI, t0, window, results["channel_delay_ui"], phases)
+
+
+def main(folder, corner):
     folder = Path(folder)
     results = json.loads((folder / "lane_results.json").read_text())
     names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
@@ -22,6 +33,9 @@ def main(folder):
     inside = (time >= results["window_start_s"]) & (time <= results["window_stop_s"])
     origin = lane.DATA_START + results["channel_delay_ui"] * lane.UI + results["eye_phase_ps"] * 1e-12
     phase = ((time[inside] - origin + lane.UI) % (2 * lane.UI)) - lane.UI
+    width = eye_width(time, vectors["outp"] - vectors["outn"], results, stimulus.prbs7(lane.PRBS_BITS))
+    print(f"ctle_eye_mv = {results['ctle_eye_mv']:.4g}")
+    print(f"ctle_eye_width_ps = {width * 1e12:.4g}")
     difference = (vectors["outp"] - vectors["outn"])[inside]
 
     import matplotlib
@@ -36,12 +50,21 @@ def main(folder):
     axes.axvline(0, color="tab:red", lw=0.8)
     axes.set_xlabel("time from best sampling phase (ps)")
     axes.set_ylabel("CTLE output, differential (mV)")
-    axes.set_title(f"CTLE output eye, tt, lane bench with extracted slices: {results['bits']} bits, "
-                   f"inner eye {results['ctle_eye_mv']:.0f} mV", fontsize=9)
+    axes.set_title(f"CTLE output eye, {corner}, lane bench with extracted slices: {results['bits']} bits,\n"
+                   f"inner eye {results['ctle_eye_mv']:.0f} mV, open {width * 1e12:.0f} ps", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUTPUT)
+
+    # Hundreds of translucent traces give a PNG of 150 kB; a 64-colour palette keeps it under a third of that.
+    from io import BytesIO
+    from PIL import Image
+    buffer = BytesIO()
+    figure.savefig(buffer, format="png")
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    image.save(PLOTS / f"ctle_eye_{corner}.png", optimize=True)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/tatrec.sim.lane/spec/lane/tt")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_eye.py LANE_RUN_FOLDER CORNER")
+    main(sys.argv[1], sys.argv[2])

@@ -398,6 +398,37 @@ def test_eye_rejects_bad_window():
         measure.eye_height(t, v, UI, 0, bits[2:], 2, [UI / 2])
 
 
+def test_eye_width_at_known_levels():
+    # The inner eye is 0.16 V at the centre. It falls by 0.32 V a UI after it and by 0.4 V a UI before it, where
+    # the bit before also changed, so it stays above 0.08 V for 0.45 UI and above zero for 0.9 UI.
+    bits = prbs7(200)
+    t, v = isi_signal(bits)
+    phases = np.arange(40) * UI / 40
+    width = measure.eye_width(t, v, UI, 0, bits[2:190], 2, phases, level=0.08)
+    assert width == pytest.approx(0.45 * UI, abs=UI / 40)
+    assert measure.eye_width(t, v, UI, 0, bits[2:190], 2, phases) == pytest.approx(0.9 * UI, abs=UI / 40)
+    assert measure.eye_width(t, v, UI, 0, bits[2:190], 2, phases, level=0.2) == 0.0
+
+
+def test_eye_width_stops_at_the_grid_ends():
+    bits = prbs7(200)
+    t, v = isi_signal(bits)
+    from_centre = UI / 2 + np.arange(40) * UI / 40
+    width = measure.eye_width(t, v, UI, 0, bits[2:190], 2, from_centre, level=0.08)
+    assert width == pytest.approx(0.25 * UI, abs=UI / 40)
+
+
+def test_eye_width_rejects_uneven_phases():
+    bits = prbs7(200)
+    t, v = isi_signal(bits)
+    with pytest.raises(ValueError):
+        measure.eye_width(t, v, UI, 0, bits[2:190], 2, [0, UI / 4, UI / 2, UI])
+    with pytest.raises(ValueError):
+        measure.eye_width(t, v, UI, 0, bits[2:190], 2, np.arange(20) * UI / 40)
+    with pytest.raises(ValueError):
+        measure.eye_width(t, v, UI, 0, bits[2:190], 2, [UI / 2])
+
+
 def test_energy_of_constant_current():
     t = np.arange(11) * NS
     current = np.full(11, -2e-3)
