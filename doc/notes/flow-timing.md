@@ -2,7 +2,7 @@
 
 The controller is taken from rtl/*.sv to a routed layout by the stock OpenROAD-flow-scripts flow on ihp-sg13g2. Yosys reads the SystemVerilog with read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs timing with the slow and fast Liberty corners loaded together, and flow/run_flow.py then times the routed design once for each corner with only that corner loaded, from the flow's own extracted SPEF. Those two sessions give the bench's figures. The bench is run with `make flow`, which calls `signoff sim signoff/tatrec.toml flow`, and it stops after the final report, without `make lvs`.
 
-The settings follow the kit's known traps: CTS_CLUSTER_SIZE of 8 and CTS_BUF_DISTANCE of 100 um for the fanout limit of 8, tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a global-route layer adjustment of 0.3, filler cells without decaps, and timing repair after the tree in POST_CTS_TCL with the SDC read again on the built tree. The core is at 50 % utilisation with a placement density of 0.6. NUM_CORES is 2 and OR_SEED is 1.
+The settings follow the kit's known traps: CTS_CLUSTER_SIZE of 8 and CTS_BUF_DISTANCE of 100 um for the fanout limit of 8, tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a global-route layer adjustment of 0.3, filler cells without decaps, and timing repair after the tree in POST_CTS_TCL with the SDC read again on the built tree. The core is at 50 % utilisation with a placement density of 0.6. NUM_CORES is the machine's core count and OR_SEED is 1.
 
 ## Constraints
 
@@ -46,11 +46,16 @@ Each attempt is one run of `signoff sim signoff/tatrec.toml flow --out build/flo
 | 2 | clk_ctrl port on a leaf of its tree, utilisation 50 % from 40 % | 0 | 0.3063 | 0.2263 | 1.1000 | 0.0838 | 5115 | 19.3 |
 | 3 | same design, runner also counting antenna nets and refusing timing warnings | 0 | 0.3063 | 0.2263 | 1.1000 | 0.0838 | 5115 | 18.1 |
 
-Attempt 3 gave the same figures as attempt 2, as the flow has a fixed seed. The worst setup path at the slow corner runs in the integral path on clk_ctrl, from the vote sums (u_votes.gain) to the coarse code. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0.
+Attempt 3 gave the same figures as attempt 2, as the flow has a fixed seed. In the clean-clone CI run of 5e43b54
+the flow got its slot 14.7 minutes into the spec group, when the ring bench at ff ended (signoff starts the benches
+in the order of their rows), and its 17.3 minutes on 2 threads ended the spec group 8.4 minutes after the last lane.
+The same design run by `python3 flow/run_flow.py` with 8 threads on the idle machine gave the same five figures and
+5115 cells in 9.1 minutes, so NUM_CORES is now left to the flow, which takes every core, and the script runs it
+niced by 10 so that it takes only what the lane benches leave. The worst setup path at the slow corner runs in the integral path on clk_ctrl, from the vote sums (u_votes.gain) to the coarse code. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0.
 
 ## Limits of the figures
 
 - The platform's extraction rules hold one typical stack, so both corners are timed on the same SPEF, with no maximum or minimum RC.
 - route_violations counts the detailed router's DRC errors and antenna nets. KLayout's DRC and LVS were not run.
-- The detailed router takes 12 to 13.5 of the 18 to 21 minutes on 2 cores, and the routed block has 5115 cells besides fill.
+- The detailed router takes 12 to 13.5 of the 18 to 21 minutes on 2 threads, and the routed block has 5115 cells besides fill.
 - The RTL is unchanged, so the logic bench was not run again.
