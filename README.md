@@ -30,13 +30,13 @@ charge pump's proportional path, and watches for lock loss (doc/controller.md). 
 channel and CTLE pulse response, the ring's tuning, the pump and the detector from block simulations of the
 transistor lane at each corner (doc/model.md). The controller is trained on that model, and the transistor lane
 runs at the codes that it found. The detector slice is drawn in Magic Tcl (layout/tatrec_slice.tcl), and every
-bench that holds a slice simulates its extracted netlist. The controller's standard-cell flow and the datasheet are
-not built yet (see signoff/pending).
+bench that holds a slice simulates its extracted netlist. The controller goes through the kit's stock OpenROAD flow
+(flow/), and doc/datasheet.md is the lane's datasheet.
 
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-38e6740 on this machine, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+5e43b54 on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
 names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
 its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
@@ -54,13 +54,17 @@ with the controller's RTL running around it in Icarus.
 | Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
 | Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
-| Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | 8 | model and RTL |
+| Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | at least 8 (search limit) | model and RTL |
 | Model against transistors, CTLE eye (%) | at most 20 | 6.38 | 4.85 | 7.78 | model and extracted lane |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
+| Controller flow: routing violations | 0 | 0 | | | stock OpenROAD flow, routed |
+| Controller flow: setup / hold slack at the slow corner, 5 % derate (ns) | at least 0 / 0 | 0.306 / 0.226 | | | stock OpenROAD flow, routed |
+| Controller flow: setup / hold slack at the fast corner, 5 % derate (ns) | at least 0 / 0 | 1.100 / 0.084 | | | stock OpenROAD flow, routed |
 
 Energy is judged at tt only;
 the ss and ff values are printed by the same bench. The jitter tolerance assumes 2 ps rms of random jitter on every
-transmitter edge, no sampler noise and the fitted sampler offsets.
+transmitter edge, no sampler noise and the fitted sampler offsets, and its search stops at 8 UIpp. The flow rows are
+the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/flow-timing.md).
 
 Rows of the plan that the configuration adds:
 
@@ -85,18 +89,21 @@ Other figures of the same run:
 | UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 303 / 447 | 274 / 375 | 446 / 486 |
 | slice power (uW, extracted slice) | 477 | 425 | 537 |
 
-Recorded lane runs (`make` targets on the schematic, records in doc/runs/):
+Recorded lane runs (`make` targets, records in doc/runs/; the first three on the schematic slice, before it was drawn):
 
 | Target | Runs | Result |
 |---|---|---|
 | `make lane-common-mode` | tt, ss and ff at 0.7 and 0.9 V input common mode | no error over 150 bits in each, CTLE eye 235 to 243 mV, model within 3.1 % |
 | `make lane-code-offset` | tt with the coarse code one LSB above the handed code | no error over 150 bits, ring 0.86 of the hold range fast (row lane_code_residual missed, listed) |
 | `make lane-mismatch-ss` | ss without mismatch and two fixed-seed mismatch samples | no error over 150 bits without mismatch; both samples fail (the ring check of one finds no operating point, the lane of the other never holds its phase), listed |
+| `make margin-scan` | tt, extracted slice, open loop with the data delayed in 25 ps steps across one UI, at least 140 bits a phase | votes balance at +5 ps, error-free from -150 to +150 ps (13 of 16 phases), margins 180 ps early and 170 ps late; the lane's own ring at the handed codes ran 0.106 % fast, so the scan trims the fine code first (listed as lane_ring_in_deck) |
+| `make block-power` | ctle, detector, ring and retimer benches at tt | 4.52, 2.39 (five slices), 2.14 and 0.23 mW, 3.71 pJ/bit together against the lane's 3.72 |
 
 The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
 the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice
-ac of the generated channel). doc/plots/training_tt.png is the training trace of the tt run of `make fits`, and doc/plots/ctle_eye_tt.png the
-CTLE output eye of the tt lane bench of the run above, drawn by benches/plot_eye.py.
+ac of the generated channel). doc/plots/training_tt.png is the training trace of the tt run of `make fits`,
+doc/plots/ctle_eye_tt.png and ctle_eye_ss.png the CTLE output eyes of the tt and ss lane benches of the run above,
+drawn by benches/plot_eye.py, and doc/plots/margin_scan_tt.png the sampling-phase scan of `make margin-scan`.
 
 ## Model, lane and logic benches
 
@@ -162,11 +169,23 @@ nominal offset of -1.8 mV at tt. doc/plots/slice_layout.png is drawn from the GD
 (KLayout, run with $PYTHON_EXE). The notes slice-layout-offset.md, slice-layout-delay.md,
 lane-extracted-operating-point.md and model-pull-in-no-lock.md in doc/notes/ record the failures met on the way.
 
+## Controller flow
+
+flow/ takes the controller from rtl/ through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 (Yosys reads
+the SystemVerilog with read_slang) to a routed block of 5115 cells besides fill, without the flow's `make lvs`.
+flow/run_flow.py runs it as the command bench `flow` and then times the routed design once for each Liberty corner
+(slow 1.08 V 125 C, fast 1.32 V -40 C) with only that corner loaded, on the flow's SPEF with a 5 % derate. The clocks
+are those of the ring at 800 MHz, the fastest that a trial code reaches at the locked corners: clk_word at 2.5 ns and
+clk_ctrl, generated from the toggle flop of the gearbox, at 5 ns. The constraints, the one timing exception (hold
+of the clk_word registers that clk_ctrl reads, checked one word edge later) and the failures met on the way are in
+doc/notes/flow-timing.md. In the CI run above the flow took 17.3 minutes on 2 threads.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), besides ngspice, xschem, Magic,
-Icarus Verilog, make and Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest, cocotb).
-The layout plot needs Python with the klayout module. Only a run whose last line is SIGNOFF PASS is signed off.
+Icarus Verilog, OpenROAD-flow-scripts at $FLOW_HOME with OpenROAD and Yosys, make and Python 3 with the packages in
+requirements.txt (numpy, scipy, matplotlib, pillow, pytest, cocotb). The layout plot needs Python with the klayout
+module. Only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Use
@@ -183,6 +202,10 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 | `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
 | `make crossed` | the block benches at the crossed corners of benches/crossed.toml |
 | `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
+| `make flow` | the controller's flow bench |
+| `make margin-scan`, `make margin-plot` | the sampling-phase scan of the transistor lane at tt, and its plot |
+| `make block-power` | the block benches at tt whose powers make the datasheet's energy table |
+| `make eye-plot EYE_CORNER=ss EYE_RUN=FOLDER` | the CTLE eye of a lane bench's run folder |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
 and runs it. On clean clones of 38e6740 and 34b8314 it took 39.8 and 42.1 minutes on this machine's 8 cores
@@ -202,4 +225,5 @@ against the plan's 30, the first runs with the extracted slice (doc/notes/ci-tim
 | layout/ | the detector slice's Magic script and its plot script |
 | signoff/ | configurations, locked limits copies, open list |
 | mk/ | recorded make targets |
-| doc/ | controller and model descriptions, design review, design notes, run records, plots |
+| flow/ | the controller's ORFS configuration, constraints and flow script |
+| doc/ | datasheet, controller and model descriptions, design review, design notes, run records, plots |
