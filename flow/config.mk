@@ -38,6 +38,6 @@ export TATREC_SDC = $(SDC_FILE)
 # Decap cells break rule M1.b, so the rows are filled with filler cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# NUM_CORES is left to the flow, which takes every core. run_flow.py nices it, so it uses the cores that the
-# lane benches leave, and 2 and 8 threads gave the same routed block and slack.
+# run_flow.py sets NUM_CORES to every core and nices the flow, so it uses the cores that the lane benches leave.
+# 2 and 8 threads gave the same routed block and slack.
 export OR_SEED = 1

@@ -117,6 +117,9 @@ def stop(number, frame):
 def environment():
     env = dict(os.environ)
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    # signoff sets OMP_NUM_THREADS to the bench's one core, and the flow's nproc follows it, so the thread count
+    # is set from the cores this process may run on. The flow is niced, so it only fills what the lanes leave.
+    env["NUM_CORES"] = str(len(os.sched_getaffinity(0)))
     # Yosys's abc hangs with a long TMPDIR.
     env["TMPDIR"] = "/tmp"
     for tool in ("make", "yosys", "openroad"):

@@ -35,6 +35,8 @@ Every analog block is transistors on the kit's devices. Leaf cells are xschem sc
 are SPICE subcircuits in spice/. One detector slice is drawn (layout/tatrec_slice.tcl, 36.0 by 57.7 um) and every
 bench that holds a slice simulates its extracted netlist.
 
+![Detector slice layout](plots/slice_layout.png)
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -42,13 +44,15 @@ bench that holds a slice simulates its extracted netlist.
 | supply vdd | 1.14 | 1.2 | 1.26 | V |
 | junction temperature | -20 | 27 | 110 | C |
 | data rate | | 2.5 | | Gb/s |
-| transmitter offset from 2.5 Gb/s, held by the loop | -300 | | 300 | ppm |
+| transmitter offset from 2.5 Gb/s, held by the loop (model) | -300 | | 300 | ppm |
 | input common mode (DC-coupled line) | 0.7 | 0.8 | 0.9 | V |
 | transmitter swing, into 100 ohm from 100 ohm, 60 ps edges | | 600 | | mVppd |
 | channel loss at 1.25 GHz (30 cm board and flex, 200 fF pad and ESD at each end) | | 14 | | dB |
 | termination, differential | | 100 | | ohm |
 
-The lane is signed off at three corners, which pair slow process with a hot junction and fast with a cold one:
+![Channel loss](plots/channel_loss.png)
+
+CI judges the lane at three corners, which pair slow process with a hot junction and fast with a cold one:
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -216,10 +220,9 @@ lies within 0.3 % of the lane's own figure.
 | whole lane, compared bits | lane, extracted slices | 9.30 | 3.72 | |
 
 The termination draws from the line, not from vdd, since the link is DC-coupled. The two CTLE stages take half of
-the lane's power. The ring bench runs at mid-code (64, 32) with its
-phases loaded by 44 fF each in place of the samplers and retimer, while the lane runs at the handed code (67, 40 at
-tt), so the two clock figures differ by a few percent in opposite directions. The specification's limit is 12
-pJ/bit and its stretch 7 pJ/bit, and the plan's budget was 4.6 pJ/bit.
+the lane's power. The ring bench runs at mid-code (64, 32) with its phases loaded by 44 fF each in place of the
+samplers and retimer, while the lane runs at the handed codes (67, 40 at tt). The specification's limit is 12 pJ/bit
+and its stretch 7 pJ/bit, and the plan's budget was 4.6 pJ/bit.
 
 ## Margins
 
@@ -302,7 +305,9 @@ fitted pulse response with no noise and no offsets, placed at the lane's settlin
 ## Changes from the published design
 
 The detector and the loop structure follow "Multiphase CDR with a Glitch-Free Bang-Bang Phase Detector for Display
-Driver ICs" (1.2 to 3.4 Gb/s, 0.18 um CMOS at 1.8 V). We carried it to SG13G2 at 1.2 V with the changes below.
+Driver ICs" (1.2 to 3.4 Gb/s, 0.18 um CMOS at 1.8 V). Its principle is kept: StrongARM samplers feed the phase
+detection latches directly, clocked by valid signals that mask the precharge state, so the detector answers within
+1 UI with no retiming stage (section II B). We carried it to SG13G2 at 1.2 V with the changes below.
 
 | Published design (section) | TATREC | Reason |
 |---|---|---|

@@ -18,6 +18,8 @@ machine since the controller, the model and the handed codes came in, each with 
 | 9 | 504ed25 | 32.8 min | 25.0 min | 7.0 min | logic bench checks of its case groups only; the same benches as run 8 |
 | 10 | 38e6740 | 39.8 min | 30.4 min | 8.6 min | the detector slice extracted from its layout in every bench that holds a slice, and signoff/tatrec_slice.toml run beside signoff/tatrec.toml |
 | 11 | 34b8314 | 42.1 min | 32.0 min | 9.2 min | layout script tidied with an identical extraction, fault patches rebased, docs; the same figures as run 10 |
+| 12 | 5e43b54 | 41.7 min | 31.9 min | 8.8 min | the controller's flow bench on 2 threads, and the margin bench (not run by CI); the same lane figures as run 10 |
+| 13 | 29d242e | stopped | | | the flow left to count its own cores: it routed on one thread, since nproc follows signoff's OMP_NUM_THREADS |
 
 ## Cause
 
@@ -53,3 +55,9 @@ and ended within the spec group. Read from the run folder's file times: the lane
 (5.4 before), since the two detector benches (the lane configuration's and the slice's, 9 minutes a corner on the
 extracted slices) and the 30 sampler samples ran beside them; the lane transients then took 16.5 to 20 minutes, ff
 the longest; and the niced model benches ended last, a minute after the ff lane.
+
+Run 12 is the first with the flow bench. signoff starts the benches in the order of their rows, so the flow got its
+slot 14.7 minutes into the spec group, when the ring bench at ff ended, and its 17.3 minutes on 2 threads ended the
+spec group 8.4 minutes after the last lane transient (12:48 against 12:40) and 6 minutes after the last model bench.
+The lanes themselves took as long as in run 11. The flow now runs niced on every core (flow-timing.md), where it
+took 9.1 minutes alone.

@@ -50,8 +50,10 @@ Attempt 3 gave the same figures as attempt 2, as the flow has a fixed seed. In t
 the flow got its slot 14.7 minutes into the spec group, when the ring bench at ff ended (signoff starts the benches
 in the order of their rows), and its 17.3 minutes on 2 threads ended the spec group 8.4 minutes after the last lane.
 The same design run by `python3 flow/run_flow.py` with 8 threads on the idle machine gave the same five figures and
-5115 cells in 9.1 minutes, so NUM_CORES is now left to the flow, which takes every core, and the script runs it
-niced by 10 so that it takes only what the lane benches leave. The worst setup path at the slow corner runs in the integral path on clk_ctrl, from the vote sums (u_votes.gain) to the coarse code. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0.
+5115 cells in 9.1 minutes, so the script now sets NUM_CORES to every core of the machine and runs the flow niced by
+10, so that it takes only what the lane benches leave. Left to itself the flow counts its cores with nproc, which
+follows the OMP_NUM_THREADS of 1 that signoff gives each bench, and a first CI run with that setting routed on one
+thread, so it was stopped. The worst setup path at the slow corner runs in the integral path on clk_ctrl, from the vote sums (u_votes.gain) to the coarse code. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0.
 
 ## Limits of the figures
 
