@@ -36,7 +36,7 @@ bench that holds a slice simulates its extracted netlist. The controller goes th
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-5e43b54 on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
+5e43b54 on this machine with an empty HOME (and again on 32c4ac6, with the same figures), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
 names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
 its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
@@ -178,7 +178,19 @@ flow/run_flow.py runs it as the command bench `flow` and then times the routed d
 are those of the ring at 800 MHz, the fastest that a trial code reaches at the locked corners: clk_word at 2.5 ns and
 clk_ctrl, generated from the toggle flop of the gearbox, at 5 ns. The constraints, the one timing exception (hold
 of the clk_word registers that clk_ctrl reads, checked one word edge later) and the failures met on the way are in
-doc/notes/flow-timing.md. In the CI run above the flow took 17.3 minutes on 2 threads.
+doc/notes/flow-timing.md. In the CI run of 5e43b54 the flow took 17.3 minutes on 2 threads, and in that of 32c4ac6
+14.6 minutes on 8 threads niced beside the lane benches.
+
+## Release
+
+`signoff run signoff/tatrec.toml --release` and `signoff run signoff/tatrec_slice.toml --release` were run side by
+side on the clean clone of 32c4ac6 after its `.ci/run` (record doc/runs/release.txt, 37.7 minutes). The slice's
+configuration printed SIGNOFF PASS. The lane's printed SIGNOFF FAIL and exit status 1: with --release the open list
+excuses nothing, and the plan's own row detector_delay_margin (794 ps at ss against 700 ps, the locked 800 ps row met)
+failed the spec group, while every row of the specification, the faults and the lock passed. Beyond what signoff
+judges, the open list in signoff/pending also stops a release: the crossed pairings of process, supply and
+temperature (the ring, the controller's presence test and the sampler offset at ff_hot), the plan budgets still
+missed, the recorded cases that miss a row, and CI time.
 
 ## Tools
 
@@ -208,8 +220,9 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 | `make eye-plot EYE_CORNER=ss EYE_RUN=FOLDER` | the CTLE eye of a lane bench's run folder |
 
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
-and runs it. On clean clones of 38e6740 and 34b8314 it took 39.8 and 42.1 minutes on this machine's 8 cores
-against the plan's 30, the first runs with the extracted slice (doc/notes/ci-time.md, listed).
+and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's flow, it took 41.7 and 41.6
+minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on 38e6740 and 34b8314
+(doc/notes/ci-time.md, listed).
 
 ## Layout
 

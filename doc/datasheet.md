@@ -156,8 +156,8 @@ benches/plot_training.py from the tt run of `make fits` (model and RTL).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-5e43b54 on this machine, with an empty HOME, unless a line names another run. The clean-clone run of 38e6740 gave the
-same figures for every row it had. Transistor figures are ngspice on the kit's models, with
+5e43b54 on this machine, with an empty HOME, unless a line names another run. The clean-clone runs of 38e6740 and
+32c4ac6 gave the same figures for every row they had. Transistor figures are ngspice on the kit's models, with
 the detector slice extracted from its layout (Magic, capacitance only) and every other block from its schematic with
 estimated wire loads. Model figures are the Python model fitted to that corner's block runs, with the controller's
 RTL in Icarus around it. The lane runs on the codes that the controller found on the model.
@@ -334,4 +334,8 @@ detection latches directly, clocked by valid signals that mask the precharge sta
 ## Open items
 
 Every row that is not met and every part of the specification not built yet stands in signoff/pending, which CI
-prints. No release is cut while one does.
+prints. No release is cut while one does. The release run of 32c4ac6 (doc/runs/release.txt) passed the slice's
+configuration and failed the lane's on the plan's own row detector_delay_margin alone, and the open list holds the
+crossed pairings, the plan budgets still missed (detector delay and pulse width at ss, t_cq, slice power, step per
+vote, limit cycle, hold-run margin), the lane's own ring against its ring check, the recorded cases that miss a row
+and CI time.

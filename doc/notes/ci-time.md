@@ -20,6 +20,7 @@ machine since the controller, the model and the handed codes came in, each with 
 | 11 | 34b8314 | 42.1 min | 32.0 min | 9.2 min | layout script tidied with an identical extraction, fault patches rebased, docs; the same figures as run 10 |
 | 12 | 5e43b54 | 41.7 min | 31.9 min | 8.8 min | the controller's flow bench on 2 threads, and the margin bench (not run by CI); the same lane figures as run 10 |
 | 13 | 29d242e | stopped | | | the flow left to count its own cores: it routed on one thread, since nproc follows signoff's OMP_NUM_THREADS |
+| 14 | 32c4ac6 | 41.6 min | 31.0 min | 9.6 min | the flow niced on 8 threads; the same figures as run 12 |
 
 ## Cause
 
@@ -61,3 +62,9 @@ slot 14.7 minutes into the spec group, when the ring bench at ff ended, and its 
 spec group 8.4 minutes after the last lane transient (12:48 against 12:40) and 6 minutes after the last model bench.
 The lanes themselves took as long as in run 11. The flow now runs niced on every core (flow-timing.md), where it
 took 9.1 minutes alone.
+
+In run 14 the flow ran from 16.4 to 31.0 minutes after the start of the spec group's benches, on 8 threads niced by
+10. It ended 1.3 minutes after the last model bench, but its threads took cores from the lane transients and the
+model benches while they ran: the ff lane ended at 26.3 minutes against 23.5 in run 12, and the model benches at
+29.8 against 26.0. The spec group came down by 0.9 minutes only. The CI is bound by the CPU that all its benches
+need on 8 cores, and the flow adds about 26 CPU minutes to it.
