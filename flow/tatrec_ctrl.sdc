@@ -50,8 +50,9 @@ set_max_delay 1.5 -ignore_clock_latency -to $analog_outputs
 set_false_path -hold -to $analog_outputs
 
 # RESET
-# rst_n is asynchronous and u_reset synchronises its release, so its paths keep a bound of one word period and
-# no hold check. The bound also covers ring_en, which is rst_n itself.
+# rst_n is asynchronous and u_reset synchronises its release, so its paths into the registers keep a bound of one
+# word period and no hold check. ring_en is rst_n itself and only starts or stops the ring, so it is left untimed
+# (the timer lists it as an unconstrained endpoint).
 set_max_delay 2.5 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

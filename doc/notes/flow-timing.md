@@ -14,7 +14,8 @@ clk_word has a period of 2.5 ns at the port. clk_ctrl is a generated clock of ha
 | reg_addr, reg_wdata, reg_we | clk_ctrl forwarded to its port | input 2.0 ns max, 0 min | register master clocked from the clk_ctrl port |
 | reg_rdata, rx_data, rx_valid, lock | clk_ctrl forwarded to its port | output 2.0 ns max, 0 min | receivers clocked from the clk_ctrl port |
 | coarse, fine, cp_en, boost | clock pin of their register | 1.5 ns max, no hold | static DAC and control inputs; the rest of the 32 ns vote-to-DAC budget |
-| rst_n to ring_en and u_reset | none | 2.5 ns max, no hold | asynchronous, release synchronised in u_reset |
+| rst_n into u_reset and the register resets | none | 2.5 ns max, no hold | asynchronous, release synchronised in u_reset |
+| ring_en | none | untimed | rst_n itself, starts and stops the ring |
 
 Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
 
