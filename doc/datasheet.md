@@ -245,7 +245,8 @@ the same corner, on one PRBS7 period and by peak distortion.
 ### Voltage budget
 
 What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.52 mV sigma) and
-sampler offset (4.99 mV sigma), 16.8 mV together, both from their 30-sample mismatch benches at tt.
+sampler offset (4.99 mV sigma), 16.8 mV together, both from their 30-sample mismatch benches at tt, with the
+transistor eyes above (CI run of 5e43b54).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -263,12 +264,13 @@ sampler offset (4.99 mV sigma), 16.8 mV together, both from their 30-sample mism
 | bang-bang limit cycle, model (ps pp, allowance 30) | 35.4 | 22.1 | 49.0 |
 | left after the allowances (ps, 200 needed) | 205 | 228 | 221 |
 
-The limit cycle is the model's. The lane bench does not yet print the recovered clock's own wander over the
+The eye widths are the transistor lane's and the limit cycle is the model's, both from the CI run of 5e43b54.
+The lane bench does not yet print the recovered clock's own wander over the
 compared bits, so the transistor figure is not in this budget (signoff/pending, clock_wander).
 
 ### Bang-bang loop
 
-| Figure (model, fitted at each corner) | tt | ss | ff |
+| Figure (model fitted at each corner, lane benches of the CI run of 5e43b54) | tt | ss | ff |
 |---|---|---|---|
 | phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 5.80 / 5.52 | 3.54 / 3.34 | 8.06 / 7.06 |
 | hold range, ring fast / slow (%) | 0.80 / 0.84 | 0.55 / 0.59 | 0.96 / 1.09 |
