@@ -3,30 +3,48 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-PYTHON ?= python3
 CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac \
          tatrec_ring tatrec_clkbuf tatrec_div2 tatrec_retimer
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all netlist schematics channel layout layout-plot plots test signoff pending check lane model logic flow clean
+.PHONY: all venv netlist schematics channel layout layout-plot plots test signoff pending check lane model logic flow clean
 
 all: netlist
 
-# NETLISTS
-netlist: $(NETLISTS)
+# PYTHON
+# signoff starts the benches as `python3`, so the venv leads PATH in every recipe.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-# xschem exits 0 on a broken hierarchy, so the subcircuit line is checked too
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# NETLISTS
+# The recorded targets in mk/ depend on netlist alone, so it brings the venv with it.
+netlist: $(NETLISTS) | venv
+
+# The kit's xschemrc reads PWD, which is unset when make starts from a bare environment (env -i).
+build/%.sp: export PWD := $(CURDIR)
+
+# xschem exits 0 on a broken hierarchy and writes a missing symbol as a comment, so both are checked
 build/%.sp: xschem/%.sch $(XSCHEM_FILES)
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build -N $*.sp.tmp $<
 	grep -q '^\.subckt $* ' build/$*.sp.tmp
+	! grep -n 'IS MISSING' build/$*.sp.tmp
 	mv build/$*.sp.tmp $@
 
 # SCHEMATICS
 # The leaf cells and two bench decks are written by these scripts, never by hand.
-schematics:
+schematics: venv
 	$(PYTHON) xschem/generate/afe.py
 	$(PYTHON) xschem/generate/clocking.py
 	$(PYTHON) xschem/generate/retimer.py
@@ -37,7 +55,8 @@ schematics:
 # LAYOUT
 # Magic exits 0 when its script fails, so the GDS is removed first and must be there afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+# KLayout's module is in the system Python, not in the venv.
+PYTHON_EXE ?= /usr/bin/python3
 
 layout: build/layout/tatrec_slice.gds
 
@@ -54,23 +73,23 @@ layout-plot: build/layout/tatrec_slice.gds
 # CHANNEL
 channel: spice/tatrec_channel.sp
 
-spice/tatrec_channel.sp: spice/channel_gen.py
+spice/tatrec_channel.sp: spice/channel_gen.py | venv
 	$(PYTHON) spice/channel_gen.py
 
 # PLOTS
 # The eye is drawn from the waveforms of the last `make lane` (mk/datasheet.mk).
 plots: doc/plots/channel_loss.png eye-plot
 
-doc/plots/channel_loss.png: benches/plot_channel.py spice/tatrec_channel.sp
+doc/plots/channel_loss.png: benches/plot_channel.py spice/tatrec_channel.sp | venv
 	$(PYTHON) benches/plot_channel.py
 
 # TESTS
-test: netlist
+test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
 # The verdict's exit code is kept, so the open list is printed on a failing run too.
 # The slice's own configuration runs beside the lane's; its report follows the lane's.
-signoff: netlist layout
+signoff: netlist layout venv
 	signoff run signoff/tatrec_slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
 	status=0; signoff run signoff/tatrec.toml || status=$$?; \
 	wait $$slice || status=$$?; \
@@ -83,16 +102,16 @@ pending:
 check: test signoff
 
 # ONE BENCH AT TYPICAL
-lane: netlist
+lane: netlist layout venv
 	signoff sim signoff/tatrec.toml lane --corner tt
 
-model: netlist
+model: netlist layout venv
 	signoff sim signoff/tatrec.toml model --corner tt
 
-logic:
+logic: venv
 	signoff sim signoff/tatrec.toml logic
 
-flow:
+flow: venv
 	signoff sim signoff/tatrec.toml flow
 
 clean:
@@ -113,3 +132,6 @@ endef
 
 # BLOCK TARGETS
 include $(wildcard mk/*.mk)
+
+# The plots of mk/ run Python without a netlist.
+eye-plot margin-plot training-plot: venv

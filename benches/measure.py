@@ -247,6 +247,42 @@ def phase_errors(edge_times, period):
     return edges - edges[0] - period * np.arange(edges.size)
 
 
+class VoteResponse(NamedTuple):
+    latency: float          # from a pulse's rising edge to the word clock edge that shows its step (s)
+    drift: float            # phase error gained each word with no vote (s, later positive)
+    up_step: float          # advance of the clock per UP pulse (s)
+    dn_step: float          # delay of the clock per DN pulse (s)
+    residual: float         # rms of what the fit leaves in the word-to-word phase change (s)
+
+
+def vote_response(edges, period, up_times, dn_times, latencies):
+    """Phase step per UP and DN pulse of a running loop, fitted by least squares to the word clock's phase changes.
+
+    The change between word edges k and k + 1 is taken as the drift plus the steps of the pulses that rose in the
+    same interval moved earlier by the latency; the latency of the smallest residual among latencies (s) is kept."""
+    edges = np.asarray(edges, dtype=float)
+    errors = phase_errors(edges, period)
+    changes = np.diff(errors)
+    up_times, dn_times = np.sort(np.asarray(up_times, float)), np.sort(np.asarray(dn_times, float))
+    if changes.size < 4 or not up_times.size or not dn_times.size:
+        raise ValueError("the fit needs five word edges and pulses of both kinds")
+    best = None
+    for latency in latencies:
+        bounds = edges - latency
+        ups = np.diff(np.searchsorted(up_times, bounds))
+        dns = np.diff(np.searchsorted(dn_times, bounds))
+        if not ups.any() or not dns.any():
+            continue
+        matrix = np.column_stack([np.ones_like(changes), -ups, dns])
+        solution, *_ = np.linalg.lstsq(matrix, changes, rcond=None)
+        residual = float(np.sqrt(np.mean((changes - matrix @ solution) ** 2)))
+        if best is None or residual < best.residual:
+            best = VoteResponse(float(latency), *map(float, solution), residual)
+    if best is None:
+        raise ValueError("no latency leaves pulses of both kinds inside the word intervals")
+    return best
+
+
 def phase_hold_start(errors, window, span):
     """First index from which every window of errors spans less than span, or None if the last does not."""
     errors = np.asarray(errors, dtype=float)

@@ -75,19 +75,21 @@ def leg_points(bits, polarity, start=0.0, idle_bits=0, common_mode=COMMON_MODE, 
     return points
 
 
-def pwl(points, per_line=4):
+def pwl(points, per_line=4, delay=None):
+    """PWL lines of points, shifted by delay (a number or a {parameter} expression) when given."""
     text = [f"{time:.12g} {value:.6g}" for time, value in points]
     lines = ["+ " + "  ".join(text[index:index + per_line]) for index in range(0, len(text), per_line)]
     lines[0] = "+ pwl(" + lines[0][2:]
-    lines[-1] += ")"
+    lines[-1] += ")" if delay is None else f") td={delay}"
     return lines
 
 
-def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0, common_mode=COMMON_MODE, parked=False):
+def driver_lines(bits, positive, negative, name="tx", start=0.0, idle_bits=0, common_mode=COMMON_MODE, parked=False,
+                 delay=None):
     lines = []
     for leg, node, polarity in (("p", positive, 1), ("n", negative, -1)):
         source = f"{name}_{leg}_source"
         lines.append(f"V{name}_{leg} {source} 0")
-        lines += pwl(leg_points(bits, polarity, start, idle_bits, common_mode, parked))
+        lines += pwl(leg_points(bits, polarity, start, idle_bits, common_mode, parked), delay=delay)
         lines.append(f"R{name}_{leg} {source} {node} {SOURCE:g}")
     return lines

@@ -6,17 +6,27 @@ LANE_RUNS := build/lane-runs
 # lane benches side by side; each takes up to eight cores while it measures its blocks
 LANE_JOBS ?= 2
 
-.PHONY: lane-common-mode lane-mismatch-ss lane-code-offset
+.PHONY: lane-common-mode lane-mismatch-ss lane-code-offset lane-start-phase-ss lane-ring-in-deck
 
-lane-common-mode: netlist
+lane-common-mode: netlist layout
 	$(call record,lane_common_mode,signoff sim signoff/tatrec.toml lane --corner tt$(comma)ss$(comma)ff --at vcm=0.7$(comma)0.9 -j $(LANE_JOBS) --out $(LANE_RUNS)/common_mode)
 
-# Each deck of the bench draws its own mismatch, so the ring at the handed codes is not the lane's own ring.
-lane-mismatch-ss: netlist
+# Each deck of the bench draws its own mismatch, so in a mismatch sample the lane deck times its own ring at the
+# handed codes and moves them by the error before the PRBS7 (in_deck figures).
+lane-mismatch-ss: netlist layout
 	$(call record,lane_mismatch_ss,signoff sim signoff/tatrec.toml lane --corner ss --samples 2 -j $(LANE_JOBS) --out $(LANE_RUNS)/mismatch_ss)
 
-lane-code-offset: netlist
+lane-code-offset: netlist layout
 	$(call record,lane_code_offset,signoff sim signoff/tatrec.toml lane --corner tt --at code_offset=1 --out $(LANE_RUNS)/code_offset)
+
+# The ring released half a UI later than in the CI runs, so the loop must pull in from the other side of the eye.
+# 60 more bits keep 127 compared after a pull-in of up to eight words.
+lane-start-phase-ss: netlist layout
+	$(call record,lane_start_phase_ss,signoff sim signoff/tatrec.toml lane --corner ss --at ring_delay_ps=200 --at prbs_bits=254 --out $(LANE_RUNS)/start_phase_ss)
+
+# The lane deck's own ring at the handed codes, timed with the driver parked, beside the block deck's ring check.
+lane-ring-in-deck: netlist layout
+	$(call record,lane_ring_in_deck,signoff sim signoff/tatrec.toml lane --corner tt --at in_deck=1 --out $(LANE_RUNS)/ring_in_deck)
 
 # SAMPLING PHASE SCAN
 # A short open-loop probe of the lane's own ring at the handed codes, then eight open-loop lane runs at the fine code
@@ -24,7 +34,7 @@ lane-code-offset: netlist
 # 41 minutes with the block runs.
 .PHONY: margin-scan margin-plot
 
-margin-scan: netlist
+margin-scan: netlist layout
 	$(call record,margin_scan_tt,signoff sim signoff/tatrec.toml margin --corner tt --out $(LANE_RUNS)/margin)
 
 margin-plot:

@@ -5,7 +5,7 @@ FIT_RUNS := build/runs/fits
 
 .PHONY: fits training-plot
 
-fits: netlist
+fits: netlist layout
 	$(call record,model_fits,signoff sim signoff/tatrec.toml model --corner tt$(comma)ss$(comma)ff -j 3 --out $(FIT_RUNS))
 	PYTHONPATH=. $(PYTHON) benches/record_fits.py $(FIT_RUNS) tt ss ff
 

@@ -41,6 +41,7 @@ def main():
         report(name, value)
     tolerance = fixed_code_tolerance(fit, code)
     report("jtol_fixed_codes_uipp", tolerance.uipp)
+    report("jtol_fixed_codes_failure_found", int(tolerance.bounded))
     bits = prbs7(127)
     prbs_eye = pulse.pattern_eye(bits)
     worst_eye = pulse.worst_case_eye()

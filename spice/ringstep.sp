@@ -78,50 +78,94 @@ xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 phase_caps
 set num_threads=1
 
 * CASES
-* A case with one change keeps its second code to the end.
-set first = ( recentre_63_64 recentre_64_63 recentre_47_48 recentre_48_47 carry_31_32 )
-set second = ( fine_41_40 carry_23_24 none none carry_32_31 )
-compose c0s values 63 64 47 48 65
-compose f0s values 57 7 57 7 31
-compose c1s values 64 63 48 47 65
-compose f1s values 41 23 41 23 32
-compose c2s values 64 63 48 47 65
-compose f2s values 40 24 41 23 31
-compose twice values 1 1 0 0 1
+* A case with one change keeps its second code to the end. Every recentring keeps the total code 16 c + f.
+set first = ( recentre_15_16 recentre_16_15 recentre_31_32 recentre_32_31 recentre_47_48 recentre_48_47 recentre_63_64 recentre_64_63 carry_31_32 recentre_79_80 recentre_80_79 recentre_95_96 recentre_96_95 recentre_111_112 recentre_112_111 )
+set second = ( none none none none none none fine_41_40 carry_23_24 carry_32_31 none none none none none none )
+compose c0s values 15 16 31 32 47 48 63 64 65 79 80 95 96 111 112
+compose f0s values 57 7 57 7 57 7 57 7 31 57 7 57 7 57 7
+compose c1s values 16 15 32 31 48 47 64 63 65 80 79 96 95 112 111
+compose f1s values 41 23 41 23 41 23 41 23 32 41 23 41 23 41 23
+compose c2s values 16 15 32 31 48 47 64 63 65 80 79 96 95 112 111
+compose f2s values 41 23 41 23 41 23 40 24 31 41 23 41 23 41 23
+compose twice values 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0
 
-* RING PERIOD
-* The slowest case's first code runs alone. Its period, with 15 % to spare, sets the change times and windows of
-* every case, so that a slow corner still has three settled rising edges of ph0 on each side of a change. Edges
-* within 1 ns of a change are left out of the fits. Every vector that outlives a run is made before the first one.
-let skip = 1n
+* SLOWEST AND FASTEST CASES
+* Every vector that outlives a run is made before the first one.
+let skip = 0
 let worst = 0
 let missed = 0
-let k = 0
 let double = 0
-let probe2 = -1
-let probe3 = -1
+let code = 0
+let share = 0
+let rise3 = 0
 let period = 0
 let change1 = 0
 let change2 = 0
 let finish = 0
-alterparam c0 = 47
-alterparam f0 = 57
+let slow_rise3 = 0
+let slow_period = 0
+let fast_rise3 = 0
+let fast_period = 0
+let codes = 16*c0s + f0s
+let slowest = 0
+let fastest = 0
+let k = 0
+foreach name $first
+  if codes[k] < codes[slowest]
+    let slowest = k
+  end
+  if codes[k] > codes[fastest]
+    let fastest = k
+  end
+  let k = k + 1
+end
+
+* RING PERIOD
+* The first codes of the slowest and fastest cases run alone. Each case's third rising edge of ph0 and its period
+* are interpolated between the two on a straight line in 1/t over the total code. The ring's frequency is concave
+* in the DAC current, so the line never places an edge earlier than the ring does. With 15 % added to the period,
+* a slow corner still has three settled rising edges on each side of a change.
+let c = c0s[slowest]
+let f = f0s[slowest]
+alterparam c0 = $&c
+alterparam f0 = $&f
 reset
-tran 20p 9.5n
+tran 20p 14n
+let probe2 = -1
+let probe3 = -1
 meas tran probe2 when v(ph0)=v(half) rise=2
 meas tran probe3 when v(ph0)=v(half) rise=3
 if probe2 < 0 | probe3 < 0
-  echo "ringstep: no ring period at (47, 57), windows left at 2.3 ns periods"
-  let probe3 = 5.6n
-  let period = 2.3n*1.15
+  echo "ringstep: no ring period at ($&c, $&f), windows left at 3.1 ns periods"
+  let slow_rise3 = 7.3n
+  let slow_period = 3.1n
 else
-  let period = (probe3 - probe2)*1.15
+  let slow_rise3 = probe3
+  let slow_period = probe3 - probe2
 end
-let change1 = probe3 + 0.3*period
-let change2 = change1 + skip + 3*period + 0.3n
-let finish = change2 + skip + 3*period + 0.3n
-alterparam t1 = $&change1
-alterparam t2 = $&change2
+let c = c0s[fastest]
+let f = f0s[fastest]
+alterparam c0 = $&c
+alterparam f0 = $&f
+reset
+tran 20p 9.5n
+let probe2 = -1
+let probe3 = -1
+meas tran probe2 when v(ph0)=v(half) rise=2
+meas tran probe3 when v(ph0)=v(half) rise=3
+if probe2 < 0 | probe3 < 0
+  echo "ringstep: no ring period at ($&c, $&f), windows left at 1.7 ns periods"
+  let fast_rise3 = 4.3n
+  let fast_period = 1.7n
+else
+  let fast_rise3 = probe3
+  let fast_period = probe3 - probe2
+end
+
+* CASE RUNS
+* ctl takes up to 2.5 ns to settle after a recentring at ss, and an edge inside that time bends the fit by up to
+* 15 ps. Edges within one period and 1 ns after a change are therefore left out.
+let k = 0
 foreach name $first
   let c0 = c0s[k]
   let f0 = f0s[k]
@@ -130,12 +174,22 @@ foreach name $first
   let c2 = c2s[k]
   let f2 = f2s[k]
   let double = twice[k]
+  let code = codes[k]
+  let share = (code - codes[slowest])/(codes[fastest] - codes[slowest])
+  let rise3 = 1/(1/slow_rise3 + share*(1/fast_rise3 - 1/slow_rise3))
+  let period = 1.15/(1/slow_period + share*(1/fast_period - 1/slow_period))
+  let skip = period + 1n
+  let change1 = rise3 + 0.3*period
+  let change2 = change1 + skip + 3*period + 0.3n
+  let finish = change2 + skip + 3*period + 0.3n
   alterparam c0 = $&c0
   alterparam f0 = $&f0
   alterparam c1 = $&c1
   alterparam f1 = $&f1
   alterparam c2 = $&c2
   alterparam f2 = $&f2
+  alterparam t1 = $&change1
+  alterparam t2 = $&change2
   reset
   if double > 0
     tran 20p $&finish
@@ -144,6 +198,8 @@ foreach name $first
   end
 
 * EDGES
+* meas reads a crossing up to 20 ps early when td falls just ahead of it, so each window after a change is
+* measured again from a quarter period before its first edge.
   let b1 = -1
   let b2 = -1
   let a1 = -1
@@ -153,6 +209,10 @@ foreach name $first
   meas tran b2 when v(ph0)=v(half) rise=3
   let from = change1 + skip
   meas tran a1 when v(ph0)=v(half) rise=1 td=$&from
+  if a1 > 0
+    let from = a1 - 0.25*period
+    meas tran a1 when v(ph0)=v(half) rise=1 td=$&from
+  end
   meas tran a2 when v(ph0)=v(half) rise=2 td=$&from
   meas tran a3 when v(ph0)=v(half) rise=3 td=$&from
 
@@ -182,6 +242,10 @@ foreach name $first
     let d3 = -1
     let from = change2 + skip
     meas tran d1 when v(ph0)=v(half) rise=1 td=$&from
+    if d1 > 0
+      let from = d1 - 0.25*period
+      meas tran d1 when v(ph0)=v(half) rise=1 td=$&from
+    end
     meas tran d2 when v(ph0)=v(half) rise=2 td=$&from
     meas tran d3 when v(ph0)=v(half) rise=3 td=$&from
     if d1 < 0 | d2 < 0 | d3 < 0 | a1 < 0 | a3 < 0 | a3 > change2

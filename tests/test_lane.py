@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -140,15 +142,121 @@ def test_header_of_another_corner_fails(process, temperature, vdd):
         ngspice.check_corner(HEADER, process, temperature, vdd)
 
 
+@pytest.fixture
+def environment(monkeypatch, tmp_path):
+    """settings_for_run with the corner's header written out; returns the header's path."""
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setattr(lane.ngspice, "settings_from_environment", lambda: {"SIGNOFF_HEADER": str(header)})
+    for name in ("SIGNOFF_CODE_OFFSET", "SIGNOFF_IN_DECK", "SIGNOFF_RING_DELAY_PS"):
+        monkeypatch.delenv(name, raising=False)
+    return header
+
+
 @pytest.mark.parametrize("text, offset", [("1.0", 1), ("-1", -1), ("0", 0)])
-def test_code_offset_as_signoff_hands_it_on(monkeypatch, text, offset):
-    monkeypatch.setattr(lane.ngspice, "settings_from_environment", lambda: {})
+def test_code_offset_as_signoff_hands_it_on(environment, monkeypatch, text, offset):
     monkeypatch.setenv("SIGNOFF_CODE_OFFSET", text)
     assert lane.settings_for_run()["code_offset"] == offset
 
 
-def test_code_offset_between_steps_fails(monkeypatch):
-    monkeypatch.setattr(lane.ngspice, "settings_from_environment", lambda: {})
+def test_code_offset_between_steps_fails(environment, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CODE_OFFSET", "0.5")
     with pytest.raises(ngspice.BenchError):
         lane.settings_for_run()
+
+
+def test_nominal_run_keeps_the_handed_codes(environment):
+    settings = lane.settings_for_run()
+    assert not settings["mismatch"] and not settings["in_deck"]
+    assert settings["ring_start"] == lane.RING_START
+
+
+def test_mismatch_header_asks_for_the_in_deck_trim(environment):
+    environment.write_text(HEADER.replace("mos_ss\n", "mos_ss_mismatch\n"))
+    assert lane.settings_for_run()["mismatch"]
+
+
+def test_ring_delay_moves_the_ring_start(environment, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RING_DELAY_PS", "200.0")
+    assert lane.settings_for_run()["ring_start"] == pytest.approx(lane.RING_START + 200e-12)
+
+
+# IN-DECK RING PROBE
+
+PROBE = lane.RingProbe(fine_lsb=4e-4, hold_fast=5.5e-3, hold_slow=5.8e-3, trim=True)
+SETTINGS = {"vdd": 1.14, "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_nominal_deck_has_no_probe(bits):
+    deck = lane.lane_deck(SETTINGS, (67, 20), bits, 0.8)
+    assert "in_deck_probe" not in deck and "alterparam" not in deck and "td=" not in deck
+    assert "vcoarse0 coarse0_src 0 dc 1.1400" in deck
+
+
+def test_probe_deck_parks_the_driver_and_moves_the_codes(bits):
+    deck = lane.lane_deck(SETTINGS, (67, 20), bits, 0.8, probe=PROBE)
+    assert ".param coarse=67 fine=20 cp_on=0 tdata=1" in deck
+    assert deck.count(") td={tdata}") == 2
+    assert "vcoarse6 coarse6_src 0 dc {vdd*bit(coarse,64)}" in deck
+    assert "vcp_en cp_en_src 0 dc {vdd*cp_on}" in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("in_deck_probe") < control.index(f"alterparam tdata = {lane.DATA_START:.4e}")
+    assert control.index("alterparam cp_on = 1") < control.rindex("tran ")
+
+
+def probe_log(error_at_handed, lsb, probe=PROBE, code=(67, 20)):
+    """Runs the probe's control lines on a clock whose period follows the codes, error_at_handed fast at the handed
+    codes and lsb per fine unit, and returns ngspice's output."""
+    lines = lane.probe_control(1.14, code, probe)
+    deck = ["* in-deck probe on a code-driven clock", f".param coarse={code[0]} fine={code[1]}",
+            f".param period={{4n/({1 + error_at_handed} + {lsb}*((coarse*16 + fine) - {code[0] * 16 + code[1]}))}}",
+            "vclock clk_word 0 pulse(0 1.14 0 50p 50p {period/2 - 50p} {period})", "rclock clk_word 0 1k",
+            ".control", *lines, ".endc", ".end", ""]
+    result = subprocess.run(["ngspice", "-b"], input="\n".join(deck), capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+def test_probe_trims_coarse_then_fine():
+    probes = lane.probe_results(probe_log(0.02, 4.5e-4))
+    assert probes[0][:2] == (67, 20) and probes[0][2] == pytest.approx(0.02, rel=1e-3)
+    assert probes[1][0] == 64 and probes[2][0] == 64
+    assert len(probes) == 3 and abs(probes[-1][2]) <= PROBE.hold_fast / 3
+
+
+def test_probe_keeps_codes_within_a_third_of_the_hold_range():
+    probes = lane.probe_results(probe_log(0.001, 4e-4))
+    assert probes == [(67, 20, pytest.approx(0.001, rel=1e-3))]
+
+
+def test_probe_without_trim_measures_once():
+    probe = PROBE._replace(trim=False)
+    probes = lane.probe_results(probe_log(0.02, 4e-4, probe))
+    assert len(probes) == 1 and probes[0][:2] == (67, 20)
+
+
+def test_probe_past_the_coarse_range_fails():
+    with pytest.raises(lane.BenchError, match="out of range"):
+        lane.probe_results(probe_log(-0.2, 4e-4, code=(126, 40)))
+
+
+def test_log_without_probe_fails():
+    with pytest.raises(lane.BenchError):
+        lane.probe_results("tran done\n")
+
+
+# WORD CLOCK WANDER
+
+def test_wander_and_pull_in_of_a_clock_that_settles():
+    period = lane.WORD_PERIOD
+    offsets = np.array([-200, -150, -100, -50, 10, -10, 10, -10, 10, -10]) * 1e-12
+    edges = 3e-9 + period * np.arange(offsets.size) + offsets
+    wander, pull_in = lane.clock_wander(edges, edges[4], edges[-1], arrival=3e-9)
+    assert wander == pytest.approx(20e-12)
+    # -50 ps is within 40 ps of the settled mean only from the fifth edge, 4 word periods after arrival
+    assert pull_in == int(np.ceil((edges[4] - 3e-9) / lane.UI))
+
+
+def test_clock_that_never_settles_fails():
+    edges = 3e-9 + lane.WORD_PERIOD * np.arange(10) + np.array([0, 100, 0, 100, 0, 100, 0, 100, 0, 100]) * 1e-12
+    with pytest.raises(lane.BenchError):
+        lane.clock_wander(edges, edges[0], edges[-1], arrival=3e-9, band=20e-12)

@@ -451,3 +451,39 @@ def test_energy_rejects_bad_window():
         measure.energy_per_bit(t, current, 1.2, -1 * NS, 5 * NS, 10)
     with pytest.raises(ValueError):
         measure.energy_per_bit(t, current, 1.2, 2 * NS, 5 * NS, 0)
+
+
+# PHASE STEP PER VOTE
+
+def synthetic_votes(latency=1.2e-9, drift=-5e-12, up_step=8e-12, dn_step=9e-12, words=40, seed=3):
+    """Word clock edges of a loop whose pulses step the clock latency after they rise, pulses at random times."""
+    rng = np.random.default_rng(seed)
+    period = 4e-9
+    ups = np.sort(rng.uniform(0, words * period, 3 * words))
+    dns = np.sort(rng.uniform(0, words * period, 3 * words))
+    edges = [1e-9]
+    for _ in range(1, words):
+        following = edges[-1] + period
+        for _ in range(5):
+            low, high = edges[-1] - latency, following - latency
+            moved = drift - up_step * np.count_nonzero((ups >= low) & (ups < high))
+            moved += dn_step * np.count_nonzero((dns >= low) & (dns < high))
+            following = edges[-1] + period + moved
+        edges.append(following)
+    return np.array(edges), period, ups, dns
+
+
+def test_vote_response_finds_steps_latency_and_drift():
+    edges, period, ups, dns = synthetic_votes()
+    found = measure.vote_response(edges, period, ups, dns, np.arange(0, 31) * 0.1e-9)
+    assert found.latency == pytest.approx(1.2e-9, abs=0.15e-9)
+    assert found.up_step == pytest.approx(8e-12, rel=0.1)
+    assert found.dn_step == pytest.approx(9e-12, rel=0.1)
+    assert found.drift == pytest.approx(-5e-12, abs=1.5e-12)
+    assert found.residual < 2e-12
+
+
+def test_vote_response_without_dn_pulses_fails():
+    edges, period, ups, _ = synthetic_votes()
+    with pytest.raises(ValueError):
+        measure.vote_response(edges, period, ups, [], [1e-9])

@@ -55,7 +55,7 @@ def expected(scale, offset, second):
 def test_steps_and_worst_have_known_answers(tmp_path, scale, offset):
     figures, _ = run(tmp_path, scale=scale, offset=offset)
     answer = expected(scale, offset, 1)
-    assert len(answer) == 8
+    assert len(answer) == 18
     for name, value in answer.items():
         assert figures[name] == pytest.approx(value, abs=0.5), name
     worst = max(abs(value) for value in answer.values())
@@ -63,13 +63,14 @@ def test_steps_and_worst_have_known_answers(tmp_path, scale, offset):
 
 
 def test_worst_is_the_largest_magnitude_in_either_order(tmp_path):
-    # With scale 1 the largest step comes first and is positive; with offset 3 it comes fifth and is negative.
+    # With scale 1 the largest step comes first and is positive; with offset 3 it comes last, from coarse 112.
     early, _ = run(tmp_path, scale=1)
     late, _ = run(tmp_path, scale=0, offset=3)
     assert early["worst_step_ps"] == pytest.approx(27, abs=0.5)
     assert early["step_recentre_63_64_ps"] > 0
-    assert late["worst_step_ps"] == pytest.approx(39, abs=0.5)
-    assert late["step_recentre_47_48_ps"] < 0
+    assert late["worst_step_ps"] == pytest.approx(156, abs=0.5)
+    assert late["step_recentre_112_111_ps"] > 0
+    assert late["step_recentre_15_16_ps"] < 0
 
 
 def test_ring_that_stops_withholds_the_worst_step(tmp_path):
@@ -84,4 +85,4 @@ def test_clock_that_never_crosses_half_supply_measures_nothing(tmp_path):
     figures, output = run(tmp_path, amplitude=0.4)
     assert not any(name.startswith("step_") for name in figures)
     assert "worst_step_ps" not in figures
-    assert "8 changes could not be measured" in output
+    assert "18 changes could not be measured" in output

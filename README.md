@@ -202,6 +202,18 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Use
 
+A fresh machine with the tools above needs two commands:
+
+```
+make lane
+make check
+```
+
+`make lane` runs the lane bench at tt, and `make check` runs the tests and the sign-off. Make builds what they read
+first: the Python environment build/venv from requirements.txt, the xschem netlists and the slice's GDS. The venv is
+made by `/usr/bin/python3 -m venv` (Debian's python3-venv) and rebuilt when requirements.txt changes. Every recipe
+runs with build/venv/bin first on PATH, because signoff starts the benches as `python3`.
+
 | Command | What it runs |
 |---|---|
 | `make lane`, `make model` | the lane or model bench at tt |
@@ -219,10 +231,10 @@ While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 | `make block-power` | the block benches at tt whose powers make the datasheet's energy table |
 | `make eye-plot EYE_CORNER=ss EYE_RUN=FOLDER` | the CTLE eye of a lane bench's run folder |
 
-The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs what `make check` uses
-and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's flow, it took 41.7 and 41.6
-minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on 38e6740 and 34b8314
-(doc/notes/ci-time.md, listed).
+The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs the system packages
+that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's
+flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
+38e6740 and 34b8314 (doc/notes/ci-time.md, listed).
 
 ## Layout
 

@@ -131,12 +131,12 @@ Model figures of the measured fits tests/cases/fit_tt.json, fit_ss.json and fit_
 | pull-in (bits) | 54 | 297 | 48 |
 | limit cycle (ps pp, allowance 30) | 46.2 | 23.9 | 55.2 |
 | timing left after the allowances (ps, needs 200) | 238 | 236 | 243 |
-| SJ tolerance at 1 MHz and 300 ppm, codes held (UIpp) | 7.1 | 5.1 | 8 |
+| SJ tolerance at 1 MHz and 300 ppm, codes held (UIpp) | 7.1 | 5.1 | at least 8 |
 
 - The phase step per vote is inside 4 to 8 ps only at tt. At ss it is 3.6 to 3.8 ps at 20 mV and at ff up to 8.1 ps, because the detector's pulse narrows from 447 ps at ff to 289 ps at ss. The lane rests instead on the hold range, 0.56 % at ss, which takes the handed code's residual and 300 ppm with room to spare; the lane bench prints the residual as a share of that range.
 - The limit cycle misses the 30 ps allowance at tt and ff (doc/notes/model-limit-cycle.md), while the eye width still leaves more than 200 ps once every allowance is taken.
 - The integral gain stays far below the delayed-integrator limit at every corner.
-- The SJ row holds the codes fixed, so it is the proportional path alone. The jitter_tolerance row of the model bench runs the controller around the model instead (make fits: 6, 4 and 8 UIpp at tt, ss and ff, with the codes 67/40, 67/19 and 59/27 that it handed on).
+- The SJ row holds the codes fixed, so it is the proportional path alone. The jitter_tolerance row of the model bench runs the controller around the model instead (make fits: 6, 4 and at least 8 UIpp at tt, ss and ff, with the codes 67/40, 67/19 and 59/27 that it handed on). The search stops at 8 UIpp, and a run that finds no failing amplitude prints jtol_failure_found = 0 (jtol_fixed_codes_failure_found for the codes-held search), so its figure is a floor.
 
 ## In CI
 
