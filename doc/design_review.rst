@@ -83,8 +83,8 @@ Findings of the plan review
        t_cq qualified at 6 mV.
      - The sampler deck prints t_cq at 20 mV and at 6 mV (CI run, tt with 30 mismatch samples). The CTLE offset
        bench (ctle_offset.sp, row ctle_offset, 30 samples at tt in the CI run and at each crossing) and the lane at ss with
-       fixed-seed mismatch (the target `make lane-mismatch-ss`, doc/runs/lane_mismatch_ss.txt: both mismatch samples
-       fail, one in its ring check's operating point and one never holding phase, listed). t_cq at ss is
+       fixed-seed mismatch (the target `make lane-mismatch-ss`, doc/runs/lane_mismatch_ss.txt: both samples compare
+       140 bits with no error once the lane deck trims the codes on its own ring, case 14 below). t_cq at ss is
        still over the plan's 200 and 300 ps and stands on the open list.
    * - 7
      - The controller's clock comes from the ring, which stops in reset, so synchronous resets never act.
@@ -194,3 +194,66 @@ Cases of the second plan review
        extracted netlist (794 ps at ss), and the layout fault slice_vote_gate_crossed caught by LVS; in the
        clean-clone CI run of 38e6740 it printed SIGNOFF PASS. The detector, sampler and lane benches of
        signoff/tatrec.toml run the extracted slice.
+
+
+Cases of the review of the built lane
+-------------------------------------
+
+A review of the built lane against the specification's full ranges found the cases below, numbered as in the
+review ("Design review of the architecture", sections "Review of the built lane at the crossed corners", "Review of
+the plan's change for the crossed corners" and "Runs at the review of the controller and slice"). Its cases at the
+crossed corners (13 and 16 to 19) belong to the lane at every pairing of process, supply and temperature and stand
+in signoff/pending until that work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Each deck draws its mismatch in element order, so the block decks that fit the model and the lane deck hold
+       different rings in one sample, and the lane at the trained codes cannot hold its phase.
+     - moderate
+     - In a mismatch sample the lane bench times its own ring at the handed codes with the driver parked and the
+       pump off, in the lane deck's own session (a sample keeps its draw across alterparam and reset), moves the
+       codes by the error and only then runs the PRBS7.
+     - `make lane-mismatch-ss` (doc/runs/lane_mismatch_ss.txt) prints the in-deck error of every probe before it
+       compares bits. Samples 1 and 2 at ss (extracted slice) found the handed codes 3.35 % slow and 6.03 % fast on the
+       lane deck's own ring, trimmed them to within 0.07 and 0.15 of the hold range and compared 140 bits with no
+       error (doc/notes/lane-mismatch-ss.md). `make lane-ring-in-deck` (doc/runs/lane_ring_in_deck.txt) gives the lane
+       deck's own ring at tt within 0.002 % of the block deck's check, once the lane deck's shunt to ground was
+       raised from 1 to 10 Gohm (doc/notes/lane-ring-in-deck.md). tests/test_lane.py runs the probe's control
+       block on a clock whose period follows the codes.
+   * - 15
+     - The code-step bench covered two of the seven coarse segment boundaries.
+     - minor
+     - The bench recentres across every boundary from 16 to 112 in both directions, beside the fine step and
+       carries.
+     - The ringstep bench at tt, ss and ff (row ring_code_step, CI run). It finds the downward recentring from
+       (16, 7) to (15, 23) at 45.5 ps at ss against 40 ps, caused by the DAC's switching order and dump level
+       (doc/notes/clocking-code-step-boundaries.md), listed as tatrec:spec:ring_code_step. The crossed record
+       predates the change.
+   * - 20
+     - A fine-code trim alone cannot take out the difference between the mismatch decks, which reached 92 and 61
+       fine units.
+     - serious
+     - The first move takes whole coarse steps and then fine steps, the later moves fine steps only, at most three
+       probes. Nominal runs keep the handed codes.
+     - `make lane-mismatch-ss`, as for case 14: sample 1 moved by 5 coarse and 16 fine steps over three probes,
+       sample 2 by -11 coarse and 5 fine steps over two. The CI lanes keep the handed codes.
+   * - 21
+     - The recovered clock wanders more than the model's limit cycle, against a 30 ps allowance in the timing
+       budget, and the lane's hold rule sits within a factor of two of it.
+     - moderate
+     - The lane bench prints the word clock's wander over the compared words beside the model's limit cycle, and
+       fits the transistor's own phase step per pulse to the word clock (doc/notes/lane-clock-wander.md).
+     - The lane bench at tt, ss and ff (CI run of fc9387c): 53.9, 50.8 and 62.4 ps pp against the model's 35.4,
+       22.1 and 49.0, with a step per pulse up to 1.4 times the model's. The timing budget set on the transistor
+       figure is 14 ps short at tt and 1 ps at ss, and the model's step per vote stays open (clock_wander,
+       model_vote_step). The hold rule stays at 100 ps, 26 ps above the worst settled wander (74 ps, mismatch
+       sample 2). `make lane-start-phase-ss` starts the ring half a UI late at ss: pulled in within 50 bits against
+       the model's 127, then 200 bits with no error.

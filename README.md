@@ -36,8 +36,8 @@ bench that holds a slice simulates its extracted netlist. The controller goes th
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-5e43b54 on this machine with an empty HOME (and again on 32c4ac6, with the same figures), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless a line
-names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
+fc9387c on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
+unless a line names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
 its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
 with the controller's RTL running around it in Icarus.
@@ -45,7 +45,7 @@ with the controller's RTL running around it in Icarus.
 | Row (specification) | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0 | 0 (140) | 0 (140) | 0 (140) | extracted slice, schematic blocks |
-| Eye height at CTLE output (mVppd) | at least 60 | 227 | 224 | 221 | extracted slice, schematic blocks |
+| Eye height at CTLE output (mVppd) | at least 60 | 228 | 224 | 220 | extracted slice, schematic blocks |
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.72 | 3.21 | 4.49 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
@@ -54,8 +54,8 @@ with the controller's RTL running around it in Icarus.
 | Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
 | Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
-| Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | at least 8 (search limit) | model and RTL |
-| Model against transistors, CTLE eye (%) | at most 20 | 6.38 | 4.85 | 7.78 | model and extracted lane |
+| Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | at least 8 (no failure up to the search's top) | model and RTL |
+| Model against transistors, CTLE eye (%) | at most 20 | 6.22 | 4.83 | 8.23 | model and extracted lane |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
 | Controller flow: routing violations | 0 | 0 | | | stock OpenROAD flow, routed |
 | Controller flow: setup / hold slack at the slow corner, 5 % derate (ns) | at least 0 / 0 | 0.306 / 0.226 | | | stock OpenROAD flow, routed |
@@ -63,14 +63,15 @@ with the controller's RTL running around it in Icarus.
 
 Energy is judged at tt only;
 the ss and ff values are printed by the same bench. The jitter tolerance assumes 2 ps rms of random jitter on every
-transmitter edge, no sampler noise and the fitted sampler offsets, and its search stops at 8 UIpp. The flow rows are
+transmitter edge, no sampler noise and the fitted sampler offsets, and its search stops at 8 UIpp, so the ff figure
+(jtol_failure_found = 0) is a floor. The flow rows are
 the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/flow-timing.md).
 
 Rows of the plan that the configuration adds:
 
 | Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| worst phase step of a running code change (ps) | at most 40 | 9.9 | 13.6 | 6.5 |
+| worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.8 | 45.5 (missed, listed) | 26.2 |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.011 | 0.005 | 0.006 |
 | edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps) | at most 700 | 688 | 794 (missed, listed) | 492 |
 | CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.52 | | |
@@ -83,20 +84,26 @@ Other figures of the same run:
 | loaded ring at those codes, error from 500 MHz (%) | -0.009 | +0.003 | +0.006 |
 | first compared word (phase held), latency (bits) | 4, 23 | 4, 23 | 4, 23 |
 | model eye on the lane's bits (mVppd) | 241.7 | 235.2 | 238.5 |
+| word clock wander over the compared words, transistor (ps pp) | 53.9 | 50.8 | 62.4 |
+| bang-bang limit cycle, model (ps pp) | 35.4 | 22.1 | 49.0 |
+| phase step per UP / DN pulse fitted to the word clock, transistor (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
+| phase step per UP / DN vote at full swing, model (ps) | 6.75 / 6.43 | 4.85 / 4.58 | 8.78 / 7.69 |
 | ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
 | worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.9 | 1.1 | 1.6 |
 | clock generator power at mid-code (mW) | 2.14 | 2.04 | 2.49 |
 | UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 303 / 447 | 274 / 375 | 446 / 486 |
 | slice power (uW, extracted slice) | 477 | 425 | 537 |
 
-Recorded lane runs (`make` targets, records in doc/runs/; the first three on the schematic slice, before it was drawn):
+Recorded lane runs (`make` targets, records in doc/runs/; the first two on the schematic slice, before it was drawn):
 
 | Target | Runs | Result |
 |---|---|---|
 | `make lane-common-mode` | tt, ss and ff at 0.7 and 0.9 V input common mode | no error over 150 bits in each, CTLE eye 235 to 243 mV, model within 3.1 % |
 | `make lane-code-offset` | tt with the coarse code one LSB above the handed code | no error over 150 bits, ring 0.86 of the hold range fast (row lane_code_residual missed, listed) |
-| `make lane-mismatch-ss` | ss without mismatch and two fixed-seed mismatch samples | no error over 150 bits without mismatch; both samples fail (the ring check of one finds no operating point, the lane of the other never holds its phase), listed |
-| `make margin-scan` | tt, extracted slice, open loop with the data delayed in 25 ps steps across one UI, at least 140 bits a phase | votes balance at +5 ps, error-free from -150 to +150 ps (13 of 16 phases), margins 180 ps early and 170 ps late; the lane's own ring at the handed codes ran 0.106 % fast, so the scan trims the fine code first (listed as lane_ring_in_deck) |
+| `make margin-scan` | tt, extracted slice, open loop with the data delayed in 25 ps steps across one UI, at least 140 bits a phase | votes balance at +5 ps, error-free from -150 to +150 ps (13 of 16 phases), margins 180 ps early and 170 ps late; the lane's own ring at the handed codes ran 0.106 % fast, so the scan trims the fine code first (the lane deck's shunt to ground, since changed, doc/notes/lane-ring-in-deck.md) |
+| `make lane-mismatch-ss` | ss, extracted slice, without mismatch and with fixed-seed mismatch samples 1 and 2 | no error over 140 bits in all three; the lane deck's own ring was 3.35 % slow and 6.03 % fast at the codes handed on the samples' block decks, and the trim left -0.042 % and +0.079 % (0.07 and 0.15 of the hold range) |
+| `make lane-start-phase-ss` | ss, extracted slice, ring released 200 ps (half a UI) late, 254 bits sent | pulled in 190 ps within 50 bits of the data's arrival against the model's 127, then no error over 200 bits |
+| `make lane-ring-in-deck` | tt, extracted slice, the lane deck's own ring timed at the handed codes before the PRBS7 | -0.0073 % against the block deck's -0.0094 %, no error over 140 bits |
 | `make block-power` | ctle, detector, ring and retimer benches at tt | 4.52, 2.39 (five slices), 2.14 and 0.23 mW, 3.71 pJ/bit together against the lane's 3.72 |
 
 The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
@@ -119,11 +126,21 @@ capacitors.
   UP/DN pulse width against input amplitude. It fits the model, runs the controller's RTL in Icarus through cocotb
   around the loop model from reset on the training pattern, holds 2000 words of PRBS7, and prints lock_time_us, the
   codes (the most common pair over the last 1000 words) and jtol_uipp (1 MHz sinusoidal jitter with the transmitter
-  300 ppm fast and 2 ps rms random jitter, no sampler noise).
+  300 ppm fast and 2 ps rms random jitter, no sampler noise). jtol_failure_found is 0 when no amplitude up to the
+  search's top of 8 UIpp failed, and jtol_uipp is then a floor.
 - As the lane bench it goes on with those codes. It simulates the ring at them, loaded by the five slices and the
   retimer, and prints ring_error_pct and ring_error_of_hold (the error as a share of the model's hold range), then
   runs the whole lane behind the channel model and the bench driver (600 mVppd into 100 ohm from 100 ohm, 60 ps
   edges, 0.8 V common mode) for 194 bits of PRBS7 at boost 3 with the proportional path on.
+- In a mismatch sample the block decks draw another ring than the lane deck, so the ring check is left out. The
+  lane deck times its own ring first, with the driver parked and the pump off, moves the codes by whole coarse and
+  then fine steps until the error is within a third of the hold range (at most three probes), and runs the PRBS7
+  at those codes (in_deck_handed_error_pct, in_deck_error_pct, in_deck_error_of_hold, trim_coarse_steps,
+  trim_fine_steps). `--at in_deck=1` runs the probe once at a nominal corner and keeps the codes.
+- Beside the model's limit_cycle_ps the bench prints the word clock's wander over the compared window
+  (word_clock_wander_ps, peak to peak against the transmitter's grid), the bits it took to come within 0.1 UI of
+  its settled phase (lane_pull_in_bits), and the phase step per UP and DN pulse fitted to the word clock
+  (vote_step_up_ps, vote_step_dn_ps, vote_latency_ns, vote_drift_ps_per_word, doc/notes/lane-clock-wander.md).
 - Bits are compared from the first word after which the loop holds its phase (every window of 16 words spans less
   than 100 ps of word-clock phase) and no earlier than 14 ns after the data starts, searching the latency. An
   alignment that does not stand clear of the others counts every bit as an error. The ring starts near the phase
@@ -190,7 +207,9 @@ excuses nothing, and the plan's own row detector_delay_margin (794 ps at ss agai
 failed the spec group, while every row of the specification, the faults and the lock passed. Beyond what signoff
 judges, the open list in signoff/pending also stops a release: the crossed pairings of process, supply and
 temperature (the ring, the controller's presence test and the sampler offset at ff_hot), the plan budgets still
-missed, the recorded cases that miss a row, and CI time.
+missed, the recorded cases that miss a row, and CI time. Since that run the code-step bench covers every segment
+boundary, and its row ring_code_step (45.5 ps at ss against 40) would stop a release as well. The release runs were
+not repeated.
 
 ## Tools
 
@@ -224,6 +243,7 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 | `make fits` | the model bench at tt, ss and ff, whose fits become tests/cases/fit_CORNER.json |
 | `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
 | `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
+| `make lane-start-phase-ss`, `make lane-ring-in-deck` | the lane at ss with the ring started half a UI late, and at tt with its own ring timed first |
 | `make crossed` | the block benches at the crossed corners of benches/crossed.toml |
 | `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
 | `make flow` | the controller's flow bench |
@@ -234,7 +254,8 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs the system packages
 that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's
 flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
-38e6740 and 34b8314 (doc/notes/ci-time.md, listed).
+38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs (doc/notes/ci-time.md,
+listed).
 
 ## Layout
 

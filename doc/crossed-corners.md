@@ -56,7 +56,10 @@ and clock netlists and are superseded by the lines above and by Clock generator 
   over the crossings, against 20.0 to 22.2 uA over the locked corners, and the ring's frequency follows it (doc/notes,
   "DAC reference at the crossed corners" and "Ring benches at the crossed corners"). At ff_hot mid-code runs at
   735 MHz, which the coarse search still covers (the lowest code is 385 MHz). Listed as crossed_dac_reference.
-- The code-step row holds at every crossing (17.7 ps at most).
+- The code-step row held at every crossing (17.7 ps at most) on the first code-step bench, which stepped across
+  the 47/48 and 63/64 boundaries only. The bench now steps across all seven, and misses the row at ss at the
+  15/16 boundary, so the crossed record must be made again (doc/notes, "Code steps at the coarse segment
+  boundaries").
 
 Nothing was mended at the crossings in this round, apart from the CTLE tail reference (doc/notes, "CTLE common mode
 at the crossed corners"), which now comes from an rppd so that the two stages keep their headroom at ff_hot and

@@ -156,8 +156,10 @@ benches/plot_training.py from the tt run of `make fits` (model and RTL).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-5e43b54 on this machine, with an empty HOME, unless a line names another run. The clean-clone runs of 38e6740 and
-32c4ac6 gave the same figures for every row they had. Transistor figures are ngspice on the kit's models, with
+fc9387c on this machine, with an empty HOME, unless a line names another run. Against the clean-clone runs of
+5e43b54 and 32c4ac6 only the lane bench's figures moved (eye height by less than 1 mV, the ff eye width from 320 to
+350 ps), since its deck's shunt to ground went from 1 to 10 Gohm (doc/notes/lane-ring-in-deck.md), and the
+code-step row, whose bench now covers every segment boundary. Transistor figures are ngspice on the kit's models, with
 the detector slice extracted from its layout (Magic, capacitance only) and every other block from its schematic with
 estimated wire loads. Model figures are the Python model fitted to that corner's block runs, with the controller's
 RTL in Icarus around it. The lane runs on the codes that the controller found on the model.
@@ -167,7 +169,7 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0, at least 127 bits | 0 (140) | 0 (140) | 0 (140) | transistors, extracted slice |
-| Eye height at CTLE output (mVppd) | at least 60 | 227 | 224 | 221 | transistors, extracted slice |
+| Eye height at CTLE output (mVppd) | at least 60 | 228 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
 | Edge clock to UP or DN at 20 mV (ps) | at most 800 | 688 | 794 | 492 | extracted slice |
@@ -178,14 +180,15 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Energy per bit, stretch (pJ/bit) | at most 7 | 3.72 | | | transistors, extracted slice |
 | Lock from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm, stretch (UIpp) | at least 0.3 | 6 | 4 | at least 8 | model and RTL |
-| Model against transistors, CTLE eye height (%) | at most 20 | 6.38 | 4.85 | 7.78 | model and transistors |
+| Model against transistors, CTLE eye height (%) | at most 20 | 6.22 | 4.83 | 8.23 | model and transistors |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
 | Routing violations of the controller's flow | 0 | 0 | | | stock OpenROAD flow, routed |
 | Setup / hold slack, slow corner, 5 % derate (ns) | at least 0 / 0 | 0.306 / 0.226 | | | stock OpenROAD flow, routed |
 | Setup / hold slack, fast corner, 5 % derate (ns) | at least 0 / 0 | 1.100 / 0.084 | | | stock OpenROAD flow, routed |
 
 Energy, the sampler offset and the logic rows are judged at tt, and the flow runs its own slow and fast corners; the
-ss and ff energy is printed by the same bench. The jitter search stops at 8 UIpp, so the ff figure is a bound. It
+ss and ff energy is printed by the same bench. The jitter search stops at 8 UIpp and found no failing amplitude at
+ff (jtol_failure_found = 0), so the ff figure is a floor. It
 assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise and the fitted sampler offsets, and it
 is a model estimate. A lane run of 140 compared bits proves no error rate, and ngspice's devices are silent in
 transient.
@@ -198,7 +201,7 @@ or DN at 20 mV 688, 794 and 492 ps at tt, ss and ff on the extracted netlist.
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| worst phase step of a code change while the ring runs (ps) | at most 40 | 9.9 | 13.6 | 6.5 | schematic |
+| worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.8 | 45.5, missed | 26.2 | schematic |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.011 | 0.005 | 0.006 | schematic ring, model hold range |
 | edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 688 | 794, missed | 492 | extracted slice |
 | CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.52 | | | schematic |
@@ -235,8 +238,8 @@ the same corner, on one PRBS7 period and by peak distortion.
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| inner eye height (mVppd) | 227 | 224 | 221 | transistors, extracted slice |
-| inner eye width (ps) | 290 | 300 | 320 | transistors, extracted slice |
+| inner eye height (mVppd) | 228 | 224 | 220 | transistors, extracted slice |
+| inner eye width (ps) | 290 | 300 | 350 | transistors, extracted slice |
 | PRBS7 eye height / width (mVppd / ps) | 245 / 336 | 238 / 312 | 242 / 350 | model |
 | worst-case eye by peak distortion, height / width (mVppd / ps) | 169 / 275 | 172 / 252 | 160 / 287 | model |
 
@@ -246,49 +249,67 @@ the same corner, on one PRBS7 period and by peak distortion.
 
 What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.52 mV sigma) and
 sampler offset (4.99 mV sigma), 16.8 mV together, both from their 30-sample mismatch benches at tt, with the
-transistor eyes above (CI run of 5e43b54).
+transistor eyes above (CI run of fc9387c).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| half the transistor eye (mV) | 113.6 | 112.2 | 110.6 |
-| left to resolve (mV) | 96.8 | 95.4 | 93.8 |
+| half the transistor eye (mV) | 113.8 | 112.2 | 110.2 |
+| left to resolve (mV) | 97.0 | 95.4 | 93.4 |
 | left at the specification's 60 mVppd eye (mV) | 13.2 | 13.2 | 13.2 |
 
 ### Timing budget
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| transistor eye width (ps) | 290 | 300 | 320 |
+| transistor eye width (ps) | 290 | 300 | 350 |
 | phase spacing, ring and buffers, both ways (ps) | 20 | 20 | 20 |
 | sampler aperture (ps) | 30 | 30 | 30 |
-| bang-bang limit cycle, model (ps pp, allowance 30) | 35.4 | 22.1 | 49.0 |
-| left after the allowances (ps, 200 needed) | 205 | 228 | 221 |
+| word clock wander over the compared words, transistor (ps pp, allowance 30) | 53.9 | 50.8 | 62.4 |
+| left after the allowances (ps, 200 needed) | 186 | 199 | 238 |
+| bang-bang limit cycle, model (ps pp), for comparison | 35.4 | 22.1 | 49.0 |
 
-The eye widths are the transistor lane's and the limit cycle is the model's, both from the CI run of 5e43b54.
-The lane bench does not yet print the recovered clock's own wander over the
-compared bits, so the transistor figure is not in this budget (signoff/pending, clock_wander).
+Every figure is from the CI run of fc9387c. The transistor wander is 1.3 to 2.3 times the model's limit cycle,
+because the transistor pump moves the clock further per pulse than the model's step per vote, and with it the budget
+is short by 14 ps at tt and 1 ps at ss (doc/notes/lane-clock-wander.md, listed as clock_wander). The open-loop scan
+below shows far more sampling margin than the budget asks for.
 
 ### Bang-bang loop
 
-| Figure (model fitted at each corner, lane benches of the CI run of 5e43b54) | tt | ss | ff |
+| Figure (model fitted at each corner, lane benches of the CI run of fc9387c) | tt | ss | ff |
 |---|---|---|---|
 | phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 5.80 / 5.52 | 3.54 / 3.34 | 8.06 / 7.06 |
+| phase step per UP / DN pulse fitted to the word clock, transistor lane (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
 | hold range, ring fast / slow (%) | 0.80 / 0.84 | 0.55 / 0.59 | 0.96 / 1.09 |
 | handed codes' ring error, share of the hold range | 0.011 | 0.005 | 0.006 |
 | pull-in from the worst of 8 start phases (bits) | 63 | 127 | 47 |
 | limit cycle (ps pp) | 35.4 | 22.1 | 49.0 |
+| word clock wander over the compared words, transistor lane (ps pp) | 53.9 | 50.8 | 62.4 |
 | integral gain per controller cycle in FINE (limit 0.347) | 0.072 | 0.102 | 0.067 |
 
 The hold range takes the 300 ppm of the specification at every corner with room to spare. The step per vote falls
 below 4 ps at ss and above 8 ps at ff, since it follows the detector's pulse width (274 ps at ss, 446 ps at ff at
-20 mV). Both are on the open list (cp_step, model_limit_cycle).
+20 mV). Both are on the open list (cp_step, model_limit_cycle). The transistor lane's own step per pulse, fitted to
+its word clock, is up to 1.4 times the model's, which is why its wander exceeds the model's limit cycle (listed as
+model_vote_step).
+
+`make lane-start-phase-ss` (doc/runs/lane_start_phase_ss.txt) releases the ring 200 ps, half a UI, later than the CI
+lane at ss. The transistor loop pulled the word clock 190 ps and came within 0.1 UI of its settled phase 50 bits
+after the data reached the CTLE output, against the model's worst pull-in of 127 bits at ss, and compared 200 bits
+with no error. The record holds the rows; the pull-in and trim figures here were read from the runs' command.log
+files, which are not kept.
+
+In a mismatch sample the lane deck trims its codes on its own ring before the PRBS7. `make lane-mismatch-ss`
+(doc/runs/lane_mismatch_ss.txt) found the codes handed on samples 1 and 2 3.35 % slow and 6.03 % fast on the lane's
+own ring, trimmed them to within 0.07 and 0.15 of the hold range, and compared 140 bits with no error in both
+(doc/notes/lane-mismatch-ss.md).
 
 ### Sampling-phase margin
 
 `make margin-scan` runs the transistor lane at tt (extracted slice) open loop, with the transmitter's data delayed
 in 25 ps steps across one UI, and compares at least 140 bits at each of 16 phases. A short probe of the lane's own
 ring at the handed codes 67/40 found it 0.106 % fast, so the scan runs at 67/37, where the ring is 0.014 % slow and
-the phase moves 8 ps over the 58.5 ns compared (doc/notes/margin-scan.md). The data samplers give 8 phases and the
+the phase moves 8 ps over the 58.5 ns compared (doc/notes/margin-scan.md). The offset came from the lane deck's
+1 Gohm shunt to ground, since raised to 10 Gohm, and the scan was not run again. The data samplers give 8 phases and the
 edge samplers, 200 ps later, the other 8.
 
 | Figure (transistor lane, tt, record doc/runs/margin_scan_tt.txt) | Value |
@@ -328,7 +349,7 @@ detection latches directly, clocked by valid signals that mask the precharge sta
 | Plot | Drawn by | From |
 |---|---|---|
 | doc/plots/channel_loss.png | benches/plot_channel.py (`make plots`) | ngspice ac of the channel model (spice/tatrec_channel.sp) |
-| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of 5e43b54, extracted slice |
+| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of fc9387c, extracted slice |
 | doc/plots/margin_scan_tt.png | benches/plot_margin.py (`make margin-plot`) | `make margin-scan`, transistor lane at tt, extracted slice |
 | doc/plots/training_tt.png | benches/plot_training.py (`make training-plot`) | the tt run of `make fits`, model and RTL |
 | doc/plots/slice_layout.png | layout/plot_layout.py (`make layout-plot`) | build/layout/tatrec_slice.gds from layout/tatrec_slice.tcl |
@@ -339,5 +360,6 @@ Every row that is not met and every part of the specification not built yet stan
 prints. No release is cut while one does. The release run of 32c4ac6 (doc/runs/release.txt) passed the slice's
 configuration and failed the lane's on the plan's own row detector_delay_margin alone, and the open list holds the
 crossed pairings, the plan budgets still missed (detector delay and pulse width at ss, t_cq, slice power, step per
-vote, limit cycle, hold-run margin), the lane's own ring against its ring check, the recorded cases that miss a row
-and CI time.
+vote, limit cycle, hold-run margin, the code step at the 15/16 boundary at ss, the timing budget with the transistor
+wander), the model's step per vote against the transistor's, sampler offset calibration (the specification's later
+work), the recorded case that misses a row and CI time.

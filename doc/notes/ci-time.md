@@ -21,6 +21,8 @@ machine since the controller, the model and the handed codes came in, each with 
 | 12 | 5e43b54 | 41.7 min | 31.9 min | 8.8 min | the controller's flow bench on 2 threads, and the margin bench (not run by CI); the same lane figures as run 10 |
 | 13 | 29d242e | stopped | | | the flow left to count its own cores: it routed on one thread, since nproc follows signoff's OMP_NUM_THREADS |
 | 14 | 32c4ac6 | 41.6 min | 31.0 min | 9.6 min | the flow niced on 8 threads; the same figures as run 12 |
+| 15 | d82a38a | 42.3 min | not seen | not seen | docs only (the CI of that stop, total from its report) |
+| 16 | fc9387c | 51.0 min | 41.4 min | 8.6 min | code-step bench across every segment boundary (18 changes against 8), lane deck with the in-deck probe and a 10 Gohm shunt; the machine was shared with four recorded lane runs for the first 45 minutes |
 
 ## Cause
 
@@ -68,3 +70,7 @@ In run 14 the flow ran from 16.4 to 31.0 minutes after the start of the spec gro
 model benches while they ran: the ff lane ended at 26.3 minutes against 23.5 in run 12, and the model benches at
 29.8 against 26.0. The spec group came down by 0.9 minutes only. The CI is bound by the CPU that all its benches
 need on 8 cores, and the flow adds about 26 CPU minutes to it.
+
+Run 16 cannot be set against run 14, since four recorded lane runs (the mismatch target's three lanes and the
+late-start lane) held up to 20 more simulations on the same 8 cores while its spec group ran. The code-step bench
+now takes about 10 minutes a corner on one core against 4 before, beside the lanes.

@@ -27,10 +27,11 @@ bank. Units that open only stop delivering, so nothing cancels the burst.
 Every row comes from a scratch deck at tt on the schematic, run from its own operating point and measured as the
 ringstep bench measures.
 
-The ringstep bench on the kept design (record clock_corners_ringstep in doc/runs, schematic) gives +1.9 ps for the
-same change at tt, where its change falls at 6.3 ns instead of 5.4 ns. Its worst step over all eight changes is
-9.4 ps at tt, 12.9 ps at ss and 4.1 ps at ff, so the ring_code_step row (at most 40 ps) holds at every locked corner
-and no circuit change was made. Every figure is in Clock generator, section Results.
+The ringstep bench on the kept design (record clock_corners_ringstep in doc/runs, schematic) gave +1.9 ps for the
+same change at tt, where its change falls at 6.3 ns instead of 5.4 ns, and 9.4, 12.9 and 4.1 ps at worst over its
+eight changes at tt, ss and ff. That bench stepped across two of the seven segment boundaries. Across all seven the
+downward recentring at the 15/16 boundary reaches 45.5 ps at ss, and the row is missed there (Code steps at the
+coarse segment boundaries).
 
 ## Fix
 

@@ -104,23 +104,21 @@ A quarter coarse step is about 0.17 % at mid-code, which bounds the recentring f
 
 ## Code-step bench
 
-spice/ringstep.sp runs the same fixture and changes the codes while the ring runs. Each case starts from its own operating point at its first code, changes every bit of the next code through 200 ohm with 50 ps edges (and later every bit of a third code), and stops once three settled rising edges of ph0 follow each change. The change times come from a first run at (47, 57), the slowest first code. Its period plus 15 % sets them, so the first change falls just after the third rising edge of ph0, and each window after a change holds 1 ns and three such periods. At tt the changes fall near 6.3 ns and 15.5 ns, and a case with two changes runs to 24.7 ns. The pump is enabled with no votes, as in FINE between pulses.
+spice/ringstep.sp runs the same fixture and changes the codes while the ring runs. Each case starts from its own operating point at its first code, changes every bit of the next code through 200 ohm with 50 ps edges (and later every bit of a third code), and stops once three settled rising edges of ph0 follow each change. Two first runs, at (16, 7) and (111, 57), give the slowest and fastest periods, and each case's change times are interpolated between them in 1/t with 15 % to spare, so the first change falls just after the third rising edge of ph0. The pump is enabled with no votes, as in FINE between pulses.
 
-The phase step of a change is the time of the change less the time at which the line through the settled edges after it reaches the same fractional edge as the line through the edges before it. A pure frequency change therefore reads zero, and a positive step means the ring moved ahead. Edges within 1 ns after a change are left out. If any edge is missing, or a window overlaps a change, the deck names the change and withholds worst_step_ps, so the row fails rather than pass on a stale value. tests/test_ringstep.py runs the deck's own control block on a synthetic ph0 with known steps.
+The phase step of a change is the time of the change less the time at which the line through the settled edges after it reaches the same fractional edge as the line through the edges before it. A pure frequency change therefore reads zero, and a positive step means the ring moved ahead. Edges within one period and 1 ns after a change are left out, since ctl takes up to 2.5 ns to settle at ss. Each window after a change is measured again from a quarter period before its first edge, because `meas ... td=` reported a crossing 18 ps early when td fell just before an edge. If any edge is missing, or a window overlaps a change, the deck names the change and withholds worst_step_ps, so the row fails rather than pass on a stale value. tests/test_ringstep.py runs the deck's own control block on a synthetic ph0 with known steps.
 
 | Figure | Change |
 |---|---|
-| step_recentre_63_64_ps | (63, 57) to (64, 41), recentring up across the 63/64 segment boundary |
+| step_recentre_C-1_C_ps | (C-1, 57) to (C, 41), recentring up across the boundary at coarse C, for C = 16, 32, 48, 64, 80, 96 and 112 |
+| step_recentre_C_C-1_ps | (C, 7) to (C-1, 23), recentring down across the same boundary |
 | step_fine_41_40_ps | (64, 41) to (64, 40), a fine step of one |
-| step_recentre_64_63_ps | (64, 7) to (63, 23), recentring down across the same boundary |
 | step_carry_23_24_ps | (63, 23) to (63, 24), the carry from fine bits 0 to 2 into bit 3 |
-| step_recentre_47_48_ps | (47, 57) to (48, 41), recentring up across the 47/48 boundary |
-| step_recentre_48_47_ps | (48, 7) to (47, 23), recentring down across it |
 | step_carry_31_32_ps | (65, 31) to (65, 32), the largest fine carry |
 | step_carry_32_31_ps | (65, 32) to (65, 31), and back |
-| worst_step_ps | largest magnitude of the above |
+| worst_step_ps | largest magnitude of the 18 steps |
 
-The project's row holds worst_step_ps to 40 ps (0.1 UI) at every corner. 500 MHz lies near coarse 67 at tt, 66 at ss and 58 at ff (see Results), so the 63/64 boundary is the nearest one at tt and ss, and the 47/48 and 63/64 boundaries bracket ff.
+The project's row holds worst_step_ps to 40 ps (0.1 UI) at every corner. 500 MHz lies near coarse 67 at tt, 66 at ss and 58 at ff (see Results), and codes up to 127 are used at the crossed corners.
 
 ## Results
 
@@ -144,19 +142,11 @@ The figures below come from the schematic (xschem netlists with the kit's models
 
 At every corner fmin stays at least 40 % below 450 MHz and fmax at least 16 % above 550 MHz, and mid-code lies within 4 % of 500 MHz. From fmid and the coarse step, 500 MHz lies near coarse 67 at tt, 66 at ss and 58 at ff. The steered DAC gives the same current at (c, 40) and (c+1, 24), so the recentring figures sit at the bench's resolution. Only a mismatch run can show the real recentring error. The clock generator draws 0.7 mW more than in the first lane at tt, about 0.5 mW of it in the four-stage phase buffers and most of the rest in the DAC's full-scale current. The pump figures are discussed in Charge pump step per vote.
 
-| Code-step bench (ps) | tt | ss | ff |
-|---|---|---|---|
-| step_recentre_63_64_ps | 1.9 | -0.6 | -0.8 |
-| step_fine_41_40_ps | 0.4 | 0.3 | 0.1 |
-| step_recentre_64_63_ps | 4.7 | 4.5 | 2.2 |
-| step_carry_23_24_ps | -0.5 | -0.6 | -0.7 |
-| step_recentre_47_48_ps | -2.1 | -12.9 | -3.4 |
-| step_recentre_48_47_ps | 9.4 | 8.7 | 4.1 |
-| step_carry_31_32_ps | -0.2 | 0.0 | -0.3 |
-| step_carry_32_31_ps | 0.7 | 1.1 | 1.3 |
-| worst_step_ps | 9.4 | 12.9 | 4.1 |
-
-The ring_code_step row (at most 40 ps) is met at every locked corner, with 12.9 ps at ss as the worst. The largest steps come at the 47/48 boundary. The same groups change side there as at 63/64 (the four binary coarse groups and one segment), but the dump diode is level with ctl only near mid-code. At (47, 57) the ctl diode carries about 63 units a finger and the dump diode about 92, so a group that changes side is likely to move its cascode drain further. Every fine step and carry stays within 1.4 ps.
+The code-step figures of the first bench, which stepped across the 47/48 and 63/64 boundaries only, were 9.4, 12.9
+and 4.1 ps at worst (record clock_corners_ringstep). Across every boundary the bench finds the downward recentring
+from (16, 7) to (15, 23) at 32.8, 45.5 and 26.2 ps at tt, ss and ff, so the row is missed at ss. Every boundary from
+48 up stays within 17 ps, and every fine step and carry within 4.6 ps. The figures, the cause and the proposed fix are
+in Code steps at the coarse segment boundaries (doc/notes/clocking-code-step-boundaries.md).
 
 ## Open points
 

@@ -56,6 +56,11 @@ with the switching, since the held currents match, and the 48/45 scratch sizing 
 per vote is built from the held figures, so it does not see this either. It is left open, because no project row
 covers it and the model fits were made from the present pump.
 
+The 38 % was later found to be the bench's reading, not the pump (Pump step per pulse at ff, doc/notes/model-pump-ff.md).
+The bench reads one ph0 edge at a 20 ps step against a separate run, which scatters by about 1 ps. Averaged over
+114 edges at a 5 ps step, one 400 ps pulse moves the phase 7.17 ps UP and 7.03 ps DN at ff (schematic), and a DN
+pulse carries about 37 ps of extra width in switching charge against 23 ps for UP at the model's lock code.
+
 ## Status
 
 The step per vote still follows the detector's pulse width. The model takes it from pump_up_pct and pump_dn_pct at

@@ -26,3 +26,7 @@ print the handed codes, the probe's error and the trim beside the scan's own rin
 The recorded run after the fix (doc/runs/margin_scan_tt.txt) measured the handed codes 0.106 % fast again, trimmed
 the fine code by 3 steps to 67/37, and then ran at -0.014 %, a drift of +8 ps over the 58.5 ns compared. The votes
 balance at +5 ps, 13 of the 16 points are error-free, and the margins are 180 ps early and 170 ps late.
+
+The offset itself was later traced to the lane deck's 1 Gohm shunt from every node to ground, which the block decks
+do not have (doc/notes/lane-ring-in-deck.md). The lane deck now uses 10 Gohm, where its own ring and the block deck's
+agree within 0.002 % at tt. The recorded scan predates that change and was not run again.
