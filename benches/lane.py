@@ -17,6 +17,7 @@ from benches.ngspice import BenchError  # noqa: E402
 from model import figures as loop_figures  # noqa: E402
 from model.fit import BlockFit, FitError  # noqa: E402
 from model.pulse import PulseResponse, eye_error_pct  # noqa: E402
+from model.ring import COARSE_TOP, COARSE_UNITS, FINE_TOP  # noqa: E402
 
 UI = stimulus.UI
 RING_TARGET_HZ = 500e6
@@ -44,8 +45,6 @@ CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp
 UPPER_LEVELS = ["tatrec_afe.sp", "tatrec_detector.sp", "tatrec_clocking.sp", "tatrec_lane.sp"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
 COARSE_BITS, FINE_BITS = 7, 6
-COARSE_TOP, FINE_TOP = 127, 63
-FINE_PER_COARSE = 16        # the recentring rule
 
 # IN-DECK RING PROBE
 # Each deck draws its own mismatch in element order, so in a mismatch sample the block decks' ring is not the lane
@@ -175,21 +174,21 @@ def probe_control(vdd, code, probe):
         f"  if abs(error) <= allowed | probes >= {count}",
         "    break",
         "  end",
-        # the first move takes whole coarse steps of 16 fine units, the later ones fine steps only
+        # the first move takes whole coarse steps, the later ones fine steps only
         "  let shift = nint(error/fine_lsb)",
         "  let coarse_steps = 0",
         "  if trims = 0",
-        f"    let coarse_steps = nint(shift/{FINE_PER_COARSE})",
+        f"    let coarse_steps = nint(shift/{COARSE_UNITS})",
         "  end",
         "  let coarse_code = coarse_code - coarse_steps",
-        f"  let fine_code = fine_code - shift + {FINE_PER_COARSE}*coarse_steps",
+        f"  let fine_code = fine_code - shift + {COARSE_UNITS}*coarse_steps",
         "  if fine_code < 0",
-        f"    let coarse_code = coarse_code + floor(fine_code/{FINE_PER_COARSE})",
-        f"    let fine_code = fine_code - {FINE_PER_COARSE}*floor(fine_code/{FINE_PER_COARSE})",
+        f"    let coarse_code = coarse_code + floor(fine_code/{COARSE_UNITS})",
+        f"    let fine_code = fine_code - {COARSE_UNITS}*floor(fine_code/{COARSE_UNITS})",
         "  end",
         f"  if fine_code > {FINE_TOP}",
-        f"    let coarse_code = coarse_code + ceil((fine_code - {FINE_TOP})/{FINE_PER_COARSE})",
-        f"    let fine_code = fine_code - {FINE_PER_COARSE}*ceil((fine_code - {FINE_TOP})/{FINE_PER_COARSE})",
+        f"    let coarse_code = coarse_code + ceil((fine_code - {FINE_TOP})/{COARSE_UNITS})",
+        f"    let fine_code = fine_code - {COARSE_UNITS}*ceil((fine_code - {FINE_TOP})/{COARSE_UNITS})",
         "  end",
         f"  if coarse_code < 0 | coarse_code > {COARSE_TOP}",
         '    echo "in_deck_probe: coarse code out of range"',
@@ -389,7 +388,7 @@ def settings_for_run():
         raise BenchError(f"the code offset must be a whole number of coarse steps, not {offset:g}")
     settings["code_offset"] = int(round(offset))
     header = Path(settings["SIGNOFF_HEADER"]).read_text()
-    settings["mismatch"] = bool(re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", header))
+    settings["mismatch"] = any(model.endswith("_mismatch") for model in ngspice.mos_models(header))
     settings["in_deck"] = float(os.environ.get("SIGNOFF_IN_DECK", "0")) != 0
     settings["ring_start"] = RING_START + float(os.environ.get("SIGNOFF_RING_DELAY_PS", "0")) * 1e-12
     count = float(os.environ.get("SIGNOFF_PRBS_BITS", PRBS_BITS))

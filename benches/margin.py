@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import lane, measure, ngspice, stimulus  # noqa: E402
 from benches.ngspice import BenchError  # noqa: E402
 from model.fit import FitError  # noqa: E402
+from model.ring import FINE_TOP  # noqa: E402
 
 UI_PS = 400
 PHASE_STEP_PS = 25
@@ -27,8 +28,6 @@ POINTS_FILE = "margin_points.json"
 # The lane's own ring at the handed codes ran 0.106 % fast at tt, which moved the samplers 61 ps over the compared
 # bits of an open-loop run, so a short run measures it first and the fine code is trimmed for the scan.
 PROBE_BITS = 60
-PROBE_FROM = 10e-9              # ring settled, a few words after ring_en
-FINE_TOP = 63
 
 
 # SCAN PLAN
@@ -233,7 +232,7 @@ def probe_ring_error(settings, folder, code):
     try:
         time, vectors = lane.lane_result(folder, "probe")
         edges = measure.crossings(time, vectors["clk_word"], settings["vdd"] / 2, +1)
-        return clock_drift(edges, lane.WORD_PERIOD, PROBE_FROM, time[-1])[0]
+        return clock_drift(edges, lane.WORD_PERIOD, lane.PROBE_FROM, time[-1])[0]
     except ValueError as error:
         raise BenchError(f"probe: {error}") from None
 

@@ -28,9 +28,14 @@ def settings_from_environment():
     return settings
 
 
+def mos_models(header):
+    """The sections of the low-voltage MOS corner library that a header loads."""
+    return re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", header)
+
+
 def check_corner(header, process, temperature, vdd):
     """The header loads the MOS models, temperature and supply of the corner that the bench was told it runs."""
-    models = re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", header)
+    models = mos_models(header)
     if models not in ([f"mos_{process}"], [f"mos_{process}_mismatch"]):
         raise BenchError(f"the header loads MOS models {models}, not mos_{process}")
     temperatures = [float(value) for value in re.findall(r"(?m)^\.temp\s+(\S+)", header)]
