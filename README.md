@@ -84,9 +84,9 @@ Other figures of the same run:
 | loaded ring at those codes, error from 500 MHz (%) | -0.009 | +0.003 | +0.006 |
 | first compared word (phase held), latency (bits) | 4, 23 | 4, 23 | 4, 23 |
 | model eye on the lane's bits (mVppd) | 241.7 | 235.2 | 238.5 |
-| word clock wander over the compared words, transistor (ps pp) | 53.9 | 50.8 | 62.4 |
+| word clock wander over the compared words (ps pp, extracted slice) | 53.9 | 50.8 | 62.4 |
 | bang-bang limit cycle, model (ps pp) | 35.4 | 22.1 | 49.0 |
-| phase step per UP / DN pulse fitted to the word clock, transistor (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
+| phase step per UP / DN pulse fitted to the word clock (ps, extracted slice) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
 | phase step per UP / DN vote at full swing, model (ps) | 6.75 / 6.43 | 4.85 / 4.58 | 8.78 / 7.69 |
 | ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
 | worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.9 | 1.1 | 1.6 |

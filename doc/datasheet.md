@@ -264,7 +264,7 @@ transistor eyes above (CI run of fc9387c).
 | transistor eye width (ps) | 290 | 300 | 350 |
 | phase spacing, ring and buffers, both ways (ps) | 20 | 20 | 20 |
 | sampler aperture (ps) | 30 | 30 | 30 |
-| word clock wander over the compared words, transistor (ps pp, allowance 30) | 53.9 | 50.8 | 62.4 |
+| word clock wander over the compared words, transistors with the extracted slice (ps pp, allowance 30) | 53.9 | 50.8 | 62.4 |
 | left after the allowances (ps, 200 needed) | 186 | 199 | 238 |
 | bang-bang limit cycle, model (ps pp), for comparison | 35.4 | 22.1 | 49.0 |
 
@@ -278,12 +278,12 @@ below shows far more sampling margin than the budget asks for.
 | Figure (model fitted at each corner, lane benches of the CI run of fc9387c) | tt | ss | ff |
 |---|---|---|---|
 | phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 5.80 / 5.52 | 3.54 / 3.34 | 8.06 / 7.06 |
-| phase step per UP / DN pulse fitted to the word clock, transistor lane (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
+| phase step per UP / DN pulse fitted to the word clock, transistor lane with the extracted slice (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
 | hold range, ring fast / slow (%) | 0.80 / 0.84 | 0.55 / 0.59 | 0.96 / 1.09 |
 | handed codes' ring error, share of the hold range | 0.011 | 0.005 | 0.006 |
 | pull-in from the worst of 8 start phases (bits) | 63 | 127 | 47 |
 | limit cycle (ps pp) | 35.4 | 22.1 | 49.0 |
-| word clock wander over the compared words, transistor lane (ps pp) | 53.9 | 50.8 | 62.4 |
+| word clock wander over the compared words, transistor lane with the extracted slice (ps pp) | 53.9 | 50.8 | 62.4 |
 | integral gain per controller cycle in FINE (limit 0.347) | 0.072 | 0.102 | 0.067 |
 
 The hold range takes the 300 ppm of the specification at every corner with room to spare. The step per vote falls
@@ -292,8 +292,8 @@ below 4 ps at ss and above 8 ps at ff, since it follows the detector's pulse wid
 its word clock, is up to 1.4 times the model's, which is why its wander exceeds the model's limit cycle (listed as
 model_vote_step).
 
-`make lane-start-phase-ss` (doc/runs/lane_start_phase_ss.txt) releases the ring 200 ps, half a UI, later than the CI
-lane at ss. The transistor loop pulled the word clock 190 ps and came within 0.1 UI of its settled phase 50 bits
+`make lane-start-phase-ss` (doc/runs/lane_start_phase_ss.txt, transistors with the extracted slice) releases the
+ring 200 ps, half a UI, later than the CI lane at ss. The transistor loop pulled the word clock 190 ps and came within 0.1 UI of its settled phase 50 bits
 after the data reached the CTLE output, against the model's worst pull-in of 127 bits at ss, and compared 200 bits
 with no error. The record holds the rows; the pull-in and trim figures here were read from the runs' command.log
 files, which are not kept.

@@ -20,7 +20,8 @@ while the upward ones stay within 7 ps.
 
 Steps are in ps, positive when the ring moves ahead. The fine step and the carries stay within 4.6 ps at every
 corner. The figures come from the ringstep bench on the schematic (`signoff sim signoff/tatrec.toml ringstep`,
-run folders build/runs/ringstep_dev at ss and build/runs/ringstep_dev2 at tt and ff).
+run folders build/runs/ringstep_dev at ss and build/runs/ringstep_dev2 at tt and ff), and the clean-clone CI run of
+fc9387c printed the same figures to the digits shown.
 
 After a recentring ctl takes up to 2.5 ns to settle at ss, so the bench now leaves out the edges within one period
 and 1 ns after a change. The earlier record clock_corners_ringstep read the 47/48 cases from an edge about 1.5 ns

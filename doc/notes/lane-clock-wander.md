@@ -35,14 +35,15 @@ bench's new analysis:
   held by a standing surplus of DN votes, which the model does not see. It came from the lane deck's shunt
   resistance, a bench artefact now removed (doc/notes/lane-ring-in-deck.md).
 
-Scratch runs of figures.limit_cycle_s on the fits of the same CI run, with the pump fractions scaled to the
+Scratch runs of figures.limit_cycle_s (model) on the fits of the same CI run, with the pump fractions scaled to the
 transistor steps, give 48.0, 24.6 and 59.5 ps pp at tt, ss and ff, and 59.5, 33.1 and 57.5 ps with the ring also
 0.15 % fast. The step explains the transistor's wander at tt and ff. At ss the transistor's 61.5 ps stays about
 twice the model's, and we have not found why.
 
 ## With the lane deck's shunt mended
 
-The lanes of the clean-clone CI run of fc9387c, whose lane deck carries 10 Gohm to ground in place of 1 Gohm:
+The lanes of the clean-clone CI run of fc9387c (extracted slice, schematic blocks; the limit cycle from the model),
+whose lane deck carries 10 Gohm to ground in place of 1 Gohm:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -62,7 +63,7 @@ compared words are a short sample of a wander that follows the 127-bit pattern.
 
 With the transistor's wander in place of the 30 ps allowance, the timing budget of the datasheet leaves:
 
-| Figure (CI run of fc9387c) | tt | ss | ff |
+| Figure (CI run of fc9387c, transistors with the extracted slice) | tt | ss | ff |
 |---|---|---|---|
 | transistor eye width (ps) | 290 | 300 | 350 |
 | phase spacing and sampler aperture (ps) | 50 | 50 | 50 |
