@@ -254,8 +254,8 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs the system packages
 that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's
 flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
-38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs (doc/notes/ci-time.md,
-listed).
+38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with
+the code-step bench across every boundary, 44.5 minutes alone (doc/notes/ci-time.md, listed).
 
 ## Layout
 

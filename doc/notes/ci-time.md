@@ -23,6 +23,7 @@ machine since the controller, the model and the handed codes came in, each with 
 | 14 | 32c4ac6 | 41.6 min | 31.0 min | 9.6 min | the flow niced on 8 threads; the same figures as run 12 |
 | 15 | d82a38a | 42.3 min | not seen | not seen | docs only (the CI of that stop, total from its report) |
 | 16 | fc9387c | 51.0 min | 41.4 min | 8.6 min | code-step bench across every segment boundary (18 changes against 8), lane deck with the in-deck probe and a 10 Gohm shunt; the machine was shared with four recorded lane runs for the first 45 minutes |
+| 17 | a851bd3 | 44.5 min | 34.9 min | 8.4 min | constants of the benches shared, decks unchanged; the machine to itself; the same figures as run 16 |
 
 ## Cause
 
@@ -73,4 +74,5 @@ need on 8 cores, and the flow adds about 26 CPU minutes to it.
 
 Run 16 cannot be set against run 14, since four recorded lane runs (the mismatch target's three lanes and the
 late-start lane) held up to 20 more simulations on the same 8 cores while its spec group ran. The code-step bench
-now takes about 10 minutes a corner on one core against 4 before, beside the lanes.
+now takes about 10 minutes a corner on one core against 4 before, beside the lanes. Run 17, with the machine to
+itself, took 44.5 minutes against 41.6 for run 14.
