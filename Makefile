@@ -88,12 +88,15 @@ test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
 # The verdict's exit code is kept, so the open list is printed on a failing run too.
-# The slice's own configuration runs beside the lane's; its report follows the lane's.
+# The slice's configuration and that of the crossed corners run beside the lane's; their reports follow the lane's.
 signoff: netlist layout venv
 	signoff run signoff/tatrec_slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run signoff/tatrec_pvt.toml > build/signoff_pvt.log 2>&1 & pvt=$$!; \
 	status=0; signoff run signoff/tatrec.toml || status=$$?; \
 	wait $$slice || status=$$?; \
+	wait $$pvt || status=$$?; \
 	echo "== signoff/tatrec_slice.toml"; cat build/signoff_slice.log; \
+	echo "== signoff/tatrec_pvt.toml"; cat build/signoff_pvt.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:

@@ -12,7 +12,7 @@ INPUT_LEAD = 0.125    # input read this many UI before the data clock, clear of 
 SMALL_INPUT = 0.02    # differential amplitudes that the width figures are named after
 LARGE_INPUT = 0.2
 AMPLITUDE_TOLERANCE = 0.15
-HELD_LOW = 300e-12    # both held ports low together for at least this long in every cycle
+RESOLVED = 0.5        # held ports this far apart, as a fraction of the supply, count as a decision
 
 
 class MeasureError(Exception):
@@ -152,19 +152,18 @@ def measure(waves):
 def false_votes(waves):
     """UP and DN pulses while one sampler is held at its balance point, where every pulse is false."""
     time = waves["time"]
-    level = float(np.mean(waves["supply"])) / 2
+    supply = float(np.mean(waves["supply"]))
+    level = supply / 2
     data_edges = crossings(time, waves["clock_data"], level)
     period = float(np.median(np.diff(data_edges))) if len(data_edges) > 1 else 0.0
-    cycles = [start for start in data_edges if start + period <= time[-1]]
-    if not cycles:
+    if not any(start + period <= time[-1] for start in data_edges):
         raise MeasureError("the hold run holds no complete data clock cycle")
 
-    both_low = (waves["held"] < level) & (waves["held_b"] < level)
-    step = np.diff(time, append=time[-1])
-    for start in cycles:
-        inside = (time >= start) & (time < start + period)
-        if np.sum(step[inside & both_low]) < HELD_LOW:
-            raise MeasureError(f"the held sampler resolved in the cycle at {start * 1e9:.3f} ns")
+    # Judge the ports by their difference alone, at every sample. A held edge sampler's ports stay high at
+    # ss_cold and fall together elsewhere, and a late decision can follow a long common low.
+    apart = np.flatnonzero(np.abs(waves["held"] - waves["held_b"]) > RESOLVED * supply)
+    if len(apart):
+        raise MeasureError(f"the held sampler resolved at {time[apart[0]] * 1e9:.3f} ns")
 
     return sum(len(high_intervals(time, waves[name], level)) for name in ("up", "dn"))
 

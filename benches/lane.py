@@ -43,7 +43,7 @@ BACKGROUND_NICENESS = 10
 CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp", "tatrec_idac",
          "tatrec_ring", "tatrec_clkbuf", "tatrec_div2", "tatrec_retimer"]
 UPPER_LEVELS = ["tatrec_afe.sp", "tatrec_detector.sp", "tatrec_clocking.sp", "tatrec_lane.sp"]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim", "pnpmpa"}
 COARSE_BITS, FINE_BITS = 7, 6
 
 # IN-DECK RING PROBE

@@ -178,12 +178,13 @@ Cases of the second plan review
      - The controller clock follows the ring through every trial code, so a flow constrained at 125 and 250 MHz
        passes paths that fail while the search runs the ring fast.
      - serious
-     - The logic is held to the ring at 800 MHz (controller clock 5 ns, clk_word 2.5 ns), and its depth is kept to
-       that (doc/controller.md).
-     - The flow bench (flow/run_flow.py, the kit's stock OpenROAD flow) constrains clk_word at 2.5 ns and clk_ctrl
-       at 5 ns with the 5 % derate and prints the flow rows (CI run). The routed controller met them with 0
-       routing violations and setup and hold slack of 0.306 and 0.226 ns slow, 1.100 and 0.084 ns fast
-       (doc/notes/flow-timing.md).
+     - The logic is held to the ring at 900 MHz (controller clock 4.444 ns, clk_word 2.222 ns), above the
+       highest frequency that the top code reaches at any pairing (860 MHz at ff), and its depth is kept to that
+       (doc/controller.md).
+     - The flow bench (flow/run_flow.py, the kit's stock OpenROAD flow) constrains clk_word at 2.222 ns and
+       clk_ctrl at 4.444 ns with the 5 % derate and prints the flow rows. The routed controller met them with 0
+       routing violations and setup and hold slack of 0.014 and 0.274 ns slow, 1.134 and 0.106 ns fast (flow run
+       of the RTL with the widened line tests, doc/notes/flow-timing.md).
    * - 5
      - No configuration checks the drawn slice or puts its extracted netlist in the benches, so layout capacitance
        or an LVS error would go unseen.

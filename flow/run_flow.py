@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-BUILD = ROOT / "build" / "flow"
+# Under signoff the flow works in the run's own folder, so two runs never share one.
+BUILD = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tatrec_ctrl"
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}

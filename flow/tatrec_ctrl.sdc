@@ -1,6 +1,6 @@
 # CLOCKS
-# The ring runs at 800 MHz and clk_word is half its rate.
-create_clock -name clk_word -period 2.5 [get_ports clk_word]
+# The ring runs at 900 MHz, the fastest that any trial code reaches, and clk_word is half its rate.
+create_clock -name clk_word -period 2.222 [get_ports clk_word]
 
 # u_gearbox toggles clk_ctrl on every rising edge of clk_word.
 set divider [get_pins {u_gearbox.clk_ctrl*/Q}]
@@ -53,7 +53,7 @@ set_false_path -hold -to $analog_outputs
 # rst_n is asynchronous and u_reset synchronises its release, so its paths into the registers keep a bound of one
 # word period and no hold check. ring_en is rst_n itself and only starts or stops the ring, so it is left untimed
 # (the timer lists it as an unconstrained endpoint).
-set_max_delay 2.5 -from [get_ports rst_n]
+set_max_delay 2.222 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # CLOCK CROSSING

@@ -157,20 +157,23 @@ proc complement_of {p port port_b} {
         ${p}_zero ${p}_one ${p}_one ${p}_zero $port $port_b $port_b $port inp inn inn inp]
 }
 
-proc sampler_pmos {p clock port port_b zero_fingers axis} {
+# scale widens the cross PMOS and both precharge devices together
+proc sampler_pmos {p clock port port_b zero_fingers scale axis} {
     set latch ${p}_latch; set latch_b ${p}_latch_b; set one ${p}_one
     set output [list $port_b $one vdd $latch_b $one]
     if {$zero_fingers == 2} { lappend output $latch_b vdd }
-    set half [list {ntap 0 {vdd}} [list p 2.0 $output] [list p 0.5 [list ${p}_mid $clock vdd]] \
-        [list p 0.8 [list vdd $clock $latch]]]
-    set centre [list [list p 1.0 [list $latch $latch_b vdd $latch $latch_b]]]
+    set half [list {ntap 0 {vdd}} [list p 2.0 $output] [list p [expr {0.5 * $scale}] [list ${p}_mid $clock vdd]] \
+        [list p [expr {0.8 * $scale}] [list vdd $clock $latch]]]
+    set centre [list [list p [expr {1.0 * $scale}] [list $latch $latch_b vdd $latch $latch_b]]]
     return [symmetric $axis $half $centre [complement_of $p $port $port_b]]
 }
 
-proc sampler_nmos {p port port_b axis} {
+proc sampler_nmos {p port port_b cross_fingers axis} {
     set latch ${p}_latch; set latch_b ${p}_latch_b; set one ${p}_one
+    set cross [list ${p}_mid $latch_b $latch]
+    if {$cross_fingers == 2} { lappend cross $latch_b ${p}_mid }
     set half [list {ptap 0 {vss}} [list n 2.0 [list $port_b $one vss $one $port_b]] [list n 1.0 [list vss $latch_b $one]] \
-        [list n 3.0 [list ${p}_mid $latch_b $latch] 0.25]]
+        [list n 3.0 $cross 0.25]]
     return [symmetric $axis $half {} [complement_of $p $port $port_b]]
 }
 
@@ -195,8 +198,8 @@ set edge_axis [expr {$data_axis + $pair_width + 2 * $island_gap + $tap_length}]
 
 set rows [list \
     $pair_row \
-    [concat [sampler_nmos data d db $data_axis] [sampler_nmos edge e eb $edge_axis]] \
-    [concat [sampler_pmos data clk_d d db 2 $data_axis] [sampler_pmos edge clk_e e eb 1 $edge_axis]] \
+    [concat [sampler_nmos data d db 1 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
+    [concat [sampler_pmos data clk_d d db 2 1 $data_axis] [sampler_pmos edge clk_e e eb 1 2 $edge_axis]] \
     [list \
         {ntap 0 {vdd}} \
         {p 1.0 {data_valid_upper data_zero vdd data_one data_valid_upper}} \

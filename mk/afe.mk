@@ -3,7 +3,7 @@
 
 AFE_RUNS := build/afe
 CROSSED_CORNERS := ss_cold,ff_hot,tt_wcs,tt_bcs,ss_bcs,ff_wcs
-CROSSED_BENCHES := ctle ctle_offset detector sampler retimer ringstep ring
+CROSSED_BENCHES := bias ring ringstep detector sampler ctle ctle_offset retimer
 
 .PHONY: ctle-common-mode crossed
 
@@ -25,7 +25,7 @@ ctle-common-mode: netlist
 # CROSSED CORNERS
 # One record a bench in doc/runs/crossed_BENCH.txt. The mismatch benches take 30 samples at each crossing, the others
 # one nominal run. `make crossed CROSSED_BENCHES="ring ringstep"` runs some of them.
-crossed: netlist
+crossed: netlist layout
 	@mkdir -p doc/runs $(AFE_RUNS)/crossed
 	result=0; \
 	for bench in $(CROSSED_BENCHES); do \

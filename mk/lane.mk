@@ -6,7 +6,7 @@ LANE_RUNS := build/lane-runs
 # lane benches side by side; each takes up to eight cores while it measures its blocks
 LANE_JOBS ?= 2
 
-.PHONY: lane-common-mode lane-mismatch-ss lane-code-offset lane-start-phase-ss lane-ring-in-deck
+.PHONY: lane-common-mode lane-mismatch-ss lane-code-offset lane-start-phase-ss lane-ring-in-deck lane-pvt
 
 lane-common-mode: netlist layout
 	$(call record,lane_common_mode,signoff sim signoff/tatrec.toml lane --corner tt$(comma)ss$(comma)ff --at vcm=0.7$(comma)0.9 -j $(LANE_JOBS) --out $(LANE_RUNS)/common_mode)
@@ -27,6 +27,11 @@ lane-start-phase-ss: netlist layout
 # The lane deck's own ring at the handed codes, timed with the driver parked, beside the block deck's ring check.
 lane-ring-in-deck: netlist layout
 	$(call record,lane_ring_in_deck,signoff sim signoff/tatrec.toml lane --corner tt --at in_deck=1 --out $(LANE_RUNS)/ring_in_deck)
+
+# The lane bench at the crossed corners of signoff/tatrec_pvt.toml: blocks, fit, the controller's lock from reset on
+# the model, the codes found and the PRBS7 on the whole transistor lane.
+lane-pvt: netlist layout
+	$(call record,lane_pvt,signoff sim signoff/tatrec_pvt.toml lane --corner ss_cold$(comma)ff_hot -j $(LANE_JOBS) --out $(LANE_RUNS)/pvt)
 
 # SAMPLING PHASE SCAN
 # A short open-loop probe of the lane's own ring at the handed codes, then eight open-loop lane runs at the fine code

@@ -22,7 +22,7 @@ module tatrec_measure (
   logic        busy, finish;
   logic [5:0]  pair;
   logic [10:0] base, first_at, last_at;
-  logic [7:0]  edges_seen;
+  logic [7:0]  edges_seen;     // at most 241 in a valid window, as any three intervals span 16 samples
   logic        seen, steady;
 
   always_ff @(posedge clk_ctrl or negedge rst_n)

@@ -9,8 +9,8 @@ module tatrec_monitor (
     output logic [2:0]  edge_count,       // pattern rising edges in the pair
     output logic [4:0]  edge_first,
     output logic [4:0]  edge_last,
-    output logic        spacing_ok,       // every interval 6 to 14 samples
-    output logic        period_ok,        // and every interval exactly 10
+    output logic        spacing_ok,       // the pattern with the ring at 0.6 to 1.6 times 500 MHz
+    output logic        period_ok,        // every interval exactly 10
     output logic        moving,           // both words hold a transition
     output logic        present,
     output logic        idle
@@ -81,21 +81,30 @@ module tatrec_monitor (
     end
 
   logic [39:0] rises;
-  logic [19:0] close_at, gap_at;
-  logic        too_close, too_far, off_period;
+  logic [19:0] close_at, dense_at, gap_at, short_at, long_at;
+  logic        too_close, too_dense, too_far, off_period;
   logic [2:0]  count;
   logic [4:0]  first, last;
 
   assign rises = {rise_now, rise_before};
 
+  // Spacing accepts intervals of 5 to 17 samples, one either side of the 6 to 16 that the ring
+  // gives from 0.6 to 1.6 times 500 MHz, but never three 5s in a row. A dead line repeats every 5
+  // samples and the 2:1 harmonic averages 5, while three intervals of a ring at 0.6 span 17 or more.
   for (genvar i = 20; i < 40; i++) begin : g_spacing
-    assign close_at[i - 20] = rises[i] && |rises[i - 1 -: 5];
-    assign gap_at[i - 20]   = !(|rises[i -: 14]);
+    assign close_at[i - 20] = rises[i] && |rises[i - 1 -: 4];
+    assign dense_at[i - 20] = rises[i] && rises[i - 5] && rises[i - 10] && rises[i - 15];
+    assign gap_at[i - 20]   = !(|rises[i -: 17]);
+
+    // period test, every interval exactly 10
+    assign short_at[i - 20] = rises[i] && |rises[i - 1 -: 9];
+    assign long_at[i - 20]  = !(|rises[i -: 11]);
   end
 
   assign too_close  = |close_at;
+  assign too_dense  = |dense_at;
   assign too_far    = |gap_at;
-  assign off_period = |(rises[39:20] ^ rises[29:10]);
+  assign off_period = |short_at || |long_at || |(rises[39:20] ^ rises[29:10]);
 
   // Rising edges lie at least four samples apart, so a pair holds five at most.
   assign count = 3'(rise_now[0]) + 3'(rise_now[1]) + 3'(rise_now[2]) + 3'(rise_now[3])
@@ -116,7 +125,7 @@ module tatrec_monitor (
   // STAGE 3: PAIR FLAGS
   logic spacing_next;
 
-  assign spacing_next = !too_close && !too_far;
+  assign spacing_next = !too_close && !too_dense && !too_far;
 
   always_ff @(posedge clk_ctrl or negedge rst_n)
     if (!rst_n) begin
@@ -131,7 +140,7 @@ module tatrec_monitor (
       edge_first <= first;
       edge_last  <= last;
       spacing_ok <= spacing_next;
-      period_ok  <= spacing_next && !off_period;
+      period_ok  <= !off_period;
       moving     <= moving_first && moving_second;
     end
 

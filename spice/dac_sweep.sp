@@ -23,7 +23,7 @@ xcodes coarse_code fine_code coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coa
 * The meter carries the current of both into the ring's control node.
 xidac iref coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5 dac_out
 + vbp vbn vdd 0 tatrec_idac
-xcp 0 0 0 0 0 0 0 0 0 0 0 vbp vbn dac_out vdd 0 tatrec_cp
+xcp 0 0 0 0 0 0 0 0 0 0 0 dac_out vdd 0 tatrec_cp
 vmeter dac_out ctl 0
 
 * HELD RING

@@ -2,8 +2,11 @@
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "xschem" / "generate"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "xschem" / "generate"))
+sys.path.insert(0, str(ROOT))
 
+from model.ring import dac_units, COARSE_UNITS  # noqa: E402
 from sheet import generated_by, output_root, write_file  # noqa: E402
 
 SCRIPT = "spice/ring_gen.py"
@@ -147,6 +150,19 @@ def deck(kind):
         w("")
 
     if kind == "ring":
+        w("* COARSE STEP NEAR 500 MHZ")
+        w("* Read from a power law in DAC units through the mid-code and the end code on the side of 500 MHz, so that")
+        w("* each corner gives the step where its own lock code lies.")
+        units = {name: dac_units(c, f) for name, c, f, *_ in RUNS if name in RING_RUNS}
+        w(f"let slope_low = ln($f_mid/$f_lo)/ln({units['mid']}/{units['lo']})")
+        w(f"let slope_high = ln($f_hi/$f_mid)/ln({units['hi']}/{units['mid']})")
+        w("let slope = slope_high")
+        w("if $f_mid > 500")
+        w("  let slope = slope_low")
+        w("end")
+        w(f"let units_500 = {units['mid']}*exp(ln(500/$f_mid)/slope)")
+        w(f"let coarse_step_500_pct = 100*slope*{COARSE_UNITS}/units_500")
+        w('echo "coarse_step_500_pct = $&coarse_step_500_pct"')
         w(".endc")
         w("")
         w(".end")

@@ -2,7 +2,7 @@
 
 * CURRENT DACS AND CHARGE PUMP
 xidac iref coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5 ctl vbp vbn vdd vss tatrec_idac
-xcp up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en vbp vbn ctl vdd vss tatrec_cp
+xcp up0 up1 up2 up3 up4 dn0 dn1 dn2 dn3 dn4 cp_en ctl vdd vss tatrec_cp
 
 * RING
 xring ctl ring_en r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vdd vss tatrec_ring

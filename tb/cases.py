@@ -221,12 +221,16 @@ async def ring_case(dut, name, fit, must_lock=True, words=LOCK_LIMIT_WORDS):
     if not log.search_codes:
         return results.record(name, False, figures, f"no search ended, states {log.states}")
     coarse = log.search_codes[-1]
-    found = link.ring.hz(coarse, 32)
-    step = link.ring.hz(min(coarse + 1, 127), 32) - link.ring.hz(max(coarse - 1, 0), 32)
-    error_lsb = (found - TARGET_HZ) / (step / 2)
+    error_lsb = search_error_lsb(link.ring, coarse)
     figures[f"search_error_lsb_{name}"] = round(error_lsb, 3)
-    note = f"search ended at coarse {coarse} ({found / 1e6:.2f} MHz), states {log.states}"
+    note = f"search ended at coarse {coarse} ({link.ring.hz(coarse, 32) / 1e6:.2f} MHz), states {log.states}"
     return results.record(name, locked and abs(error_lsb) <= 1, figures, note)
+
+
+def search_error_lsb(ring, coarse):
+    """Distance of the search's code from 500 MHz, in coarse LSBs at that code."""
+    step = ring.hz(min(coarse + 1, 127), 32) - ring.hz(max(coarse - 1, 0), 32)
+    return (ring.hz(coarse, 32) - TARGET_HZ) / (step / 2)
 
 
 @cocotb.test()
@@ -240,6 +244,83 @@ async def ring_slow_30(dut):
 async def ring_fast_30(dut):
     fit = load_fit("tt")
     await ring_case(dut, "ring_fast_30", scaled_ring(fit, 1.3 * TARGET_HZ / mid_hz(fit)))
+
+
+# The line tests must pass the pattern from 0.6 to 1.6 times 500 MHz, past the 0.79 to 1.25 that the
+# mid-code holds at every corner. The tt ring scaled to 0.6 tops out at 415 MHz, so the slow end moves the
+# curve down in Hz instead, which keeps 500 MHz within reach (531 MHz at 127/32).
+
+def ring_at(ratio):
+    fit = load_fit("tt")
+    if ratio < 1:
+        return shifted_ring(fit, ratio * TARGET_HZ - mid_hz(fit))
+    return scaled_ring(fit, ratio * TARGET_HZ / mid_hz(fit))
+
+
+async def ring_loss_case(dut, name, fit):
+    """Lock, stop the transmitter until lock drops, then send the pattern again from 64/32."""
+    bench = Bench(dut)
+    link = new_link(fit)
+    await bench.start(link)
+    log = StateLog(bench)
+    figures = {f"mid_code_mhz_{name}": round(link.ring.hz(64, 32) / 1e6, 1)}
+    locked, lock_us = await acquire(bench)
+    figures[f"lock_us_{name}"] = round(lock_us, 3) if locked else -1
+    if not locked:
+        return results.record(name, False, figures, f"no first lock, states {log.states}")
+
+    await bench.run(512)
+    bench.tcon = False
+    link.transmitter = Transmitter("idle")
+    start = bench.words
+    dropped = await bench.run(512, stop=lambda b: not b.lock)
+    await bench.run(512 - (bench.words - start))
+    searches = len(log.search_codes)
+    restarted = (bench.coarse, bench.fine) == (64, 32)
+    bench.tcon = True
+    link.transmitter = Transmitter("training")
+    relocked, relock_us = await acquire(bench)
+    figures[f"relock_us_{name}"] = round(relock_us, 3) if relocked else -1
+    if len(log.search_codes) == searches:
+        return results.record(name, False, figures, f"no search after the loss, states {log.states}")
+
+    coarse = log.search_codes[-1]
+    error_lsb = search_error_lsb(link.ring, coarse)
+    figures[f"search_error_lsb_{name}"] = round(error_lsb, 3)
+    passed = dropped and restarted and relocked and abs(error_lsb) <= 1
+    note = (f"dropped {dropped}, 64/32 after the loss {restarted}, relocked {relocked}, search ended at coarse "
+            f"{coarse} ({link.ring.hz(coarse, 32) / 1e6:.2f} MHz), states {log.states}")
+    return results.record(name, passed, figures, note)
+
+
+@cocotb.test()
+async def ring_mid_60(dut):
+    await ring_case(dut, "ring_mid_60", ring_at(0.6))
+
+
+@cocotb.test()
+async def ring_mid_147(dut):
+    await ring_case(dut, "ring_mid_147", ring_at(1.47))
+
+
+@cocotb.test()
+async def ring_mid_160(dut):
+    await ring_case(dut, "ring_mid_160", ring_at(1.6))
+
+
+@cocotb.test()
+async def ring_mid_60_loss(dut):
+    await ring_loss_case(dut, "ring_mid_60_loss", ring_at(0.6))
+
+
+@cocotb.test()
+async def ring_mid_147_loss(dut):
+    await ring_loss_case(dut, "ring_mid_147_loss", ring_at(1.47))
+
+
+@cocotb.test()
+async def ring_mid_160_loss(dut):
+    await ring_loss_case(dut, "ring_mid_160_loss", ring_at(1.6))
 
 
 @cocotb.test()

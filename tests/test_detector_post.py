@@ -172,6 +172,27 @@ def test_held_sampler_that_resolves():
         detector_post.false_votes(hold_waves(resolved=True))
 
 
+# A tie opened late in the third cycle, as in a scratch run of the extracted slice at tt: both ports are low
+# together for 0.5 ns before held rises to the supply, so a rule on the common low time alone would pass it.
+def test_held_sampler_that_resolves_late():
+    waves = hold_waves()
+    time = waves["time"]
+    waves["held"] = square(time, [(time[0] - 1e-9, cycle(2, 0.15e-9, 0)[0]), (cycle(2, 0.65e-9, 0)[0], time[-1] + 1e-9)])
+    common = (waves["held"] < VDD / 2) & (waves["held_b"] < VDD / 2)
+    assert np.sum(np.diff(time, append=time[-1])[common]) > 400e-12
+    with pytest.raises(detector_post.MeasureError, match="resolved"):
+        detector_post.false_votes(waves)
+
+
+# A held edge sampler at ss_cold on the extracted slice: its first inverters switch at the balance point, so both
+# ports stay above 0.85 V and never fall, and the run must still be accepted.
+def test_held_ports_that_stay_high():
+    waves = hold_waves()
+    waves["held"] = np.full_like(waves["time"], 0.97)
+    waves["held_b"] = np.full_like(waves["time"], 0.85)
+    assert detector_post.false_votes(waves) == 0
+
+
 def test_missing_file(tmp_path):
     assert run(tmp_path).returncode != 0
 

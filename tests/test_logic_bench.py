@@ -10,7 +10,9 @@ import logic  # noqa: E402
 
 def test_every_case_is_found_once():
     names = logic.case_names()
-    assert len(names) == len(set(names)) == 25
+    assert len(names) == len(set(names)) == 31
+    ring_range = {f"ring_mid_{ratio}{loss}" for ratio in (60, 147, 160) for loss in ("", "_loss")}
+    assert ring_range <= set(names)
     assert names[0] == "lock_tt"
     assert set(logic.ALONE) <= set(names)
 

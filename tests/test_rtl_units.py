@@ -1,3 +1,4 @@
+import random
 import subprocess
 import sys
 from pathlib import Path
@@ -133,6 +134,93 @@ def test_prbs_checker_counts_each_error_once(tmp_path):
 def test_prbs_checker_counts_nothing_on_the_training_pattern(tmp_path):
     printed = simulate(tmp_path, prbs_bench(training(2000)), "tatrec_prbs")
     assert (printed["errors"], printed["synced"]) == (0, 0)
+
+
+# LINE TESTS
+
+MONITOR_BENCH = """`timescale 1ns/1ps
+module bench;
+  logic clk = 0, rst_n = 0, restart = 0;
+  logic [19:0] pair_data = 0;
+  logic [2:0] edge_count;
+  logic [4:0] edge_first, edge_last;
+  logic spacing_ok, period_ok, moving, present, idle;
+  logic [19:0] pairs [PAIRS];
+  int spacing_pairs = 0, period_pairs = 0, present_pairs = 0;
+  tatrec_monitor dut (.clk_ctrl(clk), .rst_n(rst_n), .pair_data(pair_data), .restart(restart),
+                      .edge_count(edge_count), .edge_first(edge_first), .edge_last(edge_last),
+                      .spacing_ok(spacing_ok), .period_ok(period_ok), .moving(moving), .present(present),
+                      .idle(idle));
+  always #4 clk = ~clk;
+  initial begin
+LOADS
+    #10 rst_n = 1;
+    for (int i = 0; i < PAIRS; i++) begin
+      @(negedge clk) pair_data = pairs[i];
+      if (i >= 8) begin
+        spacing_pairs += spacing_ok;
+        period_pairs  += period_ok;
+        present_pairs += present;
+      end
+    end
+    $display("errors = 0");
+    $display("spacing = %0d", spacing_pairs);
+    $display("period = %0d", period_pairs);
+    $display("present = %0d", present_pairs);
+    $display("counted = %0d", PAIRS - 8);
+    $finish;
+  end
+endmodule
+"""
+
+
+def pattern_samples(ratio, count, phase=0.3, jitter_ui=0.0, seed=1):
+    """Training pattern sampled by a ring at ratio times 500 MHz, with Gaussian edge jitter in UI."""
+    rng = random.Random(seed)
+    samples = []
+    for index in range(count):
+        time_ui = index / ratio + phase + rng.gauss(0.0, jitter_ui)
+        samples.append(1 if int(time_ui) % 10 < 5 else 0)
+    return samples
+
+
+def monitor_counts(tmp_path, samples):
+    words = [sum(bit << k for k, bit in enumerate(samples[i:i + 20])) for i in range(0, len(samples) - 19, 20)]
+    loads = "\n".join(f"    pairs[{i}] = 20'h{word:05x};" for i, word in enumerate(words))
+    bench = MONITOR_BENCH.replace("PAIRS", str(len(words))).replace("LOADS", loads)
+    return simulate(tmp_path, bench, "tatrec_monitor")
+
+
+@pytest.mark.parametrize("ratio", [0.6, 0.62, 0.8, 1.0, 1.25, 1.47, 1.6])
+@pytest.mark.parametrize("jitter_ui", [0.0, 0.1])
+def test_pattern_holds_spacing_across_the_ring_range(tmp_path, ratio, jitter_ui):
+    printed = monitor_counts(tmp_path, pattern_samples(ratio, 4000, jitter_ui=jitter_ui))
+    assert printed["spacing"] == printed["counted"]
+    assert printed["present"] > printed["counted"] - 40
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.5, 0.75])
+def test_pattern_at_the_slow_end_holds_spacing_at_every_phase(tmp_path, phase):
+    printed = monitor_counts(tmp_path, pattern_samples(0.6, 4000, phase=phase, jitter_ui=0.1))
+    assert printed["spacing"] == printed["counted"]
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.52, 1.8])
+def test_pattern_outside_the_range_is_never_present(tmp_path, ratio):
+    printed = monitor_counts(tmp_path, pattern_samples(ratio, 4000, jitter_ui=0.1))
+    assert printed["present"] == 0
+
+
+@pytest.mark.parametrize("word", [[1, 1, 0, 0, 0], [1, 0, 1, 0, 0], [0, 0, 0, 0, 0], [1, 1, 1, 1, 1]])
+def test_dead_and_idle_lines_are_never_present(tmp_path, word):
+    printed = monitor_counts(tmp_path, word * 800)
+    assert (printed["spacing"], printed["present"]) == (0, 0)
+
+
+def test_period_holds_only_at_ten_samples(tmp_path):
+    assert monitor_counts(tmp_path, pattern_samples(1.0, 4000))["period"] == 192
+    for ratio in (0.6, 0.9, 1.1, 1.6):
+        assert monitor_counts(tmp_path, pattern_samples(ratio, 4000))["period"] == 0
 
 
 # RESET TEST AND BENCH PARSING

@@ -18,30 +18,52 @@ def bias():
     s = Sheet(SCRIPT)
     s.pins((-600, -300), [("opin", "vbn"), ("opin", "iref_dac"), ("iopin", "vdd"), ("iopin", "vss")])
 
-    s.heading((-600, -400), "constant gm core")
-    s.pmos("M3", (0, -250), "core_n", "core_p", "vdd", "vdd", "4u", "2u")
-    s.pmos("M4", (300, -250), "core_p", "core_p", "vdd", "vdd", "4u", "2u",
-           note="long devices for low output conductance")
-    s.nmos("M1", (0, 0), "core_n", "core_n", "vss", "vss", "2u", "2u", note="about 10 uA per branch")
-    s.nmos("M2", (300, 0), "core_p", "core_n", "core_source", "vss", "2u", "2u", m=4, note="4 to 1 area ratio")
-    s.resistor("rppd", "R1", (320, 200), "core_source", "vss", "1e-6", "47.5e-6",
-               note="12.4 kohm sets 20 uA at iref_dac")
+    s.heading((-600, -500), "bandgap core, current mode")
+    s.pmos("MP1", (0, -350), "vbe_one", "gate_p", "vdd", "vdd", "2u", "2u", m=4,
+           note="4.8 uA a branch, at the density of the amplifier loads so that gate_p sits where mirror_p does")
+    s.pmos("MP2", (400, -350), "vbe_eight", "gate_p", "vdd", "vdd", "2u", "2u", m=4)
+    s.pnp("Q1", (0, -50), "vbe_one", "vss", "vss", "2e-6", "2e-6",
+          note="substrate PNP, 0.80 V at -20 C leaves 0.34 V for MP1 at 1.14 V")
+    s.resistor("rppd", "R1", (420, -150), "vbe_eight", "emitter_eight", "1e-6", "126e-6",
+               note="33 kohm, delta Vbe of 8 to 1 across it; its length holds the drift within 2 % from -20 to 110 C")
+    s.pnp("Q2", (400, 50), "emitter_eight", "vss", "vss", "2e-6", "2e-6", m=8, note="8 to 1 area ratio")
+    s.resistor("rppd", "R2", (-200, -150), "vbe_one", "vss", "1e-6", "810e-6",
+               note="Vbe over 6.4 R1, the same material, so the branch goes as 1/R of rppd alone")
+    s.resistor("rppd", "R3", (700, -150), "vbe_eight", "vss", "1e-6", "810e-6")
 
-    s.heading((600, -400), "start-up")
-    s.pmos("M5", (700, -250), "start", "vss", "vdd", "vdd", "0.15u", "10u",
+    s.heading((1000, -500), "amplifier")
+    s.nmos("MN1", (1100, -100), "gate_p", "vbe_one", "tail", "vss", "2u", "2u", m=9,
+           note="NMOS pair at Vbe; 9 to 8 fingers give 4 to 6 mV of offset, so gate_p falls"
+                " while both branches run on their resistors alone")
+    s.nmos("MN2", (1400, -100), "mirror_p", "vbe_eight", "tail", "vss", "2u", "2u", m=8)
+    s.pmos("MP3", (1400, -350), "mirror_p", "mirror_p", "vdd", "vdd", "2u", "2u")
+    s.pmos("MP4", (1100, -350), "gate_p", "mirror_p", "vdd", "vdd", "2u", "2u",
+           note="vbe_eight drives the output through the mirror, as the eight-emitter side has the larger gain")
+    s.nmos("MN3", (1250, 150), "tail", "vbn", "vss", "vss", "1u", "1u",
+           note="2.4 uA from the CTLE reference, which needs no start-up, so the amplifier runs before the core does")
+    s.mim("C1", (1700, -100), "vdd", "gate_p", "30e-6", "30e-6", note="1.4 pF, the dominant pole on gate_p")
+
+    s.heading((2000, -500), "start-up")
+    s.pmos("M5", (2100, -350), "start", "vss", "vdd", "vdd", "0.15u", "10u",
            note="weak pull-up, under 1 uA once running")
-    s.nmos("M6", (700, 0), "start", "core_n", "vss", "vss", "1u", "1u", note="overpowers M5 once core_n rises")
-    s.nmos("M7", (1000, 0), "core_p", "start", "core_n", "vss", "1u", "1u",
-           note="pulls core_p down while the core is off")
+    s.nmos("M6", (2100, 150), "start", "out_low", "vss", "vss", "1u", "1u", note="overpowers M5 once the output runs")
+    s.nmos("M7", (2400, -100), "gate_p", "start", "vss", "vss", "0.3u", "2u",
+           note="pulls gate_p down while the core is off")
 
-    s.heading((1300, -400), "CTLE tail reference")
-    s.resistor("rppd", "R2", (1420, -250), "vdd", "vbn", "1e-6", "72e-6",
+    s.heading((2700, -500), "DAC reference")
+    s.pmos("MP6", (2800, -350), "out_high", "gate_p", "vdd", "vdd", "2u", "2u", m=17,
+           note="4.25 branches, 22.1 uA at tt")
+    s.nmos("MN5", (2800, -50), "out_high", "out_high", "out_low", "vss", "2u", "2u", m=4,
+           note="stacked diode, so MN8 holds out_mid at the level of out_low")
+    s.nmos("MN6", (2800, 200), "out_low", "out_low", "vss", "vss", "2u", "2u", m=4)
+    s.nmos("MN8", (3150, -50), "iref_dac", "out_high", "out_mid", "vss", "2u", "2u", m=4,
+           note="cascode, as the DAC diode sits anywhere from 0.62 to 0.85 V over the corners")
+    s.nmos("MN7", (3150, 200), "out_mid", "out_low", "vss", "vss", "2u", "2u", m=4)
+
+    s.heading((3500, -500), "CTLE tail reference")
+    s.resistor("rppd", "R4", (3620, -250), "vdd", "vbn", "1e-6", "72e-6",
                note="sets about 48 uA from vdd - vgs, so the tail current tracks the rppd loads")
-    s.nmos("M8", (1400, 0), "vbn", "vbn", "vss", "vss", "20u", "1u", note="CTLE tail unit, same w and l as the tails")
-
-    s.heading((1800, -400), "DAC reference")
-    s.nmos("M9", (1850, 0), "iref_dac", "core_n", "vss", "vss", "2u", "2u", m=2,
-           note="two core units, 20 uA into the DAC diode")
+    s.nmos("M8", (3600, 0), "vbn", "vbn", "vss", "vss", "20u", "1u", note="CTLE tail unit, same w and l as the tails")
     return s
 
 

@@ -150,8 +150,13 @@ def idac():
 
 
 # CHARGE PUMP
-PUMP_UP_UNITS = 38  # DAC units per UP unit, a little above DN to match its charge per pulse
-PUMP_DN_FINGERS = 4  # nine-unit fingers of the vbn diode per DN unit
+# The pump is biased from a replica of the ring's diode, so its units stay a fixed share of the control current
+# whatever the reference gives at the locked code.
+PUMP_MIRROR_M = 71  # mirror diode fingers, each near one DAC unit's current at the tt lock code
+PUMP_LEVEL_FEED = 32  # mirror fingers into the cascode gate diode, taken from the dump's standing current
+PUMP_UP_UNITS = 38  # mirror fingers per UP unit, a little above DN to match its charge per pulse
+PUMP_DN_FEED = 36  # mirror fingers into the nbias diode
+PUMP_DN_FINGERS = 4  # nine-unit fingers of the nbias diode per DN unit
 PUMP_SWITCH_W = 0.75  # um of NMOS steering switch per 16 units
 PUMP_CASCODE_W = 1.0  # um of NMOS cascode per 16 units
 CASN_W, CASN_L = "0.3u", "1.5u"  # vcasn diode
@@ -159,29 +164,48 @@ CASN_W, CASN_L = "0.3u", "1.5u"  # vcasn diode
 
 def cp():
     ports = ([("ipin", f"up{k}") for k in range(5)] + [("ipin", f"dn{k}") for k in range(5)]
-             + [("ipin", "cp_en"), ("ipin", "vbp"), ("ipin", "vbn"), ("iopin", "ctl"), ("iopin", "vdd"),
-                ("iopin", "vss")])
+             + [("ipin", "cp_en"), ("iopin", "ctl"), ("iopin", "vdd"), ("iopin", "vss")])
     s, g = new_sheet(ports, 8)
     up_switch, up_cascode = width(SWITCH_W, PUMP_UP_UNITS), width(CASCODE_W, PUMP_UP_UNITS)
     dn_switch, dn_cascode = width(PUMP_SWITCH_W, 9 * PUMP_DN_FINGERS), width(PUMP_CASCODE_W, 9 * PUMP_DN_FINGERS)
 
+    g.band("mirror of the control current")
+    s.nmos("MREP", g.next(), "rep", "ctl", "vss", "vss", *STARVE_N, m=1,
+           note="one finger of the ring's diode, so 1/25 of the control current")
+    s.nmos("MREPC", g.next(), "pbias", "vlevel", "rep", "vss", *STARVE_N, m=5,
+           note="holds the replica drain at the dump level, near ctl, so its current does not follow pbias. "
+                "In triode at ss_cold, where pbias is already near ctl")
+    s.pmos("MPL", g.next(), "vlevel", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_LEVEL_FEED,
+           note="taken from the dump's standing current")
+    s.nmos("MLEVEL", g.next(), "vlevel", "vlevel", "pump_dump", "vss", *STARVE_N, m=2,
+           note="16 fingers' current each, as the cascode, so vlevel is one cascode gate voltage above the dump")
+    s.pmos("MPB", g.next(), "pbias", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_MIRROR_M,
+           note=f"{PUMP_MIRROR_M} DAC-sized fingers, one DAC unit each at the tt lock code, so an UP unit is "
+                "2.06 % of the control current there. The gates on pbias against this diode put the pole near "
+                "10 MHz, so pbias does not follow a 400 ps pulse")
+    s.pmos("MPN", g.next(), "nbias", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_DN_FEED,
+           note=f"{PUMP_DN_FEED}/{PUMP_UP_UNITS} of an UP unit")
+    s.nmos("MNB", g.next(), "nbias", "nbias", "vss", "vss", "1.0u", "2.0u", m=4,
+           note="as the DAC's vbn diode, DN units copy its fingers")
+
     g.band("cascode gates and dumps")
-    s.nmos("MNCP", g.next(), "vcasp", "vbn", "vss", "vss", "1.0u", "2.0u", m=4)
-    s.pmos("MCASP", g.next(), "vcasp", "vcasp", "vdd", "vdd", CAS_W, CAS_L, note="as the DAC cascodes")
-    s.pmos("MPCN", g.next(), "vcasn", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=36)
+    s.nmos("MNCP", g.next(), "vcasp", "nbias", "vss", "vss", "1.0u", "2.0u", m=4)
+    s.pmos("MCASP", g.next(), "vcasp", "vcasp", "vdd", "vdd", CAS_W, CAS_L,
+           note="as the DAC cascodes, its current follows the UP units")
+    s.pmos("MPCN", g.next(), "vcasn", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=36)
     s.nmos("MCASN", g.next(), "vcasn", "vcasn", "vss", "vss", CASN_W, CASN_L,
            note="DN unit drains near 0.25 V")
-    s.pmos("MPDUMP", g.next(), "pump_dump", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=128,
-           note="idle UP units feed the idle DN units, this bias keeps the diode on")
+    s.pmos("MPDUMP", g.next(), "pump_dump", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=128 - PUMP_LEVEL_FEED,
+           note="idle UP units feed the idle DN units, this and the level diode keep the dump diode on")
     s.nmos("MNDUMP", g.next(), "pump_dump", "pump_dump", "vss", "vss", "1u", "0.3u", m=2,
-           note="sits near ctl, as the ctl diode")
+           note="tracks ctl at every code, as its current does")
 
     for k in range(5):
         g.band(f"up unit {k}")
         nand(s, g, f"GU{k}", [f"up{k}", "cp_en"], f"upb{k}", note=first(k, "gate with enable"))
         inv(s, g, f"IU{k}", f"upb{k}", f"upon{k}")
-        s.pmos(f"MU{k}", g.next(), f"nu{k}", "vbp", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_UP_UNITS,
-               note=first(k, "DAC units, copied from the same reference"))
+        s.pmos(f"MU{k}", g.next(), f"nu{k}", "pbias", "vdd", "vdd", UNIT_W, UNIT_L, m=PUMP_UP_UNITS,
+               note=first(k, f"{PUMP_UP_UNITS}/{PUMP_MIRROR_M} of the replica, about 2.06 % of the control current"))
         s.pmos(f"MKU{k}", g.next(), f"xu{k}", "vcasp", f"nu{k}", "vdd", up_cascode, CASCODE_L)
         nand(s, g, f"GU{k}c", [f"upon{k}", f"u{k}_d"], f"u{k}_c", wn="1.2u", wp="1u",
              note=first(k, "steered as a DAC group"))
@@ -194,8 +218,8 @@ def cp():
         nand(s, g, f"GD{k}", [f"dn{k}", "cp_en"], f"dnb{k}", note=first(k, "gate with enable"))
         inv(s, g, f"ID{k}", f"dnb{k}", f"dnon{k}")
         inv(s, g, f"JD{k}", f"dnon{k}", f"dnbl{k}", note=first(k, "one gate later, as on the UP side"))
-        s.nmos(f"MD{k}", g.next(), f"nd{k}", "vbn", "vss", "vss", "1.0u", "2.0u", m=PUMP_DN_FINGERS,
-               note=first(k, "fingers of the vbn diode"))
+        s.nmos(f"MD{k}", g.next(), f"nd{k}", "nbias", "vss", "vss", "1.0u", "2.0u", m=PUMP_DN_FINGERS,
+               note=first(k, "fingers of the nbias diode"))
         s.nmos(f"MKD{k}", g.next(), f"yd{k}", "vcasn", f"nd{k}", "vss", dn_cascode, CASCODE_L)
         nor(s, g, f"GD{k}c", [f"dnbl{k}", f"d{k}_d"], f"d{k}_c", wn="1u", wp="1.2u",
             note=first(k, "NMOS switches, so the pair is NOR"))

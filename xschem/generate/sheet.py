@@ -10,6 +10,7 @@ PINS = {
     "nmos": {"drain": (20, -30), "gate": (-20, 0), "source": (20, 30), "body": (20, 0)},
     "pmos": {"source": (20, -30), "gate": (-20, 0), "drain": (20, 30), "body": (20, 0)},
     "two": {"plus": (0, -30), "minus": (0, 30)},
+    "pnp": {"emitter": (20, -30), "base": (-20, 0), "collector": (20, 30)},
 }
 
 NOTE_WIDTH = 40  # characters per line of a sizing note
@@ -102,6 +103,11 @@ class Sheet:
     def resistor(self, model, name, at, plus, minus, w, l, m=1, body="vss", note=None):
         attributes = f"name={name} w={w} l={l} model={model} body={body} spiceprefix=X b=0 m={m}"
         self.place(f"sg13g2_pr/{model}.sym", at, attributes, dict(plus=plus, minus=minus), PINS["two"], note)
+
+    def pnp(self, name, at, emitter, base, collector, w, l, m=1, note=None):
+        attributes = f"name={name} model=pnpMPA w={w} l={l} m={m} spiceprefix=X"
+        nets = dict(emitter=emitter, base=base, collector=collector)
+        self.place("sg13g2_pr/pnpMPA.sym", at, attributes, nets, PINS["pnp"], note)
 
     def mim(self, name, at, top, bottom, w, l, m=1, note=None):
         attributes = f"name={name} model=cap_cmim w={w} l={l} m={m} spiceprefix=X"

@@ -52,22 +52,25 @@ def valid_gate(s, g, name, ports, sides, sizes, note):
 
 
 # SAMPLER
-def sampler(s, g, prefix, clock, port, port_b, side_p, side_note):
+def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None):
     latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
     mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
     zero, one = f"{prefix}_zero", f"{prefix}_one"
 
-    pmos(s, g, f"{prefix}_precharge", "0.8u", latch, clock, "vdd",
+    precharge, precharge_mid = f"{0.8 * cross_scale:g}u", f"{0.5 * cross_scale:g}u"
+    pmos(s, g, f"{prefix}_precharge", precharge, latch, clock, "vdd",
          note="must finish within the low clock phase at ss, or the last decision biases the next")
-    pmos(s, g, f"{prefix}_precharge_b", "0.8u", latch_b, clock, "vdd")
-    pmos(s, g, f"{prefix}_cross_p", "1u", latch, latch_b, "vdd", note="holds the high node until the clock falls")
-    pmos(s, g, f"{prefix}_cross_pb", "1u", latch_b, latch, "vdd")
-    nmos(s, g, f"{prefix}_cross_n", "3u", latch, latch_b, mid, l="0.25u",
+    pmos(s, g, f"{prefix}_precharge_b", precharge, latch_b, clock, "vdd")
+    cross_p, cross_n = f"{cross_scale}u", f"{3 * cross_scale}u"
+    pmos(s, g, f"{prefix}_cross_p", cross_p, latch, latch_b, "vdd",
+         note=cross_note or "holds the high node until the clock falls")
+    pmos(s, g, f"{prefix}_cross_pb", cross_p, latch_b, latch, "vdd")
+    nmos(s, g, f"{prefix}_cross_n", cross_n, latch, latch_b, mid, l="0.25u", ng=cross_scale,
          note="regeneration pair, long l against mismatch")
-    nmos(s, g, f"{prefix}_cross_nb", "3u", latch_b, latch, mid_b, l="0.25u")
-    pmos(s, g, f"{prefix}_precharge_mid", "0.5u", mid, clock, "vdd",
+    nmos(s, g, f"{prefix}_cross_nb", cross_n, latch_b, latch, mid_b, l="0.25u", ng=cross_scale)
+    pmos(s, g, f"{prefix}_precharge_mid", precharge_mid, mid, clock, "vdd",
          note="resets the pair drains so no history is kept")
-    pmos(s, g, f"{prefix}_precharge_mid_b", "0.5u", mid_b, clock, "vdd")
+    pmos(s, g, f"{prefix}_precharge_mid_b", precharge_mid, mid_b, clock, "vdd")
     nmos(s, g, f"{prefix}_input_p", "16u", mid_b, "inp", tail, l="0.15u", ng=8,
          note="input pair area set for 6 mV offset sigma")
     nmos(s, g, f"{prefix}_input_n", "16u", mid, "inn", tail, l="0.15u", ng=8)
@@ -118,7 +121,9 @@ def slice_cell():
     sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db", "4u",
             "strong pull-up, since the neighbour slice waits for these ports")
     sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
-            "balanced, so both ports stay high while a near-zero sample resolves")
+            "balanced, so both ports stay high while a near-zero sample resolves", 2,
+            "cross pairs doubled, so a near-zero sample regenerates sooner from an unchanged balance level. "
+            "The precharge devices are doubled with them")
 
     g = column(s, 2, "valid gating")
     inverter(s, g, "next_zero", "dnx", "next_zero", "4u", "1u")

@@ -189,11 +189,11 @@ lane-extracted-operating-point.md and model-pull-in-no-lock.md in doc/notes/ rec
 ## Controller flow
 
 flow/ takes the controller from rtl/ through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 (Yosys reads
-the SystemVerilog with read_slang) to a routed block of 5115 cells besides fill, without the flow's `make lvs`.
+the SystemVerilog with read_slang) to a routed block of 5454 cells besides fill, without the flow's `make lvs`.
 flow/run_flow.py runs it as the command bench `flow` and then times the routed design once for each Liberty corner
 (slow 1.08 V 125 C, fast 1.32 V -40 C) with only that corner loaded, on the flow's SPEF with a 5 % derate. The clocks
-are those of the ring at 800 MHz, the fastest that a trial code reaches at the locked corners: clk_word at 2.5 ns and
-clk_ctrl, generated from the toggle flop of the gearbox, at 5 ns. The constraints, the one timing exception (hold
+are those of the ring at 900 MHz, the fastest that a trial code reaches at any corner: clk_word at 2.222 ns and
+clk_ctrl, generated from the toggle flop of the gearbox, at 4.444 ns. The constraints, the one timing exception (hold
 of the clk_word registers that clk_ctrl reads, checked one word edge later) and the failures met on the way are in
 doc/notes/flow-timing.md. In the CI run of 5e43b54 the flow took 17.3 minutes on 2 threads, and in that of 32c4ac6
 14.6 minutes on 8 threads niced beside the lane benches.
@@ -237,15 +237,16 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 |---|---|
 | `make lane`, `make model` | the lane or model bench at tt |
 | `make logic` | the logic bench |
-| `make check` | pytest, then `signoff run` on signoff/tatrec.toml and signoff/tatrec_slice.toml side by side, then the open list |
+| `make check` | pytest, then `signoff run` on signoff/tatrec.toml, signoff/tatrec_slice.toml and signoff/tatrec_pvt.toml side by side, then the open list |
 | `make layout`, `make layout-plot` | the slice's GDS from layout/tatrec_slice.tcl, and its plot |
 | `make schematics` | the generators of the leaf cells and generated decks |
 | `make fits` | the model bench at tt, ss and ff, whose fits become tests/cases/fit_CORNER.json |
 | `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
 | `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
 | `make lane-start-phase-ss`, `make lane-ring-in-deck` | the lane at ss with the ring started half a UI late, and at tt with its own ring timed first |
-| `make crossed` | the block benches at the crossed corners of benches/crossed.toml |
-| `make clock-corners` | the ring, ring-codes and code-step benches at tt, ss and ff |
+| `make crossed` | the block benches at the six crossed corners of benches/crossed.toml, with the extracted slice |
+| `make lane-pvt` | the lane bench (model lock from reset, codes, PRBS7) at the crossed corners ss_cold and ff_hot |
+| `make clock-corners` | the bias, ring, ring-codes and code-step benches at tt, ss and ff |
 | `make flow` | the controller's flow bench |
 | `make margin-scan`, `make margin-plot` | the sampling-phase scan of the transistor lane at tt, and its plot |
 | `make block-power` | the block benches at tt whose powers make the datasheet's energy table |

@@ -30,8 +30,9 @@ needs to know the phase, so the clock net carries no logic load. Logic on clk_ct
 load on the edge where clk_ctrl falls. Each such path has one clk_word period, and no register read by clk_ctrl
 changes on a clk_ctrl rising edge, which also keeps RTL simulation free of races at the shared edges.
 
-For the flow, clk_word is 2.5 ns and clk_ctrl is a generated clock of half its rate from the Q pin of
-u_gearbox.clk_ctrl, the ring at 800 MHz. data and edge change 0.45 ns after clk_word at most, and the register port is
+For the flow, clk_word is 2.222 ns and clk_ctrl is a generated clock of half its rate from the Q pin of
+u_gearbox.clk_ctrl. The logic runs on the ring through every trial code of the search, so this is the ring at 900 MHz,
+the highest that the ring may reach at any code and any pairing of process, supply and temperature. data and edge change 0.45 ns after clk_word at most, and the register port is
 synchronous to clk_ctrl. The clk_word registers that clk_ctrl logic reads never change at a rising edge of clk_ctrl,
 so their hold is checked one word edge later (a multicycle in flow/tatrec_ctrl.sdc). Without it the timer checks
 hold at the shared edge, which no such path uses, and at the slow corner the deeper clk_ctrl tree turned that into
@@ -80,12 +81,15 @@ together, and the count is cleared on every load and whenever the path is off.
 The data samples of each pair are tested with the pair before.
 
 - A rising edge of the pattern is two zeros followed by two ones, so a single wrong sample never adds an edge.
-- The spacing holds when every interval between rising edges is 6 to 14 samples. A ring 30 % slow averages 7.0
-  samples a period, so a little more error gives intervals of 6 among the 7s, and a ring 30 % fast likewise 14 among
-  the 13s. The 2:1 harmonic reads 5 and fails.
+- The spacing holds when every interval between rising edges is 5 to 17 samples and no three intervals in a row
+  are all 5. The ring gives intervals of 20 f_ring samples (f_ring in GHz), 6 to 16 from 0.6 to 1.6 times 500 MHz,
+  which covers the 0.79 to 1.25 of the mid-code at every corner with room on both sides. Jitter and a single wrong
+  sample move an edge by one sample, hence the one sample of slack at each end. A ring at 0.6 gives 5s among its
+  6s, but three of its intervals span 17 samples or more. A dead line repeats every 5 samples and the 2:1 harmonic
+  averages 5, so neither holds the spacing for long.
 - The pattern is present after 64 words of holding spacing. An idle line has no edges and a dead line repeats every 5
   samples, so neither is ever present.
-- The period holds when the spacing holds and every interval is exactly 10.
+- The period holds when every interval is exactly 10, whatever the spacing test accepts.
 - A word moves when it holds a transition, counting the one from the word before.
 
 ### Lock loss on a dead line
@@ -111,7 +115,8 @@ and the number of edges n.
     sum = (last - first) - 10 (n - 1),  intervals = n - 1
 
 A positive sum means a fast ring. A window in which the spacing failed anywhere, or with fewer than two edges, is
-measured again at the same code. The search starts at 64 and steps by 32, 16, 8, 4, 2 and 1 on the sign of the sum,
+measured again at the same code. A window that holds its spacing has 241 edges at most, so the 8-bit edge count
+never wraps in a window that is used. The search starts at 64 and steps by 32, 16, 8, 4, 2 and 1 on the sign of the sum,
 then measures once more at the last code. It ends only if that measurement averages 10 within 1 (|sum| no more than
 the intervals), and otherwise counts a retry and returns to WAIT.
 
@@ -216,32 +221,34 @@ PRBS7 while it is high, except where a case stops the transmitter. A few cases w
 from a chosen code or to close the integral path on synthetic words.
 
 The bench prints failures, cases and unknown_outputs, then `case_<name> = 0` for a pass and 1 for a failure with a
-figure or two for each. Every limit is a count of words. The run below is `python3 tb/logic.py` on this tree, RTL around
-the model with the provisional fits (model figures, not transistors): 26 cases, 0 failures, 4 to 5 minutes on one
-core. `signoff sim signoff/tatrec.toml logic` gave the same figures and met logic_failures, logic_cases and
+figure or two for each. Every limit is a count of words. The run below is `signoff sim signoff/tatrec.toml logic --out
+build/ctrl-logic` on this tree, RTL around the model with the provisional fits (model figures, not transistors): 32
+cases, 0 failures, 5.8 minutes with its four groups on one core. It met logic_failures, logic_cases and
 logic_reset.
 
 | Case | Pass rule | Result |
 |---|---|---|
 | reset | Icarus, clk_word never moves: every output known, reset values right | 0 unknown |
-| lock_tt, lock_ss, lock_ff | lock within 5000 words, then 2048 words of PRBS7 with lock high, no slip, no bit error in the model or the checker | 9.28, 9.42, 9.59 us |
+| lock_tt, lock_ss, lock_ff | lock within 5000 words, then 2048 words of PRBS7 with lock high, no slip, no bit error in the model or the checker | 9.33, 9.33, 9.66 us |
 | idle_line, idle_line_offsets | stopped transmitter, 4096 words in WAIT with 64/32 and cp_en low, zero and mixed sampler offsets | pass |
-| pattern_gap_coarse | 512 idle words during COARSE: no retry, lock after | 8.36 us after |
-| pattern_gap_timeout | idle past the COARSE time-out: WAIT with no retry, lock after | 9.19 us after |
-| pattern_gap_fine | idle during FINE: WAIT with no retry, lock after | 9.19 us after |
+| pattern_gap_coarse | 512 idle words during COARSE: no retry, lock after | 8.38 us after |
+| pattern_gap_timeout | idle past the COARSE time-out: WAIT with no retry, lock after | 9.23 us after |
+| pattern_gap_fine | idle during FINE: WAIT with no retry, lock after | 9.23 us after |
 | dead_line_offsets | data offsets +3, +3, -3, -3, -3 mV and edge +3 mV, transmitter stopped in LOCKED: lock drops within 1024 words, WAIT with 64/32, then 4096 words in WAIT | drop after 268 words |
-| ring_slow_30 | ring curve moved down to 350 MHz at 64/32: search within one coarse LSB of 500 MHz, lock | -0.18 LSB, 9.94 us |
-| ring_fast_30 | ring scaled to 650 MHz at 64/32: the same | -0.47 LSB, 9.42 us |
-| ring_harmonic | ring scaled to 250 MHz at 64/32: no lock in 10000 words | pass |
-| fine_residual_up_ss, fine_residual_down_ss | FINE restarted one coarse code off 500 MHz: LOCKED within the FINE time-out | 1206, 1260 words |
-| fine_phases_ss | FINE restarted from 8 transmitter phases with the code 2 fine steps low, exact and high: every start LOCKED within the time-out and no slip in 1024 words after | 0 of 24 failed, worst 1120 words |
-| recentre_limits | transmitter rate moved 250 ppm every 64 words in LOCKED until fine passes 56 and then 8: each recentre one update of both codes, no slip | -9000 ppm reached |
+| ring_slow_30 | ring curve moved down to 350 MHz at 64/32: search within one coarse LSB of 500 MHz, lock | 0.48 LSB, 10.03 us |
+| ring_fast_30 | ring scaled to 650 MHz at 64/32: the same | -0.44 LSB, 9.54 us |
+| ring_mid_60, ring_mid_147, ring_mid_160 | ring at 300, 735 and 800 MHz at 64/32 (0.6 moved down in Hz, the others scaled): the same | 0.83, 0.93, -0.28 LSB, 10.45, 9.46, 9.05 us |
+| ring_mid_60_loss, ring_mid_147_loss, ring_mid_160_loss | the same rings, locked, then the transmitter stopped for 512 words: lock drops, 64/32, then the search within one coarse LSB of 500 MHz and relock | 0.83, 0.93, -0.28 LSB, relock 10.29, 9.40, 9.13 us |
+| ring_harmonic | ring scaled to 250 MHz at 64/32: no lock in 10000 words | pass, WAIT throughout |
+| fine_residual_up_ss, fine_residual_down_ss | FINE restarted one coarse code off 500 MHz: LOCKED within the FINE time-out | 1164, 1136 words |
+| fine_phases_ss | FINE restarted from 8 transmitter phases with the code 2 fine steps low, exact and high: every start LOCKED within the time-out and no slip in 1024 words after | 0 of 24 failed, worst 1072 words |
+| recentre_limits | transmitter rate moved 250 ppm every 64 words in LOCKED until fine passes 56 and then 8: each recentre one update of both codes, no slip | -7000 ppm reached |
 | recentre_every_code | ring drifted in LOCKED from coarse 1 down to 0 and up to 127 with a 40 ps step at every code change: a recentre up at every coarse code, no slip, lock high | 127 recentres, 0 slips |
 | recentre_loss | ring drifted 16 DAC units every 300 words: lock drops at the third recentre | 3 |
 | fail_unreachable | ss ring scaled to 487.5 MHz at its top code: FAIL with 4 retries and lock never high, FAIL held, left on rst_n | 21427 words |
 | fail_search | ss ring scaled to 440 MHz at its top code: the search fails four times and ends in FAIL | 4699 words |
-| lock_loss_retrain | transmitter stopped for 512 words in LOCKED, then the pattern: lock drops, relock, one lock loss counted | drop after 268 words, 9.19 us |
-| reset_in_locked | rst_n in LOCKED: 64/32 and RESET at once, lock within 5000 words | 9.30 us |
+| lock_loss_retrain | transmitter stopped for 512 words in LOCKED, then the pattern: lock drops, relock, one lock loss counted | drop after 278 words, 9.24 us |
+| reset_in_locked | rst_n in LOCKED: 64/32 and RESET at once, lock within 5000 words | 9.33 us |
 | vote_latency | one UP vote at each position of both words of a pair with VOTES_FINE at 1: fine steps, worst delay within 32 ns | 30.47 ns (7 word edges) |
 | prbs_errors | PRBS7 words with 41 errors: counted exactly, cleared, no sync on the pattern | 41 of 41 |
 | registers | reset values, two patterns in every setting, read-only registers, boost port | pass |
@@ -252,7 +259,7 @@ Hz, and the scaled slow ring serves as the calibration that can't succeed. The p
 phase step, so recentre_every_code applies the plan's bound of 40 ps to every code change, fine steps included. It
 will use the recorded fits' own step once they exist.
 
-The worst FINE time at ss in these runs is 1260 words, so the FINE time-out of 4096 words is 3.3 times the slow-corner
+The worst FINE time at ss in these runs is 1164 words, so the FINE time-out of 4096 words is 3.5 times the slow-corner
 time.
 
 tests/test_rtl_units.py checks the preset arithmetic and the PRBS7 checker in Icarus against Python, the reset test,
@@ -268,18 +275,18 @@ idle words) and 25 passing cases.
 
 `yosys -p "read_slang rtl/*.sv; synth -top tatrec_ctrl"` reads the RTL with no slang warning and infers no latch.
 The kit's stock OpenROAD flow takes the controller to a routed block (flow/, `make flow`, doc/notes/flow-timing.md)
-with 5115 cells besides fill, 691 of them flops. Timed with each corner alone on the routed design, with the flow's
-SPEF and the 5 % derate, it leaves the slack below, with no routing violation (attempt 3 of the flow note, the
-bench run by `signoff sim signoff/tatrec.toml flow`).
+with 5454 cells besides fill, 694 of them flops. Timed with each corner alone on the routed design, with the flow's
+SPEF and the 5 % derate, it leaves the slack below at 900 MHz, with no routing violation (attempt 5 of the flow
+note, `signoff sim signoff/tatrec.toml flow --out build/ctrl-flow`).
 
 | Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|
-| setup slack (ns) | 0.306 | 1.100 |
-| hold slack (ns) | 0.226 | 0.084 |
+| setup slack (ns) | 0.014 | 1.134 |
+| hold slack (ns) | 0.274 | 0.106 |
 
-The worst setup path at the slow corner runs from the vote sums (u_votes.gain) to the coarse code on clk_ctrl. The
-worst hold at both corners is from edge[9] into u_votes.last_edge, with the retimer's shortest clock-to-output
-taken as zero.
+The worst setup path at the slow corner runs from the down votes of the pair (u_votes.loss) to the coarse code on
+clk_ctrl, and it has little to spare. The worst hold at both corners is from edge[9] into u_votes.last_edge, with
+the retimer's shortest clock-to-output taken as zero.
 
 ## Open points
 

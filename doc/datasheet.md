@@ -24,7 +24,7 @@ and checks PRBS7.
 | Block | Cells | Function |
 |---|---|---|
 | termination | tatrec_term | 2 x 50 ohm rppd, centre tap decoupled by cap_cmim |
-| bias | tatrec_bias | constant-gm reference with start-up, mirrors for the CTLE and the DAC |
+| bias | tatrec_bias | bandgap DAC reference over rppd with start-up, rppd reference for the CTLE tails |
 | CTLE | 2 x tatrec_ctle | NMOS pair, rppd loads, split tails, rppd and switched cap_cmim degeneration, 2-bit boost |
 | detector | 5 x tatrec_slice | data and edge StrongARM, AOI22 valid gates, dynamic XOR latches, UP and DN outputs |
 | clock generator | tatrec_idac, tatrec_cp, tatrec_ring, 10 x tatrec_clkbuf, tatrec_div2 | 7-bit coarse and 6-bit fine steered current DAC, charge pump into the ring's control node, five-stage current-starved ring, phase buffers, word clock divider |

@@ -22,11 +22,11 @@ The centre tap is decoupled to vss by 5.4 pF of cap_cmim (four 30 um x 30 um uni
 
 The cell holds two references.
 
-The DAC reference is a constant-gm core. M1 is one NMOS unit (2 um / 2 um) and M2 is four units with a 12.4 kohm rppd in its source. The PMOS mirror M3 and M4 (4 um / 2 um) closes the loop, and each branch carries about 10 uA. M9, two NMOS core units, sinks iref_dac (20 uA at tt) from the IDAC diode. Long devices keep the mirror accurate when iref_dac sits at vdd - 0.5 V while the core diode sits near 0.45 V.
+The DAC reference is a current-mode bandgap over rppd. Two PMOS branches of 4.8 uA each feed a substrate PNP and, through R1, eight of them, and each node has its own rppd to ground, so a branch carries Vbe/R2 + dVbe/R1 and goes as 1/R of rppd alone. An NMOS pair at the two Vbe nodes holds them equal through the PMOS gate line, and its tail comes from the CTLE tail reference. The pair is 9 fingers against 8, so that the state with both branches on their resistors alone is not an operating point. MP6 copies 4.25 branches into a cascoded NMOS mirror, which sinks iref_dac (22.1 uA at tt, 18.9 to 25.5 uA over the nine corners) from the IDAC diode. The choice against a range setting, and the failures on the way, are in the note "DAC reference from a bandgap".
 
-The start-up uses a weak PMOS pull-up (M5, 0.15 um / 10 um, 0.58 uA once running) on the start node. While core_n is low, start is high and M7 pulls core_p down, which turns the PMOS mirror on. Once the core runs, M6 pulls start to within 11 mV of vss and M7 is off.
+The start-up uses a weak PMOS pull-up (M5, 0.15 um / 10 um) on the start node. While the output is off, start is high and M7 pulls the PMOS gate line down. Once the output runs, M6 pulls start low and M7 is off.
 
-The CTLE tail reference is R2, a 72 um x 1 um rppd from vdd into M8, a diode of one tail unit (20 um / 1 um). It carries about 48 uA at tt, and each tail copies it 19 times. The tail current is then close to (vdd - vgs) / R2, so the drop across an rppd load scales with the ratio of two rppd and follows neither the resistor corner nor the mobility. The first lane took vbn from the constant-gm core, whose current grows as the resistors fall and the devices slow down when hot. At the crossed corners (ff and ss with bcs resistors at 1.14 V and 110 C) that pulled the first stage output down to 0.60 V and pushed both stages out of saturation (see the note "CTLE common mode at the crossed corners").
+The CTLE tail reference is R4, a 72 um x 1 um rppd from vdd into M8, a diode of one tail unit (20 um / 1 um). It carries about 48 uA at tt, and each tail copies it 19 times. The tail current is then close to (vdd - vgs) / R4, so the drop across an rppd load scales with the ratio of two rppd and follows neither the resistor corner nor the mobility. The first lane took vbn from the constant-gm core, whose current grows as the resistors fall and the devices slow down when hot. At the crossed corners (ff and ss with bcs resistors at 1.14 V and 110 C) that pulled the first stage output down to 0.60 V and pushed both stages out of saturation (see the note "CTLE common mode at the crossed corners").
 
 ## CTLE
 
@@ -98,15 +98,7 @@ The first lane ran its second stage tails up to 61 mV into the linear region at 
 
 ## Start-up
 
-The supply was ramped from 0 V with iref_dac ramped alongside to vdd - 0.5 V, on the bias cell alone (scratch decks). The time is taken when core_n first reaches 90 % of its final value, and every case settles to the operating point. vbn needs no start-up, since R2 feeds it from the supply.
-
-| Corner | 1 us ramp | 10 ns ramp | Forced zero state |
-|---|---|---|---|
-| tt | 0.65 us | 44 ns | 32 ns |
-| ss | 0.79 us | 63 ns | 52 ns |
-| ff | 0.57 us | 33 ns | 21 ns |
-
-The forced case starts at full supply with core_n, vbn and start at 0 V and core_p at the supply.
+The bias bench (spice/bias.sp) runs a second copy of the cell on a supply ramped from 0 V over 2 us, into a copy of the DAC's reference diode, and prints its current at 19 us against the operating point (start_error_pct). It lands within 0.001 % at the three locked corners and the six crossings (doc/runs/clock_corners_bias.txt, crossed_bias.txt, schematic). vbn needs no start-up, since R4 feeds it from the supply, and the bandgap's amplifier takes its tail from it.
 
 ## Offset
 

@@ -38,11 +38,11 @@ Each switched group has three parts:
 
 Switch and cascode widths scale with the group current (1.5 um and 2 um per 16 units, at least 0.15 um). vcas comes from a 0.3u/0.3u PMOS diode fed by 36 units, decoupled to vdd by a cap_cmim. The dump node is an NMOS diode of 14 fingers of the ctl diode's device, which sits within 2 mV of ctl at mid-code at every corner. The reasons for this arrangement, and the attempts before it, are in DAC code steps while the ring runs.
 
-vbp is the reference diode's gate through a 2 kohm rppd, which together with the gate bank filters the bias line. vbn is an NMOS diode fed by 36 units, whose nine-unit fingers the pump's DN units copy.
+vbp is the reference diode's gate through a 2 kohm rppd, which together with the gate bank filters the bias line. vbn is an NMOS diode fed by 36 units, which biases the DAC's cascode gate.
 
 ## Charge pump
 
-Each of the five UP units is 38 DAC units and each DN unit is four fingers of the vbn diode (36 units). Both are built as DAC groups: units, a static cascode (vcasp for UP, vcasn for DN, each from its own diode in the pump) and a pair of switches to ctl or to a shared dump node. UP uses PMOS switches with a NAND pair, DN uses NMOS switches with a NOR pair, so neither pair ever conducts together. The idle UP units feed the idle DN units at the dump node, and 128 units of bias keep its NMOS diode level with ctl. cp_en gates every unit through the NAND that starts its path. On the DN side an extra inverter delays the signal that opens the switch to ctl, so both sides hold it one gate delay longer than the pulse, and the UP unit is a little larger to match the DN unit's charge (see Charge pump step per vote).
+Each of the five UP units and five DN units is copied from a replica of the ring's control diode (one finger on ctl), so that an UP unit is 2.06 % of the control current at every code and corner and a DN unit 36/38 of it (see the note "Charge pump mirrored from the control current"). Both are built as DAC groups: units, a static cascode (vcasp for UP, vcasn for DN, each from its own diode in the pump) and a pair of switches to ctl or to a shared dump node. UP uses PMOS switches with a NAND pair, DN uses NMOS switches with a NOR pair, so neither pair ever conducts together. The idle UP units feed the idle DN units at the dump node, and a standing current copied from the same replica keeps its NMOS diode level with ctl. cp_en gates every unit through the NAND that starts its path. On the DN side an extra inverter delays the signal that opens the switch to ctl, so both sides hold it one gate delay longer than the pulse, and the UP unit is a little larger to match the DN unit's charge (see Charge pump step per vote).
 
 ## Phase buffers
 
@@ -63,7 +63,7 @@ The first stage loads its tap by about 2 fF, the same on every tap. The last dri
 |---|---|
 | tatrec_ring | ctl ring_en r0 to r9 vdd vss |
 | tatrec_idac | iref coarse0 to coarse6 fine0 to fine5 ctl vbp vbn vdd vss |
-| tatrec_cp | up0 to up4 dn0 to dn4 cp_en vbp vbn ctl vdd vss |
+| tatrec_cp | up0 to up4 dn0 to dn4 cp_en ctl vdd vss |
 | tatrec_clkbuf | a y vdd vss |
 
 ## Ring fixture

@@ -1,4 +1,4 @@
-# Controller: standard-cell flow at 800 MHz
+# Controller: standard-cell flow at 900 MHz
 
 The controller is taken from rtl/*.sv to a routed layout by the stock OpenROAD-flow-scripts flow on ihp-sg13g2. Yosys reads the SystemVerilog with read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs timing with the slow and fast Liberty corners loaded together, and flow/run_flow.py then times the routed design once for each corner with only that corner loaded, from the flow's own extracted SPEF. Those two sessions give the bench's figures. The bench is run with `make flow`, which calls `signoff sim signoff/tatrec.toml flow`, and it stops after the final report, without `make lvs`.
 
@@ -6,7 +6,7 @@ The settings follow the kit's known traps: CTS_CLUSTER_SIZE of 8 and CTS_BUF_DIS
 
 ## Constraints
 
-clk_word has a period of 2.5 ns at the port. clk_ctrl is a generated clock of half that rate on the Q pin of the toggle flop in u_gearbox, and a 5 % derate is set early and late on cells and nets.
+clk_word has a period of 2.222 ns at the port, the ring at 900 MHz, which is the highest that any trial code reaches at any pairing of process, supply and temperature. clk_ctrl is a generated clock of half that rate on the Q pin of the toggle flop in u_gearbox, and a 5 % derate is set early and late on cells and nets.
 
 | Ports | Timed against | Budget | Reason |
 |---|---|---|---|
@@ -14,7 +14,7 @@ clk_word has a period of 2.5 ns at the port. clk_ctrl is a generated clock of ha
 | reg_addr, reg_wdata, reg_we | clk_ctrl forwarded to its port | input 2.0 ns max, 0 min | register master clocked from the clk_ctrl port |
 | reg_rdata, rx_data, rx_valid, lock | clk_ctrl forwarded to its port | output 2.0 ns max, 0 min | receivers clocked from the clk_ctrl port |
 | coarse, fine, cp_en, boost | clock pin of their register | 1.5 ns max, no hold | static DAC and control inputs; the rest of the 32 ns vote-to-DAC budget |
-| rst_n into u_reset and the register resets | none | 2.5 ns max, no hold | asynchronous, release synchronised in u_reset |
+| rst_n into u_reset and the register resets | none | 2.222 ns max, no hold | asynchronous, release synchronised in u_reset |
 | ring_en | none | untimed | rst_n itself, starts and stops the ring |
 
 Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
@@ -39,13 +39,15 @@ The flow's own repair still reports hold misses of about 0.5 ns on the register 
 
 ## Attempts
 
-Each attempt is one run of `signoff sim signoff/tatrec.toml flow --out build/flow-sim`. Slack is in ns.
+Each attempt is one run of `signoff sim signoff/tatrec.toml flow`, with --out build/flow-sim for attempts 1 to 3 and build/ctrl-flow for attempts 4 and 5 (the folder of attempt 4 was then kept as build/ctrl-flow-a). Attempts 1 to 3 time the ring at 800 MHz (clk_word 2.5 ns), and attempts 4 and 5 at 900 MHz (clk_word 2.222 ns) on 2 threads. Slack is in ns.
 
 | Attempt | Change | route_violations | setup slow | hold slow | setup fast | hold fast | Cells | Minutes |
 |---|---|---|---|---|---|---|---|---|
 | 1 | first run | 0 | 0.1950 | -0.0621 | 1.1092 | -0.0369 | 5111 | 21.5 |
 | 2 | clk_ctrl port on a leaf of its tree, utilisation 50 % from 40 % | 0 | 0.3063 | 0.2263 | 1.1000 | 0.0838 | 5115 | 19.3 |
 | 3 | same design, runner also counting antenna nets and refusing timing warnings | 0 | 0.3063 | 0.2263 | 1.1000 | 0.0838 | 5115 | 18.1 |
+| 4 | ring at 900 MHz, spacing test for 0.6 to 1.6 times 500 MHz with the rises before each rise counted by an adder | 0 | 0.0606 | 0.1801 | 1.1581 | 0.0595 | 6616 | 28.3 |
+| 5 | the same test as four rises 5 samples apart (doc/notes/controller-ring-range.md) | 0 | 0.0139 | 0.2744 | 1.1342 | 0.1062 | 5454 | 22.1 |
 
 Attempt 3 gave the same figures as attempt 2, as the flow has a fixed seed. In the clean-clone CI run of 5e43b54
 the flow got its slot 14.7 minutes into the spec group, when the ring bench at ff ended (signoff starts the benches
@@ -54,11 +56,13 @@ The same design run by `python3 flow/run_flow.py` with 8 threads on the idle mac
 5115 cells in 9.1 minutes, so the script now sets NUM_CORES to every core of the machine and runs the flow niced by
 10, so that it takes only what the lane benches leave. Left to itself the flow counts its cores with nproc, which
 follows the OMP_NUM_THREADS of 1 that signoff gives each bench, and a first CI run with that setting routed on one
-thread, so it was stopped. The worst setup path at the slow corner runs in the integral path on clk_ctrl, from the vote sums (u_votes.gain) to the coarse code. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0.
+thread, so it was stopped. Under signoff the script runs ORFS in orfs/ inside the run's own folder ($SIGNOFF_DIR), so two runs with different --out folders never share a work area. Run by hand it still uses build/flow.
+
+In attempt 5 the worst setup path at the slow corner runs in the integral path on clk_ctrl, from the down votes of the pair (u_votes.loss) to the coarse code, with 14 ps to spare at 4.444 ns. It held 0.31 ns at 5 ns, so this path, not the line tests, sets the ring's ceiling. At the fast corner the worst setup figure is the 1.5 ns bound of the DAC outputs. The worst hold at both corners is from edge[9] into u_votes.last_edge, with a minimum input delay of 0. Attempt 4 met every row with 47 ps more setup slack and 1162 more cells, and the difference in slack lies within what placement alone moves, as the worst path does not pass through the monitor in either attempt.
 
 ## Limits of the figures
 
 - The platform's extraction rules hold one typical stack, so both corners are timed on the same SPEF, with no maximum or minimum RC.
 - route_violations counts the detailed router's DRC errors and antenna nets. KLayout's DRC and LVS were not run.
-- The detailed router takes 12 to 13.5 of the 18 to 21 minutes on 2 threads, and the routed block has 5115 cells besides fill.
-- The RTL is unchanged, so the logic bench was not run again.
+- The detailed router took 12 to 13.5 of the 18 to 21 minutes on 2 threads at 800 MHz. At 900 MHz the routed block has 5454 cells besides fill, 694 of them flops.
+- The logic bench was run on the RTL of attempt 5 (`signoff sim signoff/tatrec.toml logic --out build/ctrl-logic`, 32 cases, 0 failures).
