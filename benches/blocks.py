@@ -25,7 +25,7 @@ TAIL_LONGEST = 400e-9
 
 # RING
 PUMP_UP_AT = 9e-9           # as ring_point.sp
-PUMP_DN_AT = 15e-9
+PUMP_DN_AT = 18e-9
 PUMP_SETTLE = 1.5e-9
 SPREAD_CODES = [(32, 32), (64, 32), (96, 32)]
 DAC_FINE_AT = 32            # dac_sweep.sp: coarse codes at fine 32, fine codes at coarse 64

@@ -8,10 +8,11 @@ TATREC ring block at one code, then with one pump unit held up and down
 * The bench sets coarse, fine and pump in ring_point.param, and includes there the definition of phase_load: the
 * slices and retimer (phase_load.sp) for the check at the handed codes, or their clock inputs as capacitors
 * (phase_load_caps.sp) for the model's points. With pump=1 the UP unit is held on from up_at and the DN unit from
-* dn_at, each long enough for two settled periods after three before.
+* dn_at, each for 1.5 ns of settling and then 7.5 ns, three periods at 400 MHz, so that every window holds at least
+* three rising edges whatever the ring's phase.
 .include ring_point.param
-.param up_at=9n dn_at=15n
-.csparam stop_time={10.6n + pump*10.9n}
+.param up_at=9n dn_at=18n
+.csparam stop_time={10.6n + pump*16.4n}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

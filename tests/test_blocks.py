@@ -108,10 +108,17 @@ def test_ring_point_frequency(tmp_path):
 
 
 def test_ring_point_pump_fractions_keep_their_signs(tmp_path):
-    write_ph0(tmp_path / "pump", 500e6, pump=(0.015, 0.012), stop=21.5e-9)
+    write_ph0(tmp_path / "pump", 500e6, pump=(0.015, 0.012), stop=27e-9)
     result = blocks.ring_point_result(tmp_path, "pump", 1.2, pump=True)
     assert result["pump_up_frac"] == pytest.approx(0.015, abs=1e-3)
     assert result["pump_dn_frac"] == pytest.approx(0.012, abs=1e-3)
+
+
+# A held DN unit on a ring at 400 MHz, as when the pump's buses are swapped: each window still holds three edges.
+def test_ring_point_pump_windows_at_400_mhz(tmp_path):
+    write_ph0(tmp_path / "pump", 400e6, pump=(-0.015, 0.012), stop=27e-9)
+    result = blocks.ring_point_result(tmp_path, "pump", 1.2, pump=True)
+    assert result["pump_up_frac"] == pytest.approx(-0.015, abs=2e-3)
 
 
 def test_ring_point_without_edges_fails(tmp_path):

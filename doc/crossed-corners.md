@@ -1,9 +1,10 @@
 # Crossed corners
 
-The locked corners pair process, supply, temperature and passives so that their effects partly cancel (ss is slow,
-hot, low supply and wcs passives; ff is fast, cold, high supply and bcs passives). The specification's ranges allow
-other pairings, so each block's shortest bench was run once, outside CI, at six crossings defined in
-benches/crossed.toml. All figures are from the schematic.
+The locked corners of signoff/tatrec.limits.toml pair process, supply, temperature and passives so that their
+effects partly cancel (ss is slow, hot, low supply and wcs passives; ff is fast, cold, high supply and bcs passives).
+The specification's ranges allow the other pairings, so the lane is also held at six crossings, defined in
+benches/crossed.toml. Two of them, ss_cold and ff_hot, are locked corners of signoff/tatrec_pvt.limits.toml, whose
+ring and detector rows CI judges through signoff/tatrec_pvt.toml.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -14,53 +15,68 @@ benches/crossed.toml. All figures are from the schematic.
 | ss_bcs | ss | 1.14 | 110 | bcs |
 | ff_wcs | ff | 1.26 | -20 | wcs |
 
-## Results
+## The lane at ss_cold and ff_hot
+
+`make lane-pvt` runs the lane bench at the two locked crossings (doc/runs/lane_pvt.txt, extracted slice, schematic
+blocks): block runs, the model fit, the controller's RTL in Icarus locking the model from reset, and then the whole
+transistor lane through the channel with a PRBS7 at the codes that the controller found.
+
+| Figure | ss_cold | ff_hot | From |
+|---|---|---|---|
+| lock time from reset (us, row at most 20) | 9.67 | 9.47 | model and RTL |
+| codes found (coarse, fine) | 91, 36 | 37, 39 | model and RTL |
+| jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | 4 | at least 8 | model and RTL |
+| loaded ring at those codes against 500 MHz (%) | -0.022 | -0.022 | schematic |
+| PRBS7 bit errors (bits compared) | 0 (140) | 0 (150) | extracted slice, schematic blocks |
+| eye height at CTLE output (mVppd) | 262 | 178 | extracted slice, schematic blocks |
+| energy per bit (pJ/bit) | 3.04 | 3.90 | extracted slice, schematic blocks |
+| phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 4.12 / 3.68 | 6.42 / 6.25 | model fit |
+| word clock wander (ps pp) | 47.0 | 43.6 | extracted slice, schematic blocks |
+
+## Blocks at the six crossings
+
+Runs of `make crossed` on the present netlists with the extracted slice (records doc/runs/crossed_BENCH.txt).
 
 | Bench | ss_cold | ff_hot | tt_wcs | tt_bcs | ss_bcs | ff_wcs | Record |
 |---|---|---|---|---|---|---|---|
-| CTLE peaking at 1.25 GHz, boost 3 (dB, plan at least 12) | 15.5 | 13.2 | 15.4 | 13.8 | 13.2 | 15.8 | crossed.txt |
-| CTLE output common mode (V) | 0.836 | 0.761 | 0.831 | 0.838 | 0.810 | 0.847 | crossed.txt |
-| CTLE output offset sigma, 30 samples (mV, row at most 4) | 2.60 | 2.16 | 2.58 | 2.45 | 2.09 | 2.93 | crossed.txt |
-| retimer errors / setup / hold (ps) | 0 / 674 / 557 | 0 / 712 / 539 | 0 / 705 / 544 | 0 / 705 / 544 | 0 / 672 / 558 | 0 / 728 / 533 | crossed.txt |
-| detector glitches / both UP and DN | 0 / 0 (a) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | crossed_detector.txt |
-| edge clock to UP/DN at 20 mV (ps, row 800, plan 700) | 692 (a) | 508 | 536 | 536 | 683 | 442 | crossed_detector.txt |
-| UP/DN pulse at 20 mV (ps) | 267 (a) | 402 | 384 | 384 | 282 | 447 | crossed_detector.txt |
-| sampler offset sigma, 30 samples (mV, row at most 8) | 5.11 | 8.78 | 5.70 | 5.70 | 6.48 | 6.94 (b) | (c) |
-| ring at mid-code (MHz) | 319 | 735 | 442 | 545 | 572 | 417 | crossed_ring.txt |
-| ring at lowest code (MHz, row at most 450) | 158 | 385 | 220 | 277 | 316 | 199 | crossed_ring.txt |
-| ring at highest code (MHz, row at least 550) | 451 | 948 | 620 | 745 | 714 | 603 | crossed_ring.txt |
-| worst phase step of a running code change (ps, at most 40) | 14.1 | 3.8 | 9.7 | 8.6 | 17.7 | 6.7 | crossed_ringstep.txt |
+| DAC reference (uA) | 19.86 | 23.90 | 20.09 | 24.52 | 22.62 | 20.84 | crossed_bias.txt |
+| ring at lowest code (MHz, row at most 450, plan 433) | 215.8 | 307.2 | 244.4 | 288.5 | 266.4 | 250.6 | crossed_ring.txt |
+| ring at mid-code (MHz, plan 395 to 625) | 427.3 | 609.8 | 486.8 | 565.9 | 499.4 | 517.9 | crossed_ring.txt |
+| ring at highest code (MHz, row at least 550, plan 572) | 586.6 | 820.4 | 675.2 | 769.6 | 646.3 | 737.8 | crossed_ring.txt |
+| coarse step near 500 MHz (%, plan at most 1) | 0.49 | 0.89 | 0.61 | 0.80 | 0.50 | 0.77 | crossed_ring.txt |
+| detector glitches / both UP and DN / false votes | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | crossed_detector.txt |
+| edge clock to UP/DN at 20 mV (ps, row 800, plan 700) | 826.8 | 573.2 | 606.8 | 606.8 | 795.1 | 491.5 | crossed_detector.txt |
+| UP/DN pulse at 20 mV (ps) | 229 | 400 | 384 | 384 | 271 | 446 | crossed_detector.txt |
+| worst phase step of a running code change (ps, plan at most 40) | 41.3 | 37.3 | 30.9 | (a) | (a) | (a) | crossed_ringstep.txt |
 
-(a) The detector bench's post script refused the ss_cold run, so signoff printed no figure there: in the hold run
-of the edge sampler, its two ports stayed below half supply together for only 226 to 276 ps of each cycle, under
-the 300 ps that the script needs to accept a sampler as held. The figures in the table were read from the same run's
-main waveforms with the script's measure function (a scratch call, schematic).
-(b) 10 of the 30 samples: the run was stopped there to free the machine.
-(c) Read from the per-sample logs of `make crossed CROSSED_BENCHES="detector sampler ctle ctle_offset retimer"`,
-which was stopped during ff_wcs, so it wrote no record; the sigma is that of the samples, as signoff computes it.
+(a) Timed out: the first run of the code-step bench at the crossings shared the machine with a CI run at low
+priority, and three crossings passed the bench's time-out.
 
-The CTLE, CTLE offset and retimer lines are from the record crossed.txt, whose netlists of the front end, retimer
-and divider equal the present ones (same checksums); its detector, sampler and clock figures are from older slice
-and clock netlists and are superseded by the lines above and by Clock generator crossings below.
+The coarse step near 500 MHz is read from a power law in DAC units through the ring's mid-code and the end code on
+the side of 500 MHz (spice/ring.sp), so it is an estimate at the code where each crossing locks.
 
-## What failed
+The CTLE, CTLE offset and retimer benches were not run again. Their figures in doc/runs/crossed.txt are from the
+same CTLE and retimer netlists; the bias cell has changed since, but its CTLE tail branch (an rppd into one tail
+unit) is the same circuit.
 
-- **Sampler offset at ff_hot**: 8.78 mV sigma over 30 samples against the row's 8 mV. ff_hot is the fast process at
-  the low supply and 110 C. The cause is not analysed yet. The case is listed as crossed_sampler_offset.
-- **Detector hold run at ss_cold**: the post script cannot accept the held edge sampler (note (a)), so the
-  detector's rows give no figure there. The main-run figures meet every row, and the edge clock to UP/DN at 20 mV
-  (692 ps) keeps the plan's 700 ps. The bench's acceptance of a held sampler at the cold crossing is listed as
-  crossed_detector_hold.
-- **Ring at ss_cold**: the highest code reaches only 451 MHz, so the ring cannot run at 500 MHz and the lane cannot
-  train there, and ring_high (550 MHz) is missed. The DAC reference of the bias cell spreads from 13.7 to 30.9 uA
-  over the crossings, against 20.0 to 22.2 uA over the locked corners, and the ring's frequency follows it (doc/notes,
-  "DAC reference at the crossed corners" and "Ring benches at the crossed corners"). At ff_hot mid-code runs at
-  735 MHz, which the coarse search still covers (the lowest code is 385 MHz). Listed as crossed_dac_reference.
-- The code-step row held at every crossing (17.7 ps at most) on the first code-step bench, which stepped across
-  the 47/48 and 63/64 boundaries only. The bench now steps across all seven, and misses the row at ss at the
-  15/16 boundary, so the crossed record must be made again (doc/notes, "Code steps at the coarse segment
-  boundaries").
+## What still misses
 
-Nothing was mended at the crossings in this round, apart from the CTLE tail reference (doc/notes, "CTLE common mode
-at the crossed corners"), which now comes from an rppd so that the two stages keep their headroom at ff_hot and
-ss_bcs, and the ring decks' operating point (rshunt), which was a bench fault.
+- **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800. A near-zero sample at the edge sampler leaves the
+  balance point late, and the three drawn attempts are in doc/notes/slice-cold-delay.md. Listed as
+  tatrec_pvt:spec:detector_delay. The plan's 700 ps is missed at ss_cold and ss_bcs as at the locked ss.
+- **Code step at ss_cold**: 41.3 ps at the 15/16 segment boundary against the plan's 40, as at the locked ss
+  (doc/notes/clocking-code-step-boundaries.md). Listed with tatrec:spec:ring_code_step.
+- **Sampler offset at ff_hot**: 8.78 mV sigma on the schematic slice against the row's 8 mV. The run on the present
+  extracted slice was stopped after 9 of its 60 samples to free the cores for CI (doc/runs/crossed_sampler.txt).
+  Listed as crossed_sampler_offset.
+
+## What was mended
+
+- **Ring coverage**: the DAC reference is a bandgap over rppd (doc/notes/afe-bias-bandgap.md). It had been a
+  constant-gm core that spread from 13.7 to 30.9 uA over the crossings, so that the highest code reached only
+  451 MHz at ss_cold and the reset code ran the ring at 735 MHz at ff_hot.
+- **Controller at a fast reset code**: the presence and spacing tests accept the training pattern with the ring
+  from 0.6 to 1.6 times 500 MHz (doc/notes/controller-ring-range.md), and the flow is timed at a 900 MHz ring.
+- **Pump share**: the pump is mirrored from the ring's control current (doc/notes/clocking-pump-mirror.md).
+- **Detector hold run at ss_cold**: the held edge sampler's ports stay high there, and the post script now judges a
+  hold run by the difference of the held ports (doc/notes/slice-cold-hold.md).

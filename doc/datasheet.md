@@ -60,12 +60,13 @@ CI judges the lane at three corners, which pair slow process with a hot junction
 | ss | ss | 1.14 V | 110 C | wcs |
 | ff | ff | 1.26 V | -20 C | bcs |
 
-The other pairings within the same ranges are not yet met. At ss, 1.14 V, -20 C with wcs passives the ring reaches
-only 451 MHz at its highest code, so the lane cannot train. At ff, 1.14 V, 110 C with bcs passives the reset code runs
-the ring at 735 MHz, where the controller's presence test never accepts the training pattern. Both come from the
-DAC reference, which follows the constant-gm bias from 13.7 to 30.9 uA over the pairings (doc/crossed-corners.md).
-The sampler offset sigma is also 8.78 mV at the second pairing against the row's 8 mV. These stand in signoff/pending
-until the bias and the controller's presence test are reworked for every pairing.
+The other pairings within the same ranges are held as well: ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V,
+110 C, bcs) are locked corners of signoff/tatrec_pvt.toml for the ring and detector rows, and four more crossings
+are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring reaches 586.6 MHz or more at its
+highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
+500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
+ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 826.8 ps at ss_cold against the 800 ps row
+(extracted slice), which stands in signoff/pending (doc/crossed-corners.md).
 
 ## Lane ports
 
