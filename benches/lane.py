@@ -427,7 +427,9 @@ def model_part(settings, folder, niceness=0):
     except training.TrainingError as error:
         raise BenchError(str(error)) from None
     print_figures(training_figures(trained))
-    loop = loop_figures.summary(fit, tuple(trained["code"]))
+    # A run that never locked can hand a code far from 500 MHz, where the transmitter's ppm leaves its range, so its
+    # loop figures are taken at the fitted code nearest 500 MHz.
+    loop = loop_figures.summary(fit, tuple(trained["code"]) if trained["locked"] else None)
     print_figures(loop)
     return fit, trained, loop
 

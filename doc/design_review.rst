@@ -179,8 +179,8 @@ Cases of the second plan review
        passes paths that fail while the search runs the ring fast.
      - serious
      - The logic is held to the ring at 900 MHz (controller clock 4.444 ns, clk_word 2.222 ns), above the
-       highest frequency that the top code reaches at any pairing (860 MHz at ff), and its depth is kept to that
-       (doc/controller.md).
+       highest frequency that the top code reaches at any pairing (857 MHz at ff, ring bench in CI), and its
+       depth is kept to that (doc/controller.md).
      - The flow bench (flow/run_flow.py, the kit's stock OpenROAD flow) constrains clk_word at 2.222 ns and
        clk_ctrl at 4.444 ns with the 5 % derate and prints the flow rows. The routed controller met them with 0
        routing violations and setup and hold slack of 0.014 and 0.274 ns slow, 1.134 and 0.106 ns fast (flow run
@@ -203,8 +203,8 @@ Cases of the review of the built lane
 A review of the built lane against the specification's full ranges found the cases below, numbered as in the
 review ("Design review of the architecture", sections "Review of the built lane at the crossed corners", "Review of
 the plan's change for the crossed corners" and "Runs at the review of the controller and slice"). Its cases at the
-crossed corners (13 and 16 to 19) belong to the lane at every pairing of process, supply and temperature and stand
-in signoff/pending until that work is built.
+crossed corners (13 and 16 to 19) were mended with the lane at every pairing of process, supply and temperature
+(doc/crossed-corners.md).
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,42 @@ in signoff/pending until that work is built.
        model_vote_step). The hold rule stays at 100 ps, 26 ps above the worst settled wander (74 ps, mismatch
        sample 2). `make lane-start-phase-ss` starts the ring half a UI late at ss: pulled in within 50 bits against
        the model's 127, then 200 bits with no error.
+   * - 13
+     - A fast die at a hot junction runs the reset code at 735 MHz, where the spacing test never accepts the
+       training pattern and WAIT has no time-out; a slow die when cold reaches only 451 MHz.
+     - serious
+     - The DAC reference is a bandgap over rppd (case 16), and the presence and spacing tests accept the pattern
+       with the ring from 0.6 to 1.6 times 500 MHz (doc/notes/controller-ring-range.md).
+     - signoff/tatrec_pvt.toml in CI (ring rows met at ss_cold and ff_hot, detector_delay at ss_cold listed). Logic
+       cases ring_mid_60, ring_mid_147 and ring_mid_160, from reset and after a loss, lock within one coarse LSB of
+       500 MHz. `make lane-pvt` locked the model in 9.67 and 9.47 us and compared 140 and 150 bits with no error at
+       ss_cold and ff_hot (doc/runs/lane_pvt.txt).
+   * - 16
+     - A CMOS voltage across an rppd cannot hold the DAC reference flat enough.
+     - serious
+     - A current-mode bandgap on substrate PNPs, whose current goes as 1/R of rppd alone, chosen against a range
+       setting, with the reasons in doc/notes/afe-bias-bandgap.md.
+     - The bias bench at the three locked corners and the six crossings: 18.9 to 25.5 uA, and 254 to 280 mV
+       against one rppd of 47.5 squares (schematic, doc/runs/crossed_bias.txt).
+   * - 17
+     - A ratio of top code to mid-code does not guarantee the ring's coverage at every pairing.
+     - serious
+     - Coverage is checked in Hz at every pairing.
+     - The ring bench at the six crossings (doc/runs/crossed_ring.txt) and at tt, ss and ff (CI): lowest code
+       307 MHz or less, highest 586.6 MHz or more, mid-code 0.85 to 1.22 times 500 MHz and a coarse step near
+       500 MHz of 0.89 % or less.
+   * - 18
+     - With a flat reference the pump's share follows the lock code.
+     - serious
+     - The pump is mirrored from a replica of the ring's control diode (doc/notes/clocking-pump-mirror.md).
+     - DC share of an UP unit within 2.8 % over three codes at tt, ss_cold and ff_hot, DN within 16 % (listed,
+       pump_dn_share). The model bench's phase step per vote at 20 mV is 3.5 to 7.4 ps over the locked corners
+       and 3.7 to 6.4 ps at ss_cold and ff_hot, under the 4 ps floor at ss and ss_cold (listed, cp_step).
+   * - 19
+     - The model's lock time at the new corners would add about 13 minutes to CI.
+     - serious
+     - signoff/tatrec_pvt.toml holds the ring and detector rows only; the lane and model benches there run from
+       `make lane-pvt`.
+     - The configuration's detector and ring runs take about 10 minutes beside the other two in CI. The hold run
+       at ss_cold is accepted by a post script that judges the held ports by their difference
+       (doc/notes/slice-cold-hold.md).

@@ -6,6 +6,12 @@ LANE_RUNS := build/lane-runs
 # lane benches side by side; each takes up to eight cores while it measures its blocks
 LANE_JOBS ?= 2
 
+# $(call lane_figures,RECORD,FOLDER,CORNERS) adds every figure of the lane bench's logs to doc/runs/RECORD.txt.
+define lane_figures
+@for corner in $(3); do echo; echo "every figure at $$corner ($(2)/spec/lane/$$corner/command.log):"; \
+    grep -E '^[a-z0-9_]+ = ' $(2)/spec/lane/$$corner/command.log || exit 1; done >> doc/runs/$(1).txt
+endef
+
 .PHONY: lane-common-mode lane-mismatch-ss lane-code-offset lane-start-phase-ss lane-ring-in-deck lane-pvt
 
 lane-common-mode: netlist layout
@@ -30,8 +36,10 @@ lane-ring-in-deck: netlist layout
 
 # The lane bench at the crossed corners of signoff/tatrec_pvt.toml: blocks, fit, the controller's lock from reset on
 # the model, the codes found and the PRBS7 on the whole transistor lane.
+# signoff prints the first 30 figures of a run, so every figure of each corner's log is added to the record.
 lane-pvt: netlist layout
 	$(call record,lane_pvt,signoff sim signoff/tatrec_pvt.toml lane --corner ss_cold$(comma)ff_hot -j $(LANE_JOBS) --out $(LANE_RUNS)/pvt)
+	$(call lane_figures,lane_pvt,$(LANE_RUNS)/pvt,ss_cold ff_hot)
 
 # SAMPLING PHASE SCAN
 # A short open-loop probe of the lane's own ring at the handed codes, then eight open-loop lane runs at the fine code

@@ -36,7 +36,7 @@ bench that holds a slice simulates its extracted netlist. The controller goes th
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-fc9387c on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
+074aaa1 on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
 unless a line names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
 its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
@@ -45,21 +45,21 @@ with the controller's RTL running around it in Icarus.
 | Row (specification) | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0 | 0 (140) | 0 (140) | 0 (140) | extracted slice, schematic blocks |
-| Eye height at CTLE output (mVppd) | at least 60 | 228 | 224 | 220 | extracted slice, schematic blocks |
-| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.72 | 3.21 | 4.49 | extracted slice, schematic blocks |
+| Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | extracted slice, schematic blocks |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 688 | 794 | 492 | extracted slice |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.99 | | | extracted slice |
-| Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
-| Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
-| Lock time from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 607 | 795 | 491 | extracted slice |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.19 | | | extracted slice |
+| Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
+| Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
+| Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | at least 8 (no failure up to the search's top) | model and RTL |
-| Model against transistors, CTLE eye (%) | at most 20 | 6.22 | 4.83 | 8.23 | model and extracted lane |
-| Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
+| Model against transistors, CTLE eye (%) | at most 20 | 5.96 | 5.55 | 7.52 | model and extracted lane |
+| Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 32 / 0 | | | RTL in Icarus |
 | Controller flow: routing violations | 0 | 0 | | | stock OpenROAD flow, routed |
-| Controller flow: setup / hold slack at the slow corner, 5 % derate (ns) | at least 0 / 0 | 0.306 / 0.226 | | | stock OpenROAD flow, routed |
-| Controller flow: setup / hold slack at the fast corner, 5 % derate (ns) | at least 0 / 0 | 1.100 / 0.084 | | | stock OpenROAD flow, routed |
+| Controller flow: setup / hold slack at the slow corner, 5 % derate (ns) | at least 0 / 0 | 0.014 / 0.274 | | | stock OpenROAD flow, routed |
+| Controller flow: setup / hold slack at the fast corner, 5 % derate (ns) | at least 0 / 0 | 1.134 / 0.106 | | | stock OpenROAD flow, routed |
 
 Energy is judged at tt only;
 the ss and ff values are printed by the same bench. The jitter tolerance assumes 2 ps rms of random jitter on every
@@ -67,32 +67,38 @@ transmitter edge, no sampler noise and the fitted sampler offsets, and its searc
 (jtol_failure_found = 0) is a floor. The flow rows are
 the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/flow-timing.md).
 
+The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V, 110 C, bcs) by
+signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
+highest (schematic), and the detector gives no glitch and no unit interval with both UP and DN (extracted slice). The
+edge clock to UP or DN at 20 mV is 573.2 ps at ff_hot and 826.8 ps at ss_cold against 800, listed in signoff/pending,
+so that configuration ends SIGNOFF OPEN. The lane and the other crossings are in doc/crossed-corners.md.
+
 Rows of the plan that the configuration adds:
 
 | Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.8 | 45.5 (missed, listed) | 26.2 |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.011 | 0.005 | 0.006 |
-| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps) | at most 700 | 688 | 794 (missed, listed) | 492 |
-| CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.52 | | |
+| worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.7 | 45.9 (missed, listed) | 25.3 |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 |
+| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps) | at most 700 | 607 | 795 (missed, listed) | 491 |
+| CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.73 | | |
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes the controller found on the model (coarse, fine) | 67, 40 | 67, 20 | 59, 27 |
-| loaded ring at those codes, error from 500 MHz (%) | -0.009 | +0.003 | +0.006 |
+| codes the controller found on the model (coarse, fine) | 57, 36 | 87, 34 | 39, 31 |
+| loaded ring at those codes, error from 500 MHz (%) | +0.014 | -0.013 | -0.013 |
 | first compared word (phase held), latency (bits) | 4, 23 | 4, 23 | 4, 23 |
-| model eye on the lane's bits (mVppd) | 241.7 | 235.2 | 238.5 |
-| word clock wander over the compared words (ps pp, extracted slice) | 53.9 | 50.8 | 62.4 |
-| bang-bang limit cycle, model (ps pp) | 35.4 | 22.1 | 49.0 |
-| phase step per UP / DN pulse fitted to the word clock (ps, extracted slice) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
-| phase step per UP / DN vote at full swing, model (ps) | 6.75 / 6.43 | 4.85 / 4.58 | 8.78 / 7.69 |
-| ring at mid-code 64, 32 (MHz) | 489 | 494 | 520 |
-| worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.9 | 1.1 | 1.6 |
-| clock generator power at mid-code (mW) | 2.14 | 2.04 | 2.49 |
-| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 303 / 447 | 274 / 375 | 446 / 486 |
-| slice power (uW, extracted slice) | 477 | 425 | 537 |
+| model eye on the lane's bits (mVppd) | 242.6 | 236.4 | 236.8 |
+| word clock wander over the compared words (ps pp, extracted slice) | 59.8 | 40.9 | 61.5 |
+| bang-bang limit cycle, model (ps pp) | 36.9 | 22.9 | 48.4 |
+| phase step per UP / DN pulse fitted to the word clock (ps, extracted slice) | 9.6 / 9.3 | 5.4 / 7.0 | 10.7 / 10.3 |
+| phase step per UP / DN vote at full swing, model (ps) | 7.05 / 6.72 | 4.91 / 4.89 | 8.26 / 7.93 |
+| ring at mid-code 64, 32 (MHz) | 523 | 442 | 610 |
+| worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.1 | 1.4 | 2.1 |
+| clock generator power at mid-code (mW) | 2.34 | 1.81 | 3.00 |
+| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 384 / 446 | 271 / 352 | 446 / 486 |
+| slice power (uW, extracted slice) | 485 | 435 | 549 |
 
 Recorded lane runs (`make` targets, records in doc/runs/; the first two on the schematic slice, before it was drawn):
 
@@ -105,6 +111,10 @@ Recorded lane runs (`make` targets, records in doc/runs/; the first two on the s
 | `make lane-start-phase-ss` | ss, extracted slice, ring released 200 ps (half a UI) late, 254 bits sent | pulled in 190 ps within 50 bits of the data's arrival against the model's 127, then no error over 200 bits |
 | `make lane-ring-in-deck` | tt, extracted slice, the lane deck's own ring timed at the handed codes before the PRBS7 | -0.0073 % against the block deck's -0.0094 %, no error over 140 bits |
 | `make block-power` | ctle, detector, ring and retimer benches at tt | 4.52, 2.39 (five slices), 2.14 and 0.23 mW, 3.71 pJ/bit together against the lane's 3.72 |
+| `make lane-pvt` | ss_cold and ff_hot (the crossed corners of signoff/tatrec_pvt.toml), extracted slice | model locked in 9.67 and 9.47 us at (91, 36) and (37, 39); no error over 140 and 150 bits, CTLE eye 262 and 178 mV, 3.04 and 3.90 pJ/bit |
+
+Every run in the table but the last was made before the DAC reference, the pump and the edge sampler changed for the
+crossed corners, and none was repeated since.
 
 The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
 the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice
@@ -205,9 +215,8 @@ side on the clean clone of 32c4ac6 after its `.ci/run` (record doc/runs/release.
 configuration printed SIGNOFF PASS. The lane's printed SIGNOFF FAIL and exit status 1: with --release the open list
 excuses nothing, and the plan's own row detector_delay_margin (794 ps at ss against 700 ps, the locked 800 ps row met)
 failed the spec group, while every row of the specification, the faults and the lock passed. Beyond what signoff
-judges, the open list in signoff/pending also stops a release: the crossed pairings of process, supply and
-temperature (the ring, the controller's presence test and the sampler offset at ff_hot), the plan budgets still
-missed, the recorded cases that miss a row, and CI time. Since that run the code-step bench covers every segment
+judges, the open list in signoff/pending also stops a release: the detector delay and sampler offset at the crossed
+corners, the plan budgets still missed, the recorded cases that miss a row, and CI time. Since that run the code-step bench covers every segment
 boundary, and its row ring_code_step (45.5 ps at ss against 40) would stop a release as well. The release runs were
 not repeated.
 
@@ -256,7 +265,9 @@ The recorded targets write what they printed to doc/runs/, failures too. `.ci/ru
 that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's
 flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
 38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with
-the code-step bench across every boundary, 44.5 minutes alone (doc/notes/ci-time.md, listed).
+the code-step bench across every boundary, 44.5 minutes alone, and that of 074aaa1, with the crossed-corner
+configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine
+(doc/notes/ci-time.md, listed).
 
 ## Layout
 

@@ -19,7 +19,8 @@ ring and detector rows CI judges through signoff/tatrec_pvt.toml.
 
 `make lane-pvt` runs the lane bench at the two locked crossings (doc/runs/lane_pvt.txt, extracted slice, schematic
 blocks): block runs, the model fit, the controller's RTL in Icarus locking the model from reset, and then the whole
-transistor lane through the channel with a PRBS7 at the codes that the controller found.
+transistor lane through the channel with a PRBS7 at the codes that the controller found. The run was made on the
+present netlists, before the model bench's pump windows were lengthened (doc/notes/model-pump-window.md).
 
 | Figure | ss_cold | ff_hot | From |
 |---|---|---|---|

@@ -157,10 +157,9 @@ benches/plot_training.py from the tt run of `make fits` (model and RTL).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-fc9387c on this machine, with an empty HOME, unless a line names another run. Against the clean-clone runs of
-5e43b54 and 32c4ac6 only the lane bench's figures moved (eye height by less than 1 mV, the ff eye width from 320 to
-350 ps), since its deck's shunt to ground went from 1 to 10 Gohm (doc/notes/lane-ring-in-deck.md), and the
-code-step row, whose bench now covers every segment boundary. Transistor figures are ngspice on the kit's models, with
+074aaa1 on this machine, with an empty HOME, unless a line names another run. Against the run of fc9387c the DAC
+reference, the charge pump and the edge sampler have changed for the crossed corners (doc/crossed-corners.md), so
+the codes, the ring's range, the detector's delay and the loop figures moved. Transistor figures are ngspice on the kit's models, with
 the detector slice extracted from its layout (Magic, capacitance only) and every other block from its schematic with
 estimated wire loads. Model figures are the Python model fitted to that corner's block runs, with the controller's
 RTL in Icarus around it. The lane runs on the codes that the controller found on the model.
@@ -170,22 +169,22 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0, at least 127 bits | 0 (140) | 0 (140) | 0 (140) | transistors, extracted slice |
-| Eye height at CTLE output (mVppd) | at least 60 | 228 | 224 | 220 | transistors, extracted slice |
+| Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 688 | 794 | 492 | extracted slice |
-| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.99 | | | extracted slice |
-| Ring at lowest code (MHz) | at most 450 | 245 | 263 | 252 | schematic |
-| Ring at highest code (MHz) | at least 550 | 677 | 641 | 740 | schematic |
-| Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.72 | 3.21 | 4.49 | transistors, extracted slice |
-| Energy per bit, stretch (pJ/bit) | at most 7 | 3.72 | | | transistors, extracted slice |
-| Lock from reset on the training pattern (us) | at most 20 | 9.33 | 9.31 | 9.68 | model and RTL |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 607 | 795 | 491 | extracted slice |
+| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.19 | | | extracted slice |
+| Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
+| Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
+| Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.79 | 3.17 | 4.61 | transistors, extracted slice |
+| Energy per bit, stretch (pJ/bit) | at most 7 | 3.79 | | | transistors, extracted slice |
+| Lock from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm, stretch (UIpp) | at least 0.3 | 6 | 4 | at least 8 | model and RTL |
-| Model against transistors, CTLE eye height (%) | at most 20 | 6.22 | 4.83 | 8.23 | model and transistors |
-| Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 26 / 0 | | | RTL in Icarus |
+| Model against transistors, CTLE eye height (%) | at most 20 | 5.96 | 5.55 | 7.52 | model and transistors |
+| Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 32 / 0 | | | RTL in Icarus |
 | Routing violations of the controller's flow | 0 | 0 | | | stock OpenROAD flow, routed |
-| Setup / hold slack, slow corner, 5 % derate (ns) | at least 0 / 0 | 0.306 / 0.226 | | | stock OpenROAD flow, routed |
-| Setup / hold slack, fast corner, 5 % derate (ns) | at least 0 / 0 | 1.100 / 0.084 | | | stock OpenROAD flow, routed |
+| Setup / hold slack, slow corner, 5 % derate (ns) | at least 0 / 0 | 0.014 / 0.274 | | | stock OpenROAD flow, routed |
+| Setup / hold slack, fast corner, 5 % derate (ns) | at least 0 / 0 | 1.134 / 0.106 | | | stock OpenROAD flow, routed |
 
 Energy, the sampler offset and the logic rows are judged at tt, and the flow runs its own slow and fast corners; the
 ss and ff energy is printed by the same bench. The jitter search stops at 8 UIpp and found no failing amplitude at
@@ -196,16 +195,16 @@ transient.
 
 The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in the same CI run: DRC
 clean with the kit's deck, LVS matched (114 devices after parallel fingers merge, 14 ports), and the edge clock to UP
-or DN at 20 mV 688, 794 and 492 ps at tt, ss and ff on the extracted netlist.
+or DN at 20 mV 607, 795 and 491 ps at tt, ss and ff on the extracted netlist.
 
 ### Rows of the plan
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.8 | 45.5, missed | 26.2 | schematic |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.011 | 0.005 | 0.006 | schematic ring, model hold range |
-| edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 688 | 794, missed | 492 | extracted slice |
-| CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.52 | | | schematic |
+| worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.7 | 45.9, missed | 25.3 | schematic |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 | schematic ring, model hold range |
+| edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 607 | 795, missed | 491 | extracted slice |
+| CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.73 | | | schematic |
 
 ## Energy per bit by block
 
@@ -223,6 +222,12 @@ lies within 0.3 % of the lane's own figure.
 | sum of the blocks | | 9.28 | 3.71 | |
 | whole lane, compared bits | lane, extracted slices | 9.30 | 3.72 | |
 
+The split above is that of the run before the DAC reference, the pump and the edge sampler changed for the crossed
+corners, and `make block-power` was not run again. The lane now gives 3.79 pJ/bit at tt (CI run of 074aaa1), 0.07
+more. By count of devices, the DAC draws its full-scale current at every code and the bandgap's 22.1 uA (20.2 before)
+adds about 66 uW, the pump's replica and mirrors about 25 uW, and the doubled cross pairs and precharge of the edge
+samplers about 2 % of the slices' power (detector bench), together about 0.06 pJ/bit.
+
 The termination draws from the line, not from vdd, since the link is DC-coupled. The two CTLE stages take half of
 the lane's power. The ring bench runs at mid-code (64, 32) with its phases loaded by 44 fF each in place of the
 samplers and retimer, while the lane runs at the handed codes (67, 40 at tt). The specification's limit is 12 pJ/bit
@@ -239,57 +244,57 @@ the same corner, on one PRBS7 period and by peak distortion.
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| inner eye height (mVppd) | 228 | 224 | 220 | transistors, extracted slice |
-| inner eye width (ps) | 290 | 300 | 350 | transistors, extracted slice |
-| PRBS7 eye height / width (mVppd / ps) | 245 / 336 | 238 / 312 | 242 / 350 | model |
-| worst-case eye by peak distortion, height / width (mVppd / ps) | 169 / 275 | 172 / 252 | 160 / 287 | model |
+| inner eye height (mVppd) | 229 | 224 | 220 | transistors, extracted slice |
+| inner eye width (ps) | 290 | 310 | 350 | transistors, extracted slice |
+| PRBS7 eye height / width (mVppd / ps) | 246 / 335 | 239 / 314 | 240 / 350 | model |
+| worst-case eye by peak distortion, height / width (mVppd / ps) | 169 / 275 | 173 / 252 | 159 / 286 | model |
 
 ![CTLE output eye at ss](plots/ctle_eye_ss.png)
 
 ### Voltage budget
 
-What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.52 mV sigma) and
-sampler offset (4.99 mV sigma), 16.8 mV together, both from their 30-sample mismatch benches at tt, with the
-transistor eyes above (CI run of fc9387c).
+What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.73 mV sigma) and
+sampler offset (5.19 mV sigma), 17.6 mV together, both from their 30-sample mismatch benches at tt, with the
+transistor eyes above (CI run of 074aaa1).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| half the transistor eye (mV) | 113.8 | 112.2 | 110.2 |
-| left to resolve (mV) | 97.0 | 95.4 | 93.4 |
-| left at the specification's 60 mVppd eye (mV) | 13.2 | 13.2 | 13.2 |
+| half the transistor eye (mV) | 114.5 | 112.0 | 110.1 |
+| left to resolve (mV) | 96.9 | 94.4 | 92.5 |
+| left at the specification's 60 mVppd eye (mV) | 12.4 | 12.4 | 12.4 |
 
 ### Timing budget
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| transistor eye width (ps) | 290 | 300 | 350 |
+| transistor eye width (ps) | 290 | 310 | 350 |
 | phase spacing, ring and buffers, both ways (ps) | 20 | 20 | 20 |
 | sampler aperture (ps) | 30 | 30 | 30 |
-| word clock wander over the compared words, transistors with the extracted slice (ps pp, allowance 30) | 53.9 | 50.8 | 62.4 |
-| left after the allowances (ps, 200 needed) | 186 | 199 | 238 |
-| bang-bang limit cycle, model (ps pp), for comparison | 35.4 | 22.1 | 49.0 |
+| word clock wander over the compared words, transistors with the extracted slice (ps pp, allowance 30) | 59.8 | 40.9 | 61.5 |
+| left after the allowances (ps, 200 needed) | 180 | 219 | 239 |
+| bang-bang limit cycle, model (ps pp), for comparison | 36.9 | 22.9 | 48.4 |
 
-Every figure is from the CI run of fc9387c. The transistor wander is 1.3 to 2.3 times the model's limit cycle,
+Every figure is from the CI run of 074aaa1. The transistor wander is 1.3 to 1.8 times the model's limit cycle,
 because the transistor pump moves the clock further per pulse than the model's step per vote, and with it the budget
-is short by 14 ps at tt and 1 ps at ss (doc/notes/lane-clock-wander.md, listed as clock_wander). The open-loop scan
+is short by 20 ps at tt (doc/notes/lane-clock-wander.md, listed as clock_wander). The open-loop scan
 below shows far more sampling margin than the budget asks for.
 
 ### Bang-bang loop
 
-| Figure (model fitted at each corner, lane benches of the CI run of fc9387c) | tt | ss | ff |
+| Figure (model fitted at each corner, lane benches of the CI run of 074aaa1) | tt | ss | ff |
 |---|---|---|---|
-| phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 5.80 / 5.52 | 3.54 / 3.34 | 8.06 / 7.06 |
-| phase step per UP / DN pulse fitted to the word clock, transistor lane with the extracted slice (ps) | 9.2 / 9.2 | 4.7 / 5.5 | 11.0 / 10.1 |
-| hold range, ring fast / slow (%) | 0.80 / 0.84 | 0.55 / 0.59 | 0.96 / 1.09 |
-| handed codes' ring error, share of the hold range | 0.011 | 0.005 | 0.006 |
-| pull-in from the worst of 8 start phases (bits) | 63 | 127 | 47 |
-| limit cycle (ps pp) | 35.4 | 22.1 | 49.0 |
-| word clock wander over the compared words, transistor lane with the extracted slice (ps pp) | 53.9 | 50.8 | 62.4 |
-| integral gain per controller cycle in FINE (limit 0.347) | 0.072 | 0.102 | 0.067 |
+| phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 6.06 / 5.77 | 3.56 / 3.55 | 7.59 / 7.28 |
+| phase step per UP / DN pulse fitted to the word clock, transistor lane with the extracted slice (ps) | 9.6 / 9.3 | 5.4 / 7.0 | 10.7 / 10.3 |
+| hold range, ring fast / slow (%) | 0.84 / 0.88 | 0.59 / 0.59 | 0.99 / 1.03 |
+| handed codes' ring error, share of the hold range | 0.017 | 0.021 | 0.013 |
+| pull-in from the worst of 8 start phases (bits) | 62 | 167 | 46 |
+| limit cycle (ps pp) | 36.9 | 22.9 | 48.4 |
+| word clock wander over the compared words, transistor lane with the extracted slice (ps pp) | 59.8 | 40.9 | 61.5 |
+| integral gain per controller cycle in FINE (limit 0.347) | 0.076 | 0.083 | 0.078 |
 
 The hold range takes the 300 ppm of the specification at every corner with room to spare. The step per vote falls
-below 4 ps at ss and above 8 ps at ff, since it follows the detector's pulse width (274 ps at ss, 446 ps at ff at
-20 mV). Both are on the open list (cp_step, model_limit_cycle). The transistor lane's own step per pulse, fitted to
+below 4 ps at ss, since it follows the detector's pulse width (271 ps at ss, 446 ps at ff at 20 mV), while the
+pump's share of the control current is now the same at every code (doc/notes/clocking-pump-mirror.md). Both are on the open list (cp_step, model_limit_cycle). The transistor lane's own step per pulse, fitted to
 its word clock, is up to 1.4 times the model's, which is why its wander exceeds the model's limit cycle (listed as
 model_vote_step).
 
@@ -350,7 +355,7 @@ detection latches directly, clocked by valid signals that mask the precharge sta
 | Plot | Drawn by | From |
 |---|---|---|
 | doc/plots/channel_loss.png | benches/plot_channel.py (`make plots`) | ngspice ac of the channel model (spice/tatrec_channel.sp) |
-| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of fc9387c, extracted slice |
+| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of 074aaa1, extracted slice |
 | doc/plots/margin_scan_tt.png | benches/plot_margin.py (`make margin-plot`) | `make margin-scan`, transistor lane at tt, extracted slice |
 | doc/plots/training_tt.png | benches/plot_training.py (`make training-plot`) | the tt run of `make fits`, model and RTL |
 | doc/plots/slice_layout.png | layout/plot_layout.py (`make layout-plot`) | build/layout/tatrec_slice.gds from layout/tatrec_slice.tcl |

@@ -76,3 +76,7 @@ Run 16 cannot be set against run 14, since four recorded lane runs (the mismatch
 late-start lane) held up to 20 more simulations on the same 8 cores while its spec group ran. The code-step bench
 now takes about 10 minutes a corner on one core against 4 before, beside the lanes. Run 17, with the machine to
 itself, took 44.5 minutes against 41.6 for run 14.
+
+The run of 074aaa1 added signoff/tatrec_pvt.toml (ring and detector at ss_cold and ff_hot, about 10 minutes) beside
+the other two configurations and took 47.4 minutes (spec group 38.1, faults 8.2), while `make crossed` ran the
+code-step bench at the six crossings at low priority on the same machine.

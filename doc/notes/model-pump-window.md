@@ -12,3 +12,8 @@ switches a DN unit on, the ring runs 1.5 % slow, and the phase moved enough to l
 Each window now lasts 1.5 ns of settling and then 7.5 ns, three periods at 400 MHz (spice/ring_point.sp, PUMP_DN_AT in
 benches/blocks.py), and a test writes a 400 MHz ring with the pump's sign reversed and reads every window
 (tests/test_blocks.py). The pump run is 5.5 ns longer.
+
+The next CI run (074aaa1) failed the same fault another way. The model bench now reported lock_time at every corner
+(locked = 0, about 40 us), but at ss and ff it then stopped with "ppm, SJ or random jitter out of range": the loop
+figures were taken at the code that the failed training left, far from 500 MHz, where the transmitter's ppm passed
+1e5. A run that never locked now takes them at the fitted code nearest 500 MHz (benches/lane.py).
