@@ -236,8 +236,8 @@ crossed corners (13 and 16 to 19) were mended with the lane at every pairing of 
        carries.
      - The ringstep bench at tt, ss and ff (row ring_code_step, CI run). It finds the downward recentring from
        (16, 7) to (15, 23) at 45.5 ps at ss against 40 ps, caused by the DAC's switching order and dump level
-       (doc/notes/clocking-code-step-boundaries.md), listed as tatrec:spec:ring_code_step. The crossed record
-       predates the change.
+       (doc/notes/clocking-code-step-boundaries.md), listed as tatrec:spec:ring_code_step. At the crossings the
+       bench gives 26.2 to 45.8 ps, over 40 at ss_cold and ss_bcs (doc/runs/crossed_ringstep.txt).
    * - 20
      - A fine-code trim alone cannot take out the difference between the mismatch decks, which reached 92 and 61
        fine units.

@@ -25,7 +25,7 @@ def bias():
     s.pnp("Q1", (0, -50), "vbe_one", "vss", "vss", "2e-6", "2e-6",
           note="substrate PNP, 0.80 V at -20 C leaves 0.34 V for MP1 at 1.14 V")
     s.resistor("rppd", "R1", (420, -150), "vbe_eight", "emitter_eight", "1e-6", "126e-6",
-               note="33 kohm, delta Vbe of 8 to 1 across it; its length holds the drift within 2 % from -20 to 110 C")
+               note="33 kohm, delta Vbe of 8 to 1 across it; its length holds the drift within 3 % from -20 to 110 C")
     s.pnp("Q2", (400, 50), "emitter_eight", "vss", "vss", "2e-6", "2e-6", m=8, note="8 to 1 area ratio")
     s.resistor("rppd", "R2", (-200, -150), "vbe_one", "vss", "1e-6", "810e-6",
                note="Vbe over 6.4 R1, the same material, so the branch goes as 1/R of rppd alone")

@@ -36,7 +36,8 @@ bench that holds a slice simulates its extracted netlist. The controller goes th
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-074aaa1 on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
+074aaa1 on this machine with an empty HOME (the run of babb99c, which mended the model bench's path after a failed
+lock, gave the same figures), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
 unless a line names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
 its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
@@ -266,8 +267,8 @@ that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the 
 flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
 38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with
 the code-step bench across every boundary, 44.5 minutes alone, and that of 074aaa1, with the crossed-corner
-configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine
-(doc/notes/ci-time.md, listed).
+configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine, and that of babb99c 45.3 minutes
+alone (doc/notes/ci-time.md, listed).
 
 ## Layout
 

@@ -48,10 +48,11 @@ Runs of `make crossed` on the present netlists with the extracted slice (records
 | detector glitches / both UP and DN / false votes | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | crossed_detector.txt |
 | edge clock to UP/DN at 20 mV (ps, row 800, plan 700) | 826.8 | 573.2 | 606.8 | 606.8 | 795.1 | 491.5 | crossed_detector.txt |
 | UP/DN pulse at 20 mV (ps) | 229 | 400 | 384 | 384 | 271 | 446 | crossed_detector.txt |
-| worst phase step of a running code change (ps, plan at most 40) | 41.3 | 37.3 | 30.9 | (a) | (a) | (a) | crossed_ringstep.txt |
+| worst phase step of a running code change (ps, plan at most 40) | 41.3 | 37.3 | 30.9 | 32.3 | 45.8 | 26.2 | crossed_ringstep.txt |
 
-(a) Timed out: the first run of the code-step bench at the crossings shared the machine with a CI run at low
-priority, and three crossings passed the bench's time-out.
+The code-step bench's first run at the crossings shared the machine with a CI run at low priority and three
+crossings passed its 30-minute time-out, so the time-out in benches/crossed.toml is now 45 minutes, as in
+signoff/tatrec.toml, and the record is of the second run.
 
 The coarse step near 500 MHz is read from a power law in DAC units through the ring's mid-code and the end code on
 the side of 500 MHz (spice/ring.sp), so it is an estimate at the code where each crossing locks.
@@ -65,8 +66,9 @@ unit) is the same circuit.
 - **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800. A near-zero sample at the edge sampler leaves the
   balance point late, and the three drawn attempts are in doc/notes/slice-cold-delay.md. Listed as
   tatrec_pvt:spec:detector_delay. The plan's 700 ps is missed at ss_cold and ss_bcs as at the locked ss.
-- **Code step at ss_cold**: 41.3 ps at the 15/16 segment boundary against the plan's 40, as at the locked ss
-  (doc/notes/clocking-code-step-boundaries.md). Listed with tatrec:spec:ring_code_step.
+- **Code step at ss_cold and ss_bcs**: 41.3 and 45.8 ps against the plan's 40, as at the locked ss (45.9 ps), at
+  the 15/16 segment boundary (doc/notes/clocking-code-step-boundaries.md). Listed with
+  tatrec:spec:ring_code_step.
 - **Sampler offset at ff_hot**: 8.78 mV sigma on the schematic slice against the row's 8 mV. The run on the present
   extracted slice was stopped after 9 of its 60 samples to free the cores for CI (doc/runs/crossed_sampler.txt).
   Listed as crossed_sampler_offset.

@@ -79,4 +79,4 @@ itself, took 44.5 minutes against 41.6 for run 14.
 
 The run of 074aaa1 added signoff/tatrec_pvt.toml (ring and detector at ss_cold and ff_hot, about 10 minutes) beside
 the other two configurations and took 47.4 minutes (spec group 38.1, faults 8.2), while `make crossed` ran the
-code-step bench at the six crossings at low priority on the same machine.
+code-step bench at the six crossings at low priority on the same machine. The run of babb99c, alone on the machine, took 45.3 minutes (spec group 34.8, faults 9.4).
