@@ -25,6 +25,8 @@ The plan offered two routes: a bandgap that starts at 1.14 V and -20 C, or a ran
 - **Resistor-only state**: start-up sensing the output or vbe_one did not tell this state from a running core at the cold corners, where it lies up to about 0.5 V. The 9 to 8 pair removes it.
 - **Operating points that failed in the benches**: with the amplifier's tail copied from gate_p, the gmin and source stepping failed at most corners in the ring and pump decks. The ringcodes-style share deck at tt, coarse 64, then ended with no solution at all. The amplifier then had no bias until the core ran, so the solution jumped as the stepping woke it. With the tail taken from vbn, the bias bench's operating point converges at the first Newton run at all nine corners (scratch op runs), and so does that share deck.
 
+- **Lane bench refused the cell**: the first `make lane-pvt` stopped before any simulation with "unknown subcircuit in a cell: XQ1 ... pnpMPA", because the lane bench's check of the netlists knew only the MOS, resistor and MIM devices. pnpMPA is now one of the kit devices that check accepts (benches/lane.py), and the run was repeated.
+
 ## Figures
 
 Bias bench (spice/bias.sp, schematic), the current into a copy of the DAC's reference diode. The start after a 2 us supply ramp lands within 0.001 % of the operating point at every corner. Runs: `make clock-corners` and `make crossed` (doc/runs/clock_corners_bias.txt, crossed_bias.txt).
