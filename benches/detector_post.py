@@ -111,6 +111,7 @@ def measure(waves):
 
     delays = {"small": [], "large": []}
     widths = {"small": [], "large": []}
+    edge_inputs = []
     for name, start, end in pulses:
         if start <= time[0]:
             raise MeasureError(f"{name} pulse at {start * 1e9:.3f} ns is cut by the start of the run")
@@ -133,19 +134,31 @@ def measure(waves):
             continue
         delays[group].append(start - before[-1])
         widths[group].append(end - start)
+        if group == "small":
+            edge_inputs.append(float(np.interp(before[-1], time, waves["input"])))
     for group in ("small", "large"):
         if not widths[group]:
             raise MeasureError(f"no UP or DN pulse in the {group} input cases")
+
+    # Each small case beside the edge sampler's input at its clock edge, so the worst reads with its distance from
+    # balance
+    worst = int(np.argmax(delays["small"]))
+    cases = {}
+    for k, (delay, edge_input) in enumerate(zip(delays["small"], edge_inputs)):
+        cases[f"delay_20mv_{k}_ps"] = delay * 1e12
+        cases[f"edge_input_20mv_{k}_mv"] = edge_input * 1e3
 
     return {
         "glitches": glitches,
         "both_ui": both_ui,
         "clk_to_updn_ps": max(delays["small"]) * 1e12,
+        "worst_edge_input_mv": edge_inputs[worst] * 1e3,
         "updn_width_20mv_ps": min(widths["small"]) * 1e12,
         "updn_width_full_ps": min(widths["large"]) * 1e12,
         "updn_width_200mv_ps": min(widths["large"]) * 1e12,
         "up_pulses": sum(name == "up" for name, _, _ in pulses),
         "dn_pulses": sum(name == "dn" for name, _, _ in pulses),
+        **cases,
     }
 
 

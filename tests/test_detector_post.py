@@ -32,12 +32,19 @@ def cycle(k, start, end):
     return base + start, base + end
 
 
-def waves(up=(), dn=(), amplitudes=(0.2, 0.2, 0.02, 0.02, 0.2)):
+def waves(up=(), dn=(), amplitudes=(0.2, 0.2, 0.02, 0.02, 0.2), edge_inputs=None):
     time = np.arange(0, FIRST + CYCLES * PERIOD + 0.5e-9, STEP)
     input_level = np.zeros_like(time)
     for k, amplitude in enumerate(amplitudes):
         start, end = cycle(k, -0.6e-9, 1.4e-9)
         input_level[(time >= start) & (time < end)] = amplitude
+
+    # A transition through the given value at the edge clock, 0.2 ns into the cycle
+    for k, value in (edge_inputs or {}).items():
+        start, end = cycle(k, 0.1e-9, 0.3e-9)
+        span = (time >= start) & (time < end)
+        amplitude = amplitudes[k]
+        input_level[span] = amplitude + (time[span] - start) / (end - start) * 2 * (value - amplitude)
     return {
         "time": time,
         "supply": np.full_like(time, VDD),
@@ -112,6 +119,25 @@ def test_worst_in_either_order():
         assert figures["clk_to_updn_ps"] == pytest.approx(700, abs=1)
         assert figures["updn_width_20mv_ps"] == pytest.approx(300, abs=1)
         assert figures["updn_width_full_ps"] == pytest.approx(350, abs=1)
+
+
+def test_edge_input_beside_each_small_case():
+    late_first = detector_post.measure(waves(
+        up=[(0, 0.75e-9, 1.1e-9), (2, 0.9e-9, 1.2e-9)],
+        dn=[(1, 0.8e-9, 1.1e-9), (3, 0.8e-9, 1.1e-9)],
+        edge_inputs={2: 0.0003, 3: -0.004}))
+    late_second = detector_post.measure(waves(
+        up=[(0, 0.75e-9, 1.1e-9), (2, 0.8e-9, 1.1e-9)],
+        dn=[(1, 0.8e-9, 1.1e-9), (3, 0.9e-9, 1.2e-9)],
+        edge_inputs={2: 0.006, 3: -0.0003}))
+    assert late_first["clk_to_updn_ps"] == pytest.approx(700, abs=1)
+    assert late_first["worst_edge_input_mv"] == pytest.approx(0.3, abs=0.05)
+    assert late_first["delay_20mv_0_ps"] == pytest.approx(700, abs=1)
+    assert late_first["edge_input_20mv_0_mv"] == pytest.approx(0.3, abs=0.05)
+    assert late_first["edge_input_20mv_1_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert late_second["worst_edge_input_mv"] == pytest.approx(-0.3, abs=0.05)
+    assert late_second["edge_input_20mv_0_mv"] == pytest.approx(6.0, abs=0.05)
+    assert late_second["delay_20mv_1_ps"] == pytest.approx(700, abs=1)
 
 
 def test_pulses_outside_the_window():
