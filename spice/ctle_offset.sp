@@ -18,7 +18,7 @@ vline line 0 {vcm}
 rlinep line rxp 50
 rlinen line rxn 50
 
-xafe rxp rxn boost0 boost1 outp outn iref_dac vdd 0 tatrec_afe
+xafe rxp rxn boost0 boost1 0 outp outn iref_dac vdd 0 tatrec_afe
 
 * SAMPLER LOAD ESTIMATE
 csamplep outp 0 80f

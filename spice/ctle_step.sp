@@ -25,7 +25,7 @@ vboost0 boost0 0 {vdd}
 vboost1 boost1 0 {vdd}
 * The DAC's reference diode would hold iref_dac about 0.5 V below vdd.
 vdac iref_dac 0 {vdd-0.5}
-xafe rxp rxn boost0 boost1 outp outn iref_dac vdd 0 tatrec_afe
+xafe rxp rxn boost0 boost1 0 outp outn iref_dac vdd 0 tatrec_afe
 
 * SAMPLING CLOCKS
 * Ten phases 200 ps apart at 500 MHz, each through a phase buffer and its wire as in the lane.

@@ -3,7 +3,7 @@
 + edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 clk_word vdd vss
 
 * ANALOG FRONT END
-xafe rxp rxn boost0 boost1 outp outn iref_dac vdd vss tatrec_afe
+xafe rxp rxn boost0 boost1 vss outp outn iref_dac vdd vss tatrec_afe
 
 * DETECTOR
 xdet outp outn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 d0 db0 d1 db1 d2 db2 d3 db3 d4 db4 e0 eb0 e1 eb1 e2 eb2

@@ -117,7 +117,7 @@ def test_missing_environment_fails(monkeypatch):
 
 def test_ideal_element_in_a_cell_fails(tmp_path):
     cell = tmp_path / "cells.sp"
-    cell.write_text(".subckt tatrec_term inp inn vss\nr1 inp inn 100\n.ends\n")
+    cell.write_text(".subckt tatrec_term inp inn outp outn cal_zero vdd vss\nr1 inp inn 100\n.ends\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(f'.include "{cell}"\n')
     with pytest.raises(lane.BenchError):

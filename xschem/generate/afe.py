@@ -6,11 +6,39 @@ SCRIPT = "xschem/generate/afe.py"
 
 def term():
     s = Sheet(SCRIPT)
-    s.pins((-400, -100), [("ipin", "inp"), ("ipin", "inn"), ("iopin", "vss")])
-    s.resistor("rppd", "R1", (0, -150), "inp", "centre", "4e-6", "0.5e-6",
+    s.pins((-600, -300), [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"), ("ipin", "cal_zero"),
+                          ("iopin", "vdd"), ("iopin", "vss")])
+
+    s.heading((-100, -500), "termination")
+    s.resistor("rppd", "R1", (0, -400), "inp", "centre", "4e-6", "0.5e-6",
                note="minimum length keeps the contact share high, which halves the corner spread")
-    s.resistor("rppd", "R2", (0, 50), "centre", "inn", "4e-6", "0.5e-6", note="50 ohm leg")
-    s.mim("C1", (300, -50), "centre", "vss", "30e-6", "30e-6", m=4, note="5.4 pF common-mode decoupling")
+    s.resistor("rppd", "R2", (0, -200), "centre", "inn", "4e-6", "0.5e-6", note="50 ohm leg")
+    s.mim("C1", (300, -300), "centre", "vss", "30e-6", "30e-6", m=4,
+          note="5.4 pF common-mode decoupling, also the quiet reference of the zero")
+
+    s.heading((700, -500), "series gates")
+    s.nmos("M1", (800, -400), "inp", "zero_b", "outp", "vss", "10u", "0.13u", ng=2,
+           note="barely on with the line at 0.7 V at ss_cold, where more width adds more load than it conducts")
+    s.pmos("M2", (1200, -400), "inp", "zero", "outp", "vdd", "160u", "0.13u", ng=16,
+           note="carries the signal at ss_cold; 100 um lost 0.57 dB from the line at 0.7 V, 160 um loses 0.36 dB")
+    s.nmos("M3", (800, 0), "inn", "zero_b", "outn", "vss", "10u", "0.13u", ng=2)
+    s.pmos("M4", (1200, 0), "inn", "zero", "outn", "vdd", "160u", "0.13u", ng=16)
+
+    s.heading((1700, -500), "shunt gates to the centre tap")
+    s.nmos("M5", (1800, -400), "outp", "zero", "centre", "vss", "4u", "0.13u")
+    s.pmos("M6", (2200, -400), "outp", "zero_b", "centre", "vdd", "8u", "0.13u",
+           note="settles the zero in 2.8 ns at ss_cold, against 4.0 ns for 4 um and 7.7 ns for 2 um,"
+                " at 0.01 dB more loss")
+    s.nmos("M7", (1800, 0), "outn", "zero", "centre", "vss", "4u", "0.13u")
+    s.pmos("M8", (2200, 0), "outn", "zero_b", "centre", "vdd", "8u", "0.13u")
+
+    s.heading((2700, -500), "gate drive")
+    s.pmos("M9", (2800, -400), "zero_b", "cal_zero", "vdd", "vdd", "4u", "0.13u")
+    s.nmos("M10", (2800, -150), "zero_b", "cal_zero", "vss", "vss", "2u", "0.13u",
+           note="one line drives both sides, so the differential signal coupled into it cancels")
+    s.pmos("M11", (3200, -400), "zero", "zero_b", "vdd", "vdd", "12u", "0.13u",
+           note="drives the 320 um of series PMOS gate")
+    s.nmos("M12", (3200, -150), "zero", "zero_b", "vss", "vss", "6u", "0.13u")
     return s
 
 

@@ -6,17 +6,20 @@ The front end is the termination, the bias cell and two identical CTLE stages in
 |---|---|---|
 | rxp, rxn | in | line after the pads, terminated here |
 | boost0, boost1 | in | CTLE boost code, CMOS levels, shared by both stages |
+| cal_zero | in | high ties both CTLE gates to the termination's centre tap for offset calibration |
 | outp, outn | out | second stage output to the five slices |
 | iref_dac | out | drain that sinks the DAC reference current |
 | vdd, vss | supply | 1.2 V |
 
-Wire loads in the upper level are plain capacitors. We assume 100 um between the stages and 200 um from the second stage to the slices, both at 0.2 fF/um, so 20 fF and 40 fF per leg.
+Wire loads in the upper level are plain capacitors. We assume 50 um from the termination's series gates to the first stage, 100 um between the stages and 200 um from the second stage to the slices, all at 0.2 fF/um, so 10 fF, 20 fF and 40 fF per leg.
 
 ## Termination
 
 Each 50 ohm leg is one rppd of w = 4 um and l = 0.5 um, which is the minimum length. An rppd has about 70 ohm um of end contact resistance per device, with a negative temperature coefficient and no process corner, while the sheet resistance moves by 10 % with the corner and rises at 110 C. At minimum length the contacts are about a third of each leg, so they cancel part of the sheet spread. A leg made of sheet alone would spread by about 11 % either way at ss and ff.
 
 The centre tap is decoupled to vss by 5.4 pF of cap_cmim (four 30 um x 30 um units). With the 25 ohm of the two legs in parallel, the centre tap holds the common mode above about 1.2 GHz. A corner near 100 MHz would need about 64 pF (some 42 000 um2 of MIM), which we did not spend.
+
+The cell also holds the calibration zero. Series gates pass the pads to the first stage, and shunt gates tie its gates to the centre tap while cal_zero is high (see the note "Calibration zero in the termination").
 
 ## Bias
 
