@@ -43,12 +43,25 @@ def bias():
            note="2.4 uA from the CTLE reference, which needs no start-up, so the amplifier runs before the core does")
     s.mim("C1", (1700, -100), "vdd", "gate_p", "30e-6", "30e-6", note="1.4 pF, the dominant pole on gate_p")
 
-    s.heading((2000, -500), "start-up")
-    s.pmos("M5", (2100, -350), "start", "vss", "vdd", "vdd", "0.15u", "10u",
-           note="weak pull-up, under 1 uA once running")
-    s.nmos("M6", (2100, 150), "start", "out_low", "vss", "vss", "1u", "1u", note="overpowers M5 once the output runs")
-    s.nmos("M7", (2400, -100), "gate_p", "start", "vss", "vss", "0.3u", "2u",
-           note="pulls gate_p down while the core is off")
+    s.heading((-600, 400), "start-up")
+    s.pmos("MP7", (0, 550), "vbe_ref", "gate_p", "vdd", "vdd", "1u", "2u", note="an eighth of a core branch")
+    s.pnp("Q3", (0, 850), "vbe_ref", "vss", "vss", "2e-6", "2e-6", m=8,
+          note="eight emitters at an eighth of the branch, so vbe_one passes vbe_ref once Q1 carries 1/64 of"
+               " its branch, which it never does in the resistor-only state; 58 to 111 mV under vbe_one in operation")
+    s.pmos("MP8", (400, 550), "sense_diode", "sense_diode", "vdd", "vdd", "2u", "2u")
+    s.pmos("MP9", (700, 550), "running", "sense_diode", "vdd", "vdd", "2u", "2u")
+    s.nmos("MN9", (400, 800), "sense_diode", "vbe_one", "sense_tail", "vss", "2u", "2u",
+           note="2 um squares keep the offset to a few mV, well inside that margin")
+    s.nmos("MN10", (700, 800), "running", "vbe_ref", "sense_tail", "vss", "2u", "2u")
+    s.nmos("MN11", (550, 1050), "sense_tail", "vbn", "vss", "vss", "1u", "4u", note="0.4 to 0.65 uA from vbn")
+    s.nmos("MN12", (1000, 850), "running", "vbn", "vss", "vss", "0.3u", "5u",
+           note="0.1 to 0.25 uA, so running reads low while the comparator has no input at power-up")
+    s.pmos("M5", (1300, 550), "start", "running", "vdd", "vdd", "1u", "1u",
+           note="an inverter, as running falls only to the comparator's tail (0.28 V at tt) in the"
+                " resistor-only state, which a weak pull-up loses to M6")
+    s.nmos("M6", (1300, 850), "start", "running", "vss", "vss", "1u", "1u")
+    s.nmos("M7", (1600, 700), "gate_p", "start", "vss", "vss", "0.3u", "2u",
+           note="pulls gate_p down until Q1 conducts, against up to 2.4 uA from MP4")
 
     s.heading((2700, -500), "DAC reference")
     s.pmos("MP6", (2800, -350), "out_high", "gate_p", "vdd", "vdd", "2u", "2u", m=17,

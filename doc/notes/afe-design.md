@@ -22,9 +22,9 @@ The centre tap is decoupled to vss by 5.4 pF of cap_cmim (four 30 um x 30 um uni
 
 The cell holds two references.
 
-The DAC reference is a current-mode bandgap over rppd. Two PMOS branches of 4.8 uA each feed a substrate PNP and, through R1, eight of them, and each node has its own rppd to ground, so a branch carries Vbe/R2 + dVbe/R1 and goes as 1/R of rppd alone. An NMOS pair at the two Vbe nodes holds them equal through the PMOS gate line, and its tail comes from the CTLE tail reference. The pair is 9 fingers against 8, so that the state with both branches on their resistors alone is not an operating point. MP6 copies 4.25 branches into a cascoded NMOS mirror, which sinks iref_dac (22.1 uA at tt, 18.9 to 25.5 uA over the nine corners) from the IDAC diode. The choice against a range setting, and the failures on the way, are in the note "DAC reference from a bandgap".
+The DAC reference is a current-mode bandgap over rppd. Two PMOS branches of 4.8 uA each feed a substrate PNP and, through R1, eight of them, and each node has its own rppd to ground, so a branch carries Vbe/R2 + dVbe/R1 and goes as 1/R of rppd alone. An NMOS pair at the two Vbe nodes holds them equal through the PMOS gate line, and its tail comes from the CTLE tail reference. The pair is 9 fingers against 8, so that the state with both branches on their resistors alone is not an operating point at nominal. MP6 copies 4.25 branches into a cascoded NMOS mirror, which sinks iref_dac (22.1 uA at tt, 18.9 to 25.5 uA over the nine corners) from the IDAC diode. The choice against a range setting, and the failures on the way, are in the note "DAC reference from a bandgap".
 
-The start-up uses a weak PMOS pull-up (M5, 0.15 um / 10 um) on the start node. While the output is off, start is high and M7 pulls the PMOS gate line down. Once the output runs, M6 pulls start low and M7 is off.
+The start-up compares vbe_one with the Vbe of a third PNP (Q3, eight emitters at an eighth of a branch). While Q1 carries less than 1/64 of its branch, start is high and M7 pulls the PMOS gate line down. Once Q1 conducts, start falls to 0 V and M7 is off. Sensing the output instead let about one mismatch sample in five stop with both PNPs off (see the note "DAC reference start-up").
 
 The CTLE tail reference is R4, a 72 um x 1 um rppd from vdd into M8, a diode of one tail unit (20 um / 1 um). It carries about 48 uA at tt, and each tail copies it 19 times. The tail current is then close to (vdd - vgs) / R4, so the drop across an rppd load scales with the ratio of two rppd and follows neither the resistor corner nor the mobility. The first lane took vbn from the constant-gm core, whose current grows as the resistors fall and the devices slow down when hot. At the crossed corners (ff and ss with bcs resistors at 1.14 V and 110 C) that pulled the first stage output down to 0.60 V and pushed both stages out of saturation (see the note "CTLE common mode at the crossed corners").
 
@@ -98,7 +98,7 @@ The first lane ran its second stage tails up to 61 mV into the linear region at 
 
 ## Start-up
 
-The bias bench (spice/bias.sp) runs a second copy of the cell on a supply ramped from 0 V over 2 us, into a copy of the DAC's reference diode, and prints its current at 19 us against the operating point (start_error_pct). It lands within 0.001 % at the three locked corners and the six crossings (doc/runs/clock_corners_bias.txt, crossed_bias.txt, schematic). vbn needs no start-up, since R4 feeds it from the supply, and the bandgap's amplifier takes its tail from it.
+The bias bench (spice/bias.sp) ramps the supply of the cell from 0 V over 100 us and over 1 ns, into a copy of the DAC's reference diode, and prints the lower of the two currents (start_ua), which the row bias_start holds at 15 uA or more in every one of 30 mismatch samples at tt, ss_cold and ff_hot. Every sample lands within 0.0005 % of its operating point, and so do the nine corners (see the note "DAC reference start-up" for the runs, schematic). vbn needs no start-up, since R4 feeds it from the supply, and the bandgap's amplifier and the start-up's comparator take their tails from it.
 
 ## Offset
 
@@ -109,5 +109,5 @@ The output offset bench gives 2.52 mV sigma at tt (see the note "CTLE output off
 ## Not run
 
 - No transient or eye bench of the front end alone is part of signoff. The eye is judged in the lane bench, and the scratch eye figures above only compare sizes.
-- The headroom and start-up runs are scratch decks on the same netlists, not signoff benches.
+- The headroom runs are scratch decks on the same netlists, not signoff benches.
 - Noise and supply rejection were not simulated. The tail current now follows vdd (vdd - vgs is about 0.9 V, so about 1.1 % per 10 mV), which moves the output common mode but not the differential signal to first order.
