@@ -14,7 +14,7 @@ The plan offered two routes: a bandgap that starts at 1.14 V and -20 C, or a ran
 
 - Core: two PMOS branches of 4.8 uA into a substrate PNP (pnpMPA, 2 um x 2 um) and, through R1 (126 squares), into eight of them, each node with its own 810-square rppd to ground. Each branch carries Vbe/R2 + dVbe/R1, so the current goes as 1/R of rppd with a voltage that holds within about 4 % over the nine corners (iref_rppd_mv of the bias bench).
 - Amplifier: an NMOS pair at the Vbe nodes with a PMOS mirror, gate_p compensated by 1.4 pF. Its tail comes from the CTLE tail reference (vbn), which needs no start-up.
-- The pair is 9 fingers against 8. The 4 to 6 mV of offset removes the state in which both branches run on their resistors alone at equal voltages, which a symmetric pair accepts at any current (the operating point found 4.7 uA at tt_bcs). Mismatch outweighs it in about one die in five, which the start-up covers.
+- The pair is 9 fingers against 8. The 4 to 6 mV of offset removes the state in which both branches run on their resistors alone at equal voltages, which a symmetric pair accepts at any current (the operating point found 4.7 uA at tt_bcs). Mismatch outweighs it in some dice (6 of 30 samples at tt, 9 of 30 at ss_cold), which the start-up covers.
 - A start-up holds gate_p down until Q1 conducts, sensing vbe_one against a third PNP (see the note "DAC reference start-up").
 - Output: MP6 is 4.25 branches into a stacked NMOS diode and a cascoded mirror, because the DAC's diode sits anywhere from 0.62 to 0.85 V over the corners.
 
@@ -22,7 +22,7 @@ The plan offered two routes: a bandgap that starts at 1.14 V and -20 C, or a ran
 
 - **npn13G2 core**: the operating point failed at ss and ff_hot ("temperature limiting function received NaN", then gmin and source stepping failed). The model carries a self-heating node. The substrate PNP has none and gives 0.80 V at -20 C, which still leaves 0.34 V for the PMOS branches at 1.14 V.
 - **Systematic offset of 2.5 to 5.7 mV**: the core PMOS ran at twice the current density of the amplifier loads, so gate_p and mirror_p sat 70 mV apart. Matching the densities brought it under 0.7 mV, and the current spread from +-5 % to +-3 %.
-- **Resistor-only state**: start-up sensing the output or vbe_one did not tell this state from a running core at the cold corners, where it lies up to about 0.5 V. The 9 to 8 pair removes it at nominal, but after a slow supply ramp about one mismatch sample in five still stopped there. The start-up now compares vbe_one with a PNP (note "DAC reference start-up").
+- **Resistor-only state**: start-up sensing the output or vbe_one did not tell this state from a running core at the cold corners, where it lies up to about 0.5 V. The 9 to 8 pair removes it at nominal, but after a slow supply ramp 6 of 30 mismatch samples at tt and 9 of 30 at ss_cold still stopped there. The start-up now compares vbe_one with a PNP (note "DAC reference start-up").
 - **Operating points that failed in the benches**: with the amplifier's tail copied from gate_p, the gmin and source stepping failed at most corners in the ring and pump decks. The ringcodes-style share deck at tt, coarse 64, then ended with no solution at all. The amplifier then had no bias until the core ran, so the solution jumped as the stepping woke it. With the tail taken from vbn, the bias bench's operating point converges at the first Newton run at all nine corners (scratch op runs), and so does that share deck.
 
 - **Lane bench refused the cell**: the first `make lane-pvt` stopped before any simulation with "unknown subcircuit in a cell: XQ1 ... pnpMPA", because the lane bench's check of the netlists knew only the MOS, resistor and MIM devices. pnpMPA is now one of the kit devices that check accepts (benches/lane.py), and the run was repeated.
