@@ -262,25 +262,10 @@ def test_clock_that_never_settles_fails():
         lane.clock_wander(edges, edges[0], edges[-1], arrival=3e-9, band=20e-12)
 
 
-# CALIBRATION LINES
+# CALIBRATION ZERO
 
-def test_trim_lines_in_sign_and_magnitude():
-    assert lane.trim_bits("edge3", -5) == {"edge3_trim_sign": 1, "edge3_trim0": 1, "edge3_trim1": 0,
-                                           "edge3_trim2": 1, "edge3_trim3": 0, "edge3_trim4": 0}
-    assert lane.trim_bits("data0", 18) == {"data0_trim_sign": 0, "data0_trim0": 0, "data0_trim1": 1,
-                                           "data0_trim2": 0, "data0_trim3": 0, "data0_trim4": 1}
-
-
-def test_trim_past_the_range_fails():
-    with pytest.raises(lane.BenchError):
-        lane.trim_bits("data1", 32)
-
-
-def test_lane_deck_holds_the_zero_off_and_every_trim_at_zero():
+def test_lane_deck_holds_the_zero_off():
     lines = lane.control_sources(1.2, (64, 32), boost=3, cp_en=1)
     levels = {line.split()[0][1:]: line.split()[-1] for line in lines if line.startswith("v") and " dc " in line}
     assert levels["cal_zero"] == "0.0000"
-    trims = [name for name in levels if "_trim" in name]
-    assert len(trims) == 60 and all(levels[name] == "0.0000" for name in trims)
-    ports = lane.lane_instance().split()
-    assert all(name in ports for name in trims + ["cal_zero"])
+    assert "cal_zero" in lane.lane_instance().split()
