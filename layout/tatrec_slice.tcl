@@ -157,14 +157,15 @@ proc complement_of {p port port_b} {
         ${p}_zero ${p}_one ${p}_one ${p}_zero $port $port_b $port_b $port inp inn inn inp]
 }
 
-# scale widens the cross PMOS and both precharge devices together
-proc sampler_pmos {p clock port port_b zero_fingers scale axis} {
+# scale widens both precharge devices; keep adds the keepers beside the latch precharge and sets the cross PMOS
+proc sampler_pmos {p clock port port_b zero_fingers scale cross keep axis} {
     set latch ${p}_latch; set latch_b ${p}_latch_b; set one ${p}_one
     set output [list $port_b $one vdd $latch_b $one]
     if {$zero_fingers == 2} { lappend output $latch_b vdd }
     set half [list {ntap 0 {vdd}} [list p 2.0 $output] [list p [expr {0.5 * $scale}] [list ${p}_mid $clock vdd]] \
         [list p [expr {0.8 * $scale}] [list vdd $clock $latch]]]
-    set centre [list [list p [expr {1.0 * $scale}] [list $latch $latch_b vdd $latch $latch_b]]]
+    if {$keep > 0} { lappend half [list p $keep [list vdd ${p}_zero $latch]] }
+    set centre [list [list p $cross [list $latch $latch_b vdd $latch $latch_b]]]
     return [symmetric $axis $half $centre [complement_of $p $port $port_b]]
 }
 
@@ -199,7 +200,7 @@ set edge_axis [expr {$data_axis + $pair_width + 2 * $island_gap + $tap_length}]
 set rows [list \
     $pair_row \
     [concat [sampler_nmos data d db 1 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
-    [concat [sampler_pmos data clk_d d db 2 1 $data_axis] [sampler_pmos edge clk_e e eb 1 2 $edge_axis]] \
+    [concat [sampler_pmos data clk_d d db 2 1 1.0 0 $data_axis] [sampler_pmos edge clk_e e eb 1 2 1.5 0.5 $edge_axis]] \
     [list \
         {ntap 0 {vdd}} \
         {p 1.0 {data_valid_upper data_zero vdd data_one data_valid_upper}} \
@@ -271,7 +272,7 @@ foreach {key groups} {
     "1 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one edge_zero edge_one}}
     "2 upper" {{data_latch edge_latch} {data_latch_b edge_latch_b} {data_mid data_mid_b edge_mid edge_mid_b}
                {data_zero data_one edge_zero edge_one} {d db e eb}}
-    "2 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one edge_zero edge_one}}
+    "2 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one} {edge_zero} {edge_one}}
     "3 upper" {{data_latch_b edge_latch_b} {data_latch edge_latch} {data_mid data_mid_b edge_mid edge_mid_b}
                {data_zero data_one edge_zero edge_one} {d db e eb}}
 } { dict set slot_order $key $groups }

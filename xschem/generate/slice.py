@@ -52,7 +52,7 @@ def valid_gate(s, g, name, ports, sides, sizes, note):
 
 
 # SAMPLER
-def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None):
+def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None, keeper=None):
     latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
     mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
     zero, one = f"{prefix}_zero", f"{prefix}_one"
@@ -62,9 +62,16 @@ def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1,
          note="must finish within the low clock phase at ss, or the last decision biases the next")
     pmos(s, g, f"{prefix}_precharge_b", precharge, latch_b, clock, "vdd")
     cross_p, cross_n = f"{cross_scale}u", f"{3 * cross_scale}u"
+    if keeper:
+        cross_p = f"{0.75 * cross_scale}u"
     pmos(s, g, f"{prefix}_cross_p", cross_p, latch, latch_b, "vdd",
-         note=cross_note or "holds the high node until the clock falls")
+         note=("lighter than the doubled pair, since the keepers hold the high node" if keeper
+               else cross_note or "holds the high node until the clock falls"))
     pmos(s, g, f"{prefix}_cross_pb", cross_p, latch_b, latch, "vdd")
+    if keeper:
+        pmos(s, g, f"{prefix}_keep", keeper, latch, zero, "vdd",
+             note="drops out as its own side inverter switches, a second loop that speeds regeneration")
+        pmos(s, g, f"{prefix}_keep_b", keeper, latch_b, one, "vdd")
     nmos(s, g, f"{prefix}_cross_n", cross_n, latch, latch_b, mid, l="0.25u", ng=cross_scale,
          note="regeneration pair, long l against mismatch")
     nmos(s, g, f"{prefix}_cross_nb", cross_n, latch_b, latch, mid_b, l="0.25u", ng=cross_scale)
@@ -123,7 +130,7 @@ def slice_cell():
     sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
             "balanced, so both ports stay high while a near-zero sample resolves", 2,
             "cross pairs doubled, so a near-zero sample regenerates sooner from an unchanged balance level. "
-            "The precharge devices are doubled with them")
+            "The precharge devices are doubled with them", keeper="0.5u")
 
     g = column(s, 2, "valid gating")
     inverter(s, g, "next_zero", "dnx", "next_zero", "4u", "1u")
