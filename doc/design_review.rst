@@ -297,3 +297,66 @@ crossed corners (13 and 16 to 19) were mended with the lane at every pairing of 
      - The configuration's detector and ring runs take about 10 minutes beside the other two in CI. The hold run
        at ss_cold is accepted by a post script that judges the held ports by their difference
        (doc/notes/slice-cold-hold.md).
+
+Cases of the review of the offset-calibration plan and the crossed-corner lane
+------------------------------------------------------------------------------
+
+The plan's change for offset calibration and a review of the lane after the crossed-corner work found the cases
+below, numbered as in the review ("Design review of the architecture", sections "Review of the plan's change for
+offset calibration" and "Runs at the review of the crossed-corner lane"). Those of the controller and the model
+(22, 25 and 26) are built with the calibration itself and stand in signoff/pending (offset_calibration,
+sampler_trim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - 22
+     - After calibration a dead line no longer repeats its words, so lock stays high.
+     - serious
+     - A word whose edge sample differs from two equal neighbouring data samples counts as idle.
+     - Not built: logic cases of a dead line in FINE and LOCKED with calibrated offsets and sampler noise.
+   * - 23
+     - A third lower regeneration time constant cannot meet the t_cq and pulse budgets.
+     - serious for the plan's budgets
+     - The second cut is held to the delay rows and the untrimmed offset; t_cq and the pulse stay listed budgets.
+     - The detector bench on the extracted slice at ss (slice configuration, CI) and ss_cold (PVT configuration,
+       CI), and the sampler deck's time constant and t_cq at every corner it runs. t_cq at ss is 344.4 ps at
+       20 mV (slice_tcq_ss), the pulse 266.8 ps at ss (slice_pulse_ss).
+   * - 24
+     - No series gate meets 0.3 dB at ss_cold with the line at 0.7 V.
+     - serious for the plan's budget
+     - Series and shunt gates in tatrec_term (doc/notes/afe-term-zero.md), at most 0.5 dB.
+     - The CTLE bench's zero_gate_loss and zero_leak rows (0.359 dB and 0.0108 mV at ss_cold and 0.7 V, schematic,
+       PVT configuration in CI); every lane deck holds the gates with cal_zero low.
+   * - 25
+     - Calibrating only at reset leaves the temperature drift.
+     - moderate
+     - CAL on every entry to WAIT.
+     - Not built: the recorded residual at -20 C and 110 C after calibration at 27 C, and the lock-loss logic case.
+   * - 26
+     - The sampler bench's search, run as the controller runs it, would add 13 minutes or more to CI.
+     - serious for the CI aim
+     - One clock cycle a step in the deck, a short ramp for the residual, range and step from nominal runs.
+     - Not built: the trim is not drawn yet (doc/notes/slice-offset-trim.md). The deck's search was tried on the
+       schematic and showed that the first cycle after the operating point does not trim, so a step must decide
+       on a later cycle.
+   * - 27
+     - The bandgap settles in a low-current state on about one die in five.
+     - serious, stops the lane
+     - The start-up senses the core's first PNP against a third PNP (doc/notes/afe-bias-startup.md).
+     - The row bias_start on 30 mismatch samples after a slow and a fast supply ramp, at tt (lane configuration)
+       and at ss_cold and ff_hot (PVT configuration), in CI.
+   * - 28
+     - The detector's worst case is an edge sample within a fraction of a millivolt of balance.
+     - moderate
+     - Keepers in the edge sampler (doc/notes/slice-regeneration-keepers.md), and the detector post script prints
+       the edge sampler's input beside each 20 mV case.
+     - The detector bench at ss and ss_cold on the extracted slice (798.8 and 799.6 ps against 800, CI), and the
+       sampler deck's time constant (45.4 ps at ss_cold on the schematic against 60.3 ps, a quarter less against
+       the plan's third, listed as slice_regeneration).

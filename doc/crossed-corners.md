@@ -63,9 +63,11 @@ unit) is the same circuit.
 
 ## What still misses
 
-- **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800. A near-zero sample at the edge sampler leaves the
-  balance point late, and the three drawn attempts are in doc/notes/slice-cold-delay.md. Listed as
-  tatrec_pvt:spec:detector_delay. The plan's 700 ps is missed at ss_cold and ss_bcs as at the locked ss.
+- **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800 in the record above. A near-zero sample at the edge
+  sampler leaves the balance point late (doc/notes/slice-cold-delay.md). With the edge sampler's keepers the PVT
+  configuration now gives 799.6 ps there and 574.3 ps at ff_hot on the extracted slice, so the locked row is met by
+  0.4 ps (doc/notes/slice-regeneration-keepers.md); the crossings of the record were not run again. The plan's
+  700 ps is missed at ss_cold and ss_bcs as at the locked ss.
 - **Code step at ss_cold and ss_bcs**: 41.3 and 45.8 ps against the plan's 40, as at the locked ss (45.9 ps), at
   the 15/16 segment boundary (doc/notes/clocking-code-step-boundaries.md). Listed with
   tatrec:spec:ring_code_step.

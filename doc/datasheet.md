@@ -65,8 +65,8 @@ The other pairings within the same ranges are held as well: ss_cold (ss, 1.14 V,
 are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring reaches 586.6 MHz or more at its
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
-ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 826.8 ps at ss_cold against the 800 ps row
-(extracted slice), which stands in signoff/pending (doc/crossed-corners.md).
+ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 799.6 ps at ss_cold against the 800 ps row
+(extracted slice, met by 0.4 ps, doc/notes/slice-regeneration-keepers.md).
 
 ## Lane ports
 
@@ -172,7 +172,7 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 607 | 795 | 491 | extracted slice |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 648 | 799 | 492 | extracted slice |
 | Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.19 | | | extracted slice |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
