@@ -18,6 +18,8 @@ A device from the pair drain to a shared source node per side, its gate on the b
 
 Each unit is a bit device at the pair drain in series with its own sign device at the tail, so an idle unit never reaches the tail and nothing of the idle side is switched onto a pair drain at code 0. Code 0 then leaves the offset at its untrimmed -0.29 mV. With six magnitude bits and 0.15 um by 1 um devices the step at codes +-1 was 3.4, 3.0, 2.6, 2.4 and 4.7 mV at tt, ss_cold, ff_hot, ss and ff, over the 2.5 mV limit at three corners. The threshold sweep was not monotonic at ss (12.7 mV at -63 against 73.5 mV at -31), and with 2 um devices the steps and ranges collapsed at ss_cold and ss. The inner node of each stack keeps what the last evaluation left, so the threshold depends on the previous decision.
 
+A second sweep took each code's threshold from the bench's own ramp in steady clocking instead (scratch deck, one code a run, thresholds to within half a ramp step). With 0.15 um by 1.5 um devices at tt the positive codes moved the threshold by 3.0 mV at +1, 23.8 mV at +8 and 106 mV at +31, the negative ones by only 2.0, 13.7 and 21 mV, and at ff_hot code -31 moved it by 1.3 mV the wrong way. The two sides are drawn alike, so the shortfall of the negative side is not understood yet; a ramp run downwards to test for hysteresis did not give a usable threshold.
+
 The sweep also showed that the first cycle after the operating point does not trim at all (code 63 moved nothing in it and the whole range from the second cycle on), because the stacks' inner nodes start where the operating point leaves them. A search that restarts the simulator for each step must therefore decide on a later cycle.
 
 ## Next
