@@ -199,8 +199,8 @@ set edge_axis [expr {$data_axis + $pair_width + 2 * $island_gap + $tap_length}]
 
 set rows [list \
     $pair_row \
-    [concat [sampler_nmos data d db 1 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
-    [concat [sampler_pmos data clk_d d db 2 1 1.0 0 $data_axis] [sampler_pmos edge clk_e e eb 1 2 1.5 0.5 $edge_axis]] \
+    [concat [sampler_nmos data d db 2 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
+    [concat [sampler_pmos data clk_d d db 2 2 2.0 0 $data_axis] [sampler_pmos edge clk_e e eb 1 2 1.5 0.5 $edge_axis]] \
     [list \
         {ntap 0 {vdd}} \
         {p 1.0 {data_valid_upper data_zero vdd data_one data_valid_upper}} \

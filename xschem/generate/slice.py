@@ -126,7 +126,8 @@ def slice_cell():
                        ("opin", "dn"), ("iopin", "vdd"), ("iopin", "vss")])
 
     sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db", "4u",
-            "strong pull-up, since the neighbour slice waits for these ports")
+            "strong pull-up, since the neighbour slice waits for these ports", 2,
+            "cross pairs doubled against the offset at ff_hot, with the precharge devices")
     sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
             "balanced, so both ports stay high while a near-zero sample resolves", 2,
             "cross pairs doubled, so a near-zero sample regenerates sooner from an unchanged balance level. "

@@ -50,8 +50,8 @@ with the controller's RTL running around it in Icarus.
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 648 | 799 | 492 | extracted slice, CI run of d9e1ff7 |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 7.18 | | | extracted slice, CI run of d9e1ff7 |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of the second cut |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of the second cut |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
@@ -71,8 +71,8 @@ the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/
 The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V, 110 C, bcs) by
 signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
 highest (schematic), and the detector gives no glitch and no unit interval with both UP and DN (extracted slice). The
-edge clock to UP or DN at 20 mV is 574.3 ps at ff_hot and 799.6 ps at ss_cold against 800, met by 0.4 ps since the
-edge sampler gained its keepers (doc/notes/slice-regeneration-keepers.md). The lane and the other crossings are in
+edge clock to UP or DN at 20 mV is 563.2 ps at ff_hot and 772.8 ps at ss_cold against 800, since the edge sampler
+gained its keepers and the data sampler its doubled cross pairs (doc/notes/slice-regeneration-keepers.md). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:

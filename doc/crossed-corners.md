@@ -64,16 +64,17 @@ unit) is the same circuit.
 ## What still misses
 
 - **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800 in the record above. A near-zero sample at the edge
-  sampler leaves the balance point late (doc/notes/slice-cold-delay.md). With the edge sampler's keepers the PVT
-  configuration now gives 799.6 ps there and 574.3 ps at ff_hot on the extracted slice, so the locked row is met by
-  0.4 ps (doc/notes/slice-regeneration-keepers.md); the crossings of the record were not run again. The plan's
+  sampler leaves the balance point late (doc/notes/slice-cold-delay.md). With the edge sampler's keepers and the data
+  sampler's doubled cross pairs the PVT configuration now gives 772.8 ps there and 563.2 ps at ff_hot on the
+  extracted slice (doc/notes/slice-regeneration-keepers.md); the crossings of the record were not run again. The plan's
   700 ps is missed at ss_cold and ss_bcs as at the locked ss.
 - **Code step at ss_cold and ss_bcs**: 41.3 and 45.8 ps against the plan's 40, as at the locked ss (45.9 ps), at
   the 15/16 segment boundary (doc/notes/clocking-code-step-boundaries.md). Listed with
   tatrec:spec:ring_code_step.
-- **Sampler offset at ff_hot**: 8.78 mV sigma on the schematic slice against the row's 8 mV. The run on the present
-  extracted slice was stopped after 9 of its 60 samples to free the cores for CI (doc/runs/crossed_sampler.txt).
-  Listed as crossed_sampler_offset.
+- **Sampler offset at ff_hot**: 8.78 mV sigma on the schematic slice against the row's 8 mV, and 10.33 mV on the
+  extracted slice with the edge sampler's keepers. With the data sampler's cross pairs doubled it is 5.83 mV over
+  30 samples at ff_hot alone (doc/runs/crossed_sampler.txt, doc/notes/slice-data-offset-ff-hot.md), so it no
+  longer misses; the other crossings were not run on this slice.
 
 ## What was mended
 

@@ -65,8 +65,9 @@ The other pairings within the same ranges are held as well: ss_cold (ss, 1.14 V,
 are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring reaches 586.6 MHz or more at its
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
-ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 799.6 ps at ss_cold against the 800 ps row
-(extracted slice, met by 0.4 ps, doc/notes/slice-regeneration-keepers.md).
+ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 772.8 ps at ss_cold against the 800 ps row
+(extracted slice, doc/notes/slice-regeneration-keepers.md), and the data sampler's untrimmed offset sigma at ff_hot
+is 5.83 mV against 8 (doc/runs/crossed_sampler.txt).
 
 ## Lane ports
 
@@ -172,8 +173,8 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 648 | 799 | 492 | extracted slice, CI run of d9e1ff7 |
-| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 7.18 | | | extracted slice, CI run of d9e1ff7 |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of the second cut |
+| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of the second cut |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.79 | 3.17 | 4.61 | transistors, extracted slice |

@@ -30,7 +30,9 @@ Larger keepers reach the target in the held-input deck: keepers of 1.5u with a 0
 | 1.5u / 0.5u, drawn | 884.2 ps | 769.6 ps |
 | 0.5u / 1.5u, drawn | 798.8 ps | 799.6 ps |
 
-The drawn 0.5u / 1.5u cell passes signoff/tatrec_slice.toml (647.5, 798.8 and 492.3 ps at tt, ss and ff) and gives 799.6 ps at ss_cold and 574.3 ps at ff_hot with no glitch and no unit interval with both votes. The 0.4 ps left at ss_cold and 1.2 ps at ss are not a margin: the figure jumps by tens of picoseconds with any change to the edge sampler, its wiring or the bench's clock edges, and the first row of the table shows the unchanged circuit at 915 ps once the wiring moved. The typical corner lost 41 ps (606.8 ps before).
+The drawn 0.5u / 1.5u cell first passed signoff/tatrec_slice.toml (647.5, 798.8 and 492.3 ps at tt, ss and ff) and gives 799.6 ps at ss_cold and 574.3 ps at ff_hot with no glitch and no unit interval with both votes. The 0.4 ps left at ss_cold and 1.2 ps at ss are not a margin: the figure jumps by tens of picoseconds with any change to the edge sampler, its wiring or the bench's clock edges, and the first row of the table shows the unchanged circuit at 915 ps once the wiring moved. The typical corner lost 41 ps (606.8 ps before).
+
+The data sampler's cross pairs were then doubled against its offset at ff_hot (slice-data-offset-ff-hot.md). Its decisions arrive sooner, and the slice now gives 597.7, 772.2 and 488.1 ps at tt, ss and ff and 772.8 ps at ss_cold (worst case 0.08 mV from balance) and 563.2 ps at ff_hot, with no glitch and no unit interval with both votes. That is 27 ps of room at ss and ss_cold, still small against the jumps above.
 
 Keepers on the data sampler as well (1u with a 0.5u cross PMOS) cut its time constant at ss_cold from 89.5 to 40.3 ps, but its t_cq at 20 mV rose from 271.6 to 292.6 ps at ss and from 186.9 to 200.8 ps at tt (schematic), so the data sampler kept its cross pair.
 
