@@ -50,8 +50,8 @@ with the controller's RTL running around it in Icarus.
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of the second cut |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of the second cut |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of 0a6741e |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of 0a6741e |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |

@@ -173,8 +173,8 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of the second cut |
-| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of the second cut |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of 0a6741e |
+| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of 0a6741e |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.79 | 3.17 | 4.61 | transistors, extracted slice |

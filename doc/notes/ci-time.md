@@ -84,3 +84,5 @@ code-step bench at the six crossings at low priority on the same machine. The ru
 The run of d9e1ff7 (the edge sampler with keepers, the bias start-up, the calibration zero) took 23.5 minutes on 8 cores with the machine to itself, measured with /usr/bin/time around `.ci/run` on a clean clone with an empty HOME: 9358 s of user and 77 s of system time, 157 CPU minutes in all. The lane configuration's spec group took 18.7 minutes and its faults 4.2, the slice's configuration 4.4 minutes of spec and the PVT configuration 4.4. Why the wall time is about half that of the runs before was not analysed; no row, corner or sample count was cut. The sampler bench's 30 mismatch samples at tt ran for 1434 s in all (the sum over their run folders of the time from the first file written to the last), about 24 single-thread minutes while every core was busy, so at most about 15 % of the run's CPU. A sample now runs the offset ramp, the clock-to-output steps and two held-input transients for the regeneration time constants.
 
 The try before it (bd5beb5) failed in the lane configuration's faults: the patch of the dropped clock gate no longer applied to the slice's schematic once the keepers moved its lines, and signoff reports a patch that does not apply as an error. The patch was rebased on the new schematic and the fault checked by hand on a patched copy (28 glitches at tt, so spec:detector_glitches fails as it must). The stop before that failed because the upper levels had gained the trim lines while the slice had not, so every lane deck stopped on its netlist.
+
+The run of 0a6741e, with the data sampler's doubled cross pairs, was green: 23.7 minutes on 8 cores and 162 CPU minutes (9631 s user, 81 s system). For its last 20 minutes scratch simulations at nice 15 shared the machine. The sampler bench's 30 samples ran for 1678 s in all by the same reckoning, about 28 single-thread minutes, so at most about 17 % of the run's CPU.
