@@ -1,6 +1,6 @@
 # Slice: keepers in the edge sampler
 
-The edge sampler now has a PMOS keeper from vdd to each latch node, gated by that side's first inverter (edge_zero for edge_latch, edge_one for edge_latch_b), 0.5 um wide, and its cross PMOS went from 2 um to 1.5 um. While both latch nodes fall together the keepers help the precharge level hold. As soon as one side's inverter switches, its keeper lets go of the falling node and the other keeper holds the high one, so a second positive loop runs through the inverters beside the cross pair. The data sampler is unchanged.
+The edge sampler now has a PMOS keeper from vdd to each latch node, gated by that side's first inverter (edge_zero for edge_latch, edge_one for edge_latch_b), 0.5 um wide, and its cross PMOS went from 2 um to 1.5 um. While both latch nodes fall together the keepers help the precharge level hold. As soon as one side's inverter switches, its keeper lets go of the falling node and the other keeper holds the high one, so a second positive loop runs through the inverters beside the cross pair. The data sampler has no keepers (its cross pairs were doubled later, slice-data-offset-ff-hot.md).
 
 ## Time constant
 
@@ -34,7 +34,7 @@ The drawn 0.5u / 1.5u cell first passed signoff/tatrec_slice.toml (647.5, 798.8 
 
 The data sampler's cross pairs were then doubled against its offset at ff_hot (slice-data-offset-ff-hot.md). Its decisions arrive sooner, and the slice now gives 597.7, 772.2 and 488.1 ps at tt, ss and ff and 772.8 ps at ss_cold (worst case 0.08 mV from balance) and 563.2 ps at ff_hot, with no glitch and no unit interval with both votes. That is 27 ps of room at ss and ss_cold, still small against the jumps above.
 
-Keepers on the data sampler as well (1u with a 0.5u cross PMOS) cut its time constant at ss_cold from 89.5 to 40.3 ps, but its t_cq at 20 mV rose from 271.6 to 292.6 ps at ss and from 186.9 to 200.8 ps at tt (schematic), so the data sampler kept its cross pair.
+Keepers on the data sampler as well (1u with a 0.5u cross PMOS) cut its time constant at ss_cold from 89.5 to 40.3 ps, but its t_cq at 20 mV rose from 271.6 to 292.6 ps at ss and from 186.9 to 200.8 ps at tt (schematic), so the data sampler got no keepers.
 
 ## Next
 
