@@ -24,7 +24,7 @@ The sweep also showed that the first cycle after the operating point does not tr
 
 ## Single units on decoded gates
 
-Each bit and side has its own gate line, bit and not sign or bit and sign, from a NOR of the inverted bit and the sign in the slice, and each unit is one device from a pair drain to the tail. Nothing of the idle side is switched on, and there is no inner node. With 0.15 um wide units of 2 um and 3 um length at tt the thresholds no longer depended on the ramp's rate (+14.0 and +13.5 mV at code 31 with ramps of 5 and 7.5 mV a cycle) and the two signs were alike (+14.0 and -16.0 mV at +-31), but the code was strongly compressive: codes +-1 moved the threshold by about 3 mV with 3 um units, and +-31 by only 15 mV with either length. The NOR outputs, a 0.6 um PMOS stack, hold the large gates of the upper units against the tail's swing only weakly, which is the first suspect.
+Each bit and side has its own gate line, bit and not sign or bit and sign, from a NOR of the inverted bit and the sign in the slice, and each unit is one device from a pair drain to the tail. Nothing of the idle side is switched on, and there is no inner node. With 0.15 um wide units of 2 um and 3 um length at tt the thresholds no longer depended on the ramp's rate (+14.0 and +13.5 mV at code 31 with ramps of 5 and 7.5 mV a cycle) and the two signs were alike (+14.0 and -16.0 mV at +-31), but the code was strongly compressive: codes +-1 moved the threshold by about 3 mV with 3 um units, and +-31 by only 15 mV with either length. The NOR outputs, a 0.6 um PMOS stack, hold the large gates of the upper units against the tail's swing only weakly, which is the first suspect. With NOR PMOS of 4 um (and the sign inverter at 2u/1u) the step at +-1 grew to 5 mV with 3 um units and to 11.5 mV with 6 um units, and +-31 reached 66 to 69 mV and 89 to 91 mV. Longer units trim more, so the channel capacitance that a switched-on unit hangs on its pair drain acts more than its current, and the code is still compressive (13 and 8 steps' worth at 31).
 
 ## Next
 
