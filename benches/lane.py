@@ -122,7 +122,8 @@ def control_sources(vdd, code, boost, cp_en, parametric=False, ring_start=RING_S
 
 def lane_instance():
     ports = ["rxp", "rxn"] + [f"coarse{bit}" for bit in range(COARSE_BITS)] + [f"fine{bit}" for bit in range(FINE_BITS)]
-    ports += ["boost0", "boost1", "cp_en", "ring_en", "cal_zero"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
+    ports += ["boost0", "boost1", "cp_en", "ring_en", "cal_zero"]
+    ports += [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
     ports += ["clk_word", "vdd", "0"]
     return "xlane " + " ".join(ports) + " tatrec_lane"
 

@@ -326,8 +326,9 @@ sampler_trim).
      - serious for the plan's budgets
      - The second cut is held to the delay rows and the untrimmed offset; t_cq and the pulse stay listed budgets.
      - The detector bench on the extracted slice at ss (slice configuration, CI) and ss_cold (PVT configuration,
-       CI), and the sampler deck's time constant and t_cq at every corner it runs. t_cq at ss is 344.4 ps at
-       20 mV (slice_tcq_ss), the pulse 266.8 ps at ss (slice_pulse_ss).
+       CI), and the sampler deck's time constant and t_cq at every corner it runs. t_cq at ss is 323.9 ps at
+       20 mV (slice_tcq_ss, extracted, nominal sampler run), the pulse 295.9 ps at ss (slice_pulse_ss,
+       extracted, slice configuration run of 0a6741e).
    * - 24
      - No series gate meets 0.3 dB at ss_cold with the line at 0.7 V.
      - serious for the plan's budget
@@ -357,6 +358,6 @@ sampler_trim).
      - moderate
      - Keepers in the edge sampler (doc/notes/slice-regeneration-keepers.md), and the detector post script prints
        the edge sampler's input beside each 20 mV case.
-     - The detector bench at ss and ss_cold on the extracted slice (798.8 and 799.6 ps against 800, CI), and the
-       sampler deck's time constant (45.4 ps at ss_cold on the schematic against 60.3 ps, a quarter less against
+     - The detector bench at ss and ss_cold on the extracted slice (772.2 and 772.8 ps against 800, CI run of 0a6741e), and the
+       sampler deck's time constant (45.2 ps at ss_cold on the schematic against 60.3 ps, a quarter less against
        the plan's third, listed as slice_regeneration).

@@ -157,7 +157,7 @@ proc complement_of {p port port_b} {
         ${p}_zero ${p}_one ${p}_one ${p}_zero $port $port_b $port_b $port inp inn inn inp]
 }
 
-# scale widens both precharge devices; keep adds the keepers beside the latch precharge and sets the cross PMOS
+# scale widens both precharge devices, cross is the cross PMOS width, and keep adds keepers beside the latch precharge
 proc sampler_pmos {p clock port port_b zero_fingers scale cross keep axis} {
     set latch ${p}_latch; set latch_b ${p}_latch_b; set one ${p}_one
     set output [list $port_b $one vdd $latch_b $one]

@@ -1,7 +1,7 @@
 TATREC detector slice, sampler offset, regeneration and clock-to-output bench
 
-* The ramp runs from -30 mV to +30 mV differential over 40 cycles, 1.5 mV a cycle, and centres on shift.
-.param vcm=0.8 ramp_on=1 ramp_span=0.03 ramp_cycles=40 step_on=0 shift=0
+* The ramp runs from -30 mV to +30 mV differential over 40 cycles, 1.5 mV a cycle, about shift.
+.param vcm=0.8 ramp_on=1 step_on=0 shift=0
 
 .include spice/slice_fixture.sp
 
@@ -21,10 +21,8 @@ xclock_e clock_e_in clk_e vdd 0 clock_driver
 * INPUT
 * Half of the differential input on each side. The steps are 20 mV and 6 mV either way about shift.
 vcommon common 0 {vcm}
-vramp_p ramp_p common pwl(0 {-ramp_span/2*ramp_on} 0.4n {-ramp_span/2*ramp_on}
-+ {0.4n+2n*ramp_cycles} {ramp_span/2*ramp_on})
-vramp_n common ramp_n pwl(0 {-ramp_span/2*ramp_on} 0.4n {-ramp_span/2*ramp_on}
-+ {0.4n+2n*ramp_cycles} {ramp_span/2*ramp_on})
+vramp_p ramp_p common pwl(0 {-0.015*ramp_on} 0.4n {-0.015*ramp_on} 80.4n {0.015*ramp_on})
+vramp_n common ramp_n pwl(0 {-0.015*ramp_on} 0.4n {-0.015*ramp_on} 80.4n {0.015*ramp_on})
 vstep_p data_p ramp_p pwl(0 {shift/2+0.01*step_on} 2.4n {shift/2+0.01*step_on} 2.44n {shift/2-0.01*step_on}
 + 4.4n {shift/2-0.01*step_on} 4.44n {shift/2+0.003*step_on} 6.4n {shift/2+0.003*step_on} 6.44n {shift/2-0.003*step_on})
 vstep_n ramp_n data_n pwl(0 {shift/2+0.01*step_on} 2.4n {shift/2+0.01*step_on} 2.44n {shift/2-0.01*step_on}
@@ -96,27 +94,23 @@ echo "tcq_6mv_ps = $&tcq_6mv_ps"
 * The input is held 1 mV beyond each sampler's offset, so the latch leaves balance slowly. The time constant
 * is the time for the latch nodes' difference to grow from 20 mV to 200 mV, over ln 10, in the second cycle.
 alterparam step_on=0
-let held = $offset_d + 1e-3
-alterparam shift=$&held
-reset
-tran 5p 4n
-let start = $first_clock + $period - 0.1e-9
-let difference = abs(v(xdut.data_latch) - v(xdut.data_latch_b))
-meas tran small when difference=0.02 rise=1 td=$&start
-meas tran large when difference=0.2 rise=1 td=$&start
-let data_tau_ps = (large - small) / ln(10) * 1e12
-echo "data_tau_ps = $&data_tau_ps"
-
-let held = $offset_e + 1e-3
-alterparam shift=$&held
-reset
-tran 5p 4n
-let start = $first_clock + $period + 0.1e-9
-let difference = abs(v(xdut.edge_latch) - v(xdut.edge_latch_b))
-meas tran small when difference=0.02 rise=1 td=$&start
-meas tran large when difference=0.2 rise=1 td=$&start
-let edge_tau_ps = (large - small) / ln(10) * 1e12
-echo "edge_tau_ps = $&edge_tau_ps"
+set helds = ( $offset_d $offset_e )
+set clock_delays = ( 0 200e-12 )
+set index = 1
+foreach sampler data edge
+  let held = $helds[$index] + 1e-3
+  alterparam shift=$&held
+  reset
+  tran 5p 4n
+  let start = $first_clock + $period + $clock_delays[$index] - 0.1e-9
+  let difference = abs(v(xdut.{$sampler}_latch) - v(xdut.{$sampler}_latch_b))
+  meas tran small when difference=0.02 rise=1 td=$&start
+  meas tran large when difference=0.2 rise=1 td=$&start
+  let tau_ps = (large - small) / ln(10) * 1e12
+  echo "{$sampler}_tau_ps = $&tau_ps"
+  let index = $index + 1
+  set index = $&index
+end
 .endc
 
 .end

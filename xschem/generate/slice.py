@@ -52,7 +52,8 @@ def valid_gate(s, g, name, ports, sides, sizes, note):
 
 
 # SAMPLER
-def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None, keeper=None):
+def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None, keeper=None,
+            cross_p=None):
     latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
     mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
     zero, one = f"{prefix}_zero", f"{prefix}_one"
@@ -61,9 +62,7 @@ def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1,
     pmos(s, g, f"{prefix}_precharge", precharge, latch, clock, "vdd",
          note="must finish within the low clock phase at ss, or the last decision biases the next")
     pmos(s, g, f"{prefix}_precharge_b", precharge, latch_b, clock, "vdd")
-    cross_p, cross_n = f"{cross_scale}u", f"{3 * cross_scale}u"
-    if keeper:
-        cross_p = f"{0.75 * cross_scale}u"
+    cross_p, cross_n = cross_p or f"{cross_scale}u", f"{3 * cross_scale}u"
     pmos(s, g, f"{prefix}_cross_p", cross_p, latch, latch_b, "vdd",
          note=("lighter than the doubled pair, since the keepers hold the high node" if keeper
                else cross_note or "holds the high node until the clock falls"))
@@ -131,7 +130,7 @@ def slice_cell():
     sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
             "balanced, so both ports stay high while a near-zero sample resolves", 2,
             "cross pairs doubled, so a near-zero sample regenerates sooner from an unchanged balance level. "
-            "The precharge devices are doubled with them", keeper="0.5u")
+            "The precharge devices are doubled with them", keeper="0.5u", cross_p="1.5u")
 
     g = column(s, 2, "valid gating")
     inverter(s, g, "next_zero", "dnx", "next_zero", "4u", "1u")

@@ -71,8 +71,9 @@ the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/
 The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V, 110 C, bcs) by
 signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
 highest (schematic), and the detector gives no glitch and no unit interval with both UP and DN (extracted slice). The
-edge clock to UP or DN at 20 mV is 563.2 ps at ff_hot and 772.8 ps at ss_cold against 800, since the edge sampler
-gained its keepers and the data sampler its doubled cross pairs (doc/notes/slice-regeneration-keepers.md). The lane and the other crossings are in
+edge clock to UP or DN at 20 mV is 563.2 ps at ff_hot and 772.8 ps at ss_cold against 800 (extracted slice, CI run
+of 0a6741e), since the edge sampler gained its keepers and the data sampler its doubled cross pairs
+(doc/notes/slice-regeneration-keepers.md). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:

@@ -66,7 +66,7 @@ unit) is the same circuit.
 - **Edge clock to UP/DN at ss_cold**: 826.8 ps against 800 in the record above. A near-zero sample at the edge
   sampler leaves the balance point late (doc/notes/slice-cold-delay.md). With the edge sampler's keepers and the data
   sampler's doubled cross pairs the PVT configuration now gives 772.8 ps there and 563.2 ps at ff_hot on the
-  extracted slice (doc/notes/slice-regeneration-keepers.md); the crossings of the record were not run again. The plan's
+  extracted slice (CI run of 0a6741e) (doc/notes/slice-regeneration-keepers.md); the crossings of the record were not run again. The plan's
   700 ps is missed at ss_cold and ss_bcs as at the locked ss.
 - **Code step at ss_cold and ss_bcs**: 41.3 and 45.8 ps against the plan's 40, as at the locked ss (45.9 ps), at
   the 15/16 segment boundary (doc/notes/clocking-code-step-boundaries.md). Listed with

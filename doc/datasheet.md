@@ -66,7 +66,7 @@ are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
 ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 772.8 ps at ss_cold against the 800 ps row
-(extracted slice, doc/notes/slice-regeneration-keepers.md), and the data sampler's untrimmed offset sigma at ff_hot
+(extracted slice, CI run of 0a6741e, doc/notes/slice-regeneration-keepers.md), and the data sampler's untrimmed offset sigma at ff_hot
 is 5.83 mV against 8 (doc/runs/crossed_sampler.txt).
 
 ## Lane ports

@@ -9,9 +9,10 @@ The sampler deck holds the input 1 mV beyond each sampler's offset and prints th
 | Edge sampler, schematic | tt | ss | ss_cold (ss at -20 C) | ff |
 |---|---|---|---|---|
 | before (cross PMOS 2u, no keepers) | 36.2 ps | 53.5 ps | 60.3 ps | not run |
-| as drawn (keepers 0.5u, cross PMOS 1.5u) | 32.9 ps | 48.4 ps | 45.4 ps | 23.6 ps |
+| keepers 0.5u, cross PMOS 1.5u, data sampler as before | 32.9 ps | 48.4 ps | 45.4 ps | 23.6 ps |
+| as drawn, with the data sampler's doubled pairs | 32.9 ps | 48.3 ps | 45.2 ps | 23.6 ps |
 
-On the extracted slice the same deck gives 39.4, 59.4 and 28.4 ps at tt, ss and ff; ss_cold has no sampler run in CI. The plan asks for a third less at ss_cold, and the drawn cell gives a quarter, so the target stays open (slice_regeneration in signoff/pending).
+On the extracted slice as drawn the same deck gives 39.8, 61.5 and 28.4 ps at tt, ss and ff; ss_cold has no sampler run in CI. The plan asks for a third less at ss_cold, and the drawn cell gives a quarter, so the target stays open (slice_regeneration in signoff/pending).
 
 ## Why the keepers are small
 
