@@ -86,3 +86,5 @@ The run of d9e1ff7 (the edge sampler with keepers, the bias start-up, the calibr
 The try before it (bd5beb5) failed in the lane configuration's faults: the patch of the dropped clock gate no longer applied to the slice's schematic once the keepers moved its lines, and signoff reports a patch that does not apply as an error. The patch was rebased on the new schematic and the fault checked by hand on a patched copy (28 glitches at tt, so spec:detector_glitches fails as it must). The stop before that failed because the upper levels had gained the trim lines while the slice had not, so every lane deck stopped on its netlist.
 
 The run of 0a6741e, with the data sampler's doubled cross pairs, was green: 23.7 minutes on 8 cores and 162 CPU minutes (9631 s user, 81 s system). For its last 20 minutes scratch simulations at nice 15 shared the machine. The sampler bench's 30 samples ran for 1678 s in all by the same reckoning, about 28 single-thread minutes, so at most about 17 % of the run's CPU.
+
+The run of ab505cc (the same circuits, the sampler deck's regeneration written as one loop) was green in 29.0 minutes and 200 CPU minutes (11969 s user) with the machine to itself. Why it took a quarter more CPU than 0a6741e was not analysed.
