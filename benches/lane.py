@@ -45,6 +45,8 @@ CELLS = ["tatrec_term", "tatrec_bias", "tatrec_ctle", "tatrec_slice", "tatrec_cp
 UPPER_LEVELS = ["tatrec_afe.sp", "tatrec_detector.sp", "tatrec_clocking.sp", "tatrec_lane.sp"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim", "pnpmpa"}
 COARSE_BITS, FINE_BITS = 7, 6
+TRIM_BITS, TRIM_TOP = 6, 63
+SAMPLERS = [f"{kind}{slice_index}" for slice_index in range(5) for kind in ("data", "edge")]
 
 # IN-DECK RING PROBE
 # Each deck draws its own mismatch in element order, so in a mismatch sample the block decks' ring is not the lane
@@ -100,12 +102,24 @@ def code_bits(prefix, code, width):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def control_sources(vdd, code, boost, cp_en, parametric=False, ring_start=RING_START):
+def trim_lines(sampler, code):
+    """The twelve trim lines of one sampler at code -63 to +63, 1 for high: a positive code lowers the lines of its
+    set bits on the mid side (cap), a negative one those on the mid_b side (cap_b)."""
+    if abs(code) > TRIM_TOP:
+        raise BenchError(f"trim code {code} of {sampler} is outside +-{TRIM_TOP}")
+    bits = code_bits("", abs(code), TRIM_BITS)
+    lines = {f"{sampler}_cap{bit}": 1 - (code > 0) * bits[str(bit)] for bit in range(TRIM_BITS)}
+    return lines | {f"{sampler}_cap{bit}_b": 1 - (code < 0) * bits[str(bit)] for bit in range(TRIM_BITS)}
+
+
+def control_sources(vdd, code, boost, cp_en, parametric=False, ring_start=RING_START, trims=None):
     """Static control inputs behind 200 ohm, and ring_en released at ring_start (s). Parametric sources take the codes
     and the pump enable from the deck's parameters coarse, fine and cp_on, so that the control block can move them.
-    The calibration zero is off."""
+    The calibration zero is off, and each sampler's trim is at its code in trims (0 where not given)."""
     levels = code_bits("coarse", code[0], COARSE_BITS) | code_bits("fine", code[1], FINE_BITS)
     levels |= {"boost0": boost & 1, "boost1": boost >> 1 & 1, "cp_en": cp_en, "cal_zero": 0}
+    for sampler in SAMPLERS:
+        levels |= trim_lines(sampler, (trims or {}).get(sampler, 0))
     values = {name: f"{vdd * level:.4f}" for name, level in levels.items()}
     if parametric:
         for field, width in (("coarse", COARSE_BITS), ("fine", FINE_BITS)):
@@ -123,6 +137,8 @@ def control_sources(vdd, code, boost, cp_en, parametric=False, ring_start=RING_S
 def lane_instance():
     ports = ["rxp", "rxn"] + [f"coarse{bit}" for bit in range(COARSE_BITS)] + [f"fine{bit}" for bit in range(FINE_BITS)]
     ports += ["boost0", "boost1", "cp_en", "ring_en", "cal_zero"]
+    for sampler in SAMPLERS:
+        ports += list(trim_lines(sampler, 0))
     ports += [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
     ports += ["clk_word", "vdd", "0"]
     return "xlane " + " ".join(ports) + " tatrec_lane"

@@ -112,8 +112,8 @@ proc paint_island {island x y} {
 }
 
 # ROWS
-# Rows from the top follow the signal: input pairs, sampler NMOS, sampler PMOS, valid gates, vote stacks, output
-# gates. An item is an island or {at x}, which moves the cursor.
+# Rows from the top follow the signal: offset trim units, input pairs, sampler NMOS, sampler PMOS, valid gates,
+# vote stacks, output gates. An item is an island or {at x}, which moves the cursor.
 
 # Mirror image of a list of islands with each net swapped for its complement
 proc mirror {items complement} {
@@ -153,8 +153,13 @@ proc symmetric {axis half centre complement} {
 
 # Each sampler is mirror-symmetric about the axis of its input pair, true nets left and complements right.
 proc complement_of {p port port_b} {
-    return [dict create ${p}_latch ${p}_latch_b ${p}_latch_b ${p}_latch ${p}_mid ${p}_mid_b ${p}_mid_b ${p}_mid \
+    set complement [dict create ${p}_latch ${p}_latch_b ${p}_latch_b ${p}_latch ${p}_mid ${p}_mid_b ${p}_mid_b ${p}_mid \
         ${p}_zero ${p}_one ${p}_one ${p}_zero $port $port_b $port_b $port inp inn inn inp]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set complement ${p}_cap$bit ${p}_cap${bit}_b
+        dict set complement ${p}_cap${bit}_b ${p}_cap$bit
+    }
+    return $complement
 }
 
 # scale widens both precharge devices, cross is the cross PMOS width, and keep adds keepers beside the latch precharge
@@ -178,26 +183,50 @@ proc sampler_nmos {p port port_b cross_fingers axis} {
     return [symmetric $axis $half {} [complement_of $p $port $port_b]]
 }
 
+# Offset trim units: one island a bit on each pair drain, the gates on mid (left) or mid_b (right) and both
+# ends on the bit's line. Bits 5 to 3 take one row and bits 2 to 0 the next, so that each sampler's units fit
+# within its own width, mirrored about its axis with a tie between the halves.
+proc trim_row {p bits axis} {
+    set half {}
+    foreach bit $bits {
+        set w [expr {0.15 * (1 << $bit)}]
+        set fingers 1
+        if {$w > 2.4} { set fingers [expr {int($w / 2.4)}]; set w 2.4 }
+        set sequence [list ${p}_cap$bit]
+        for {set k 0} {$k < $fingers} {incr k} { lappend sequence ${p}_mid ${p}_cap$bit }
+        lappend half [list n $w $sequence 0.40]
+    }
+    return [symmetric $axis $half [list {ptap 0 {vss}}] [complement_of $p "" ""]]
+}
+
 # The pair runs AA BB BB AA BB AA AA BB between tails, so it keeps its centroid and maps onto itself with inp
 # and inn swapped. The tail device is split to both ends, so its gates flank the pair. The strip has no dummy
 # transistors: the extraction gives a dummy with every terminal on vss the whole vss diffusion as its source,
 # and floating dummy poly leaves a node with only capacitors on it; either stops the lane's operating point.
-proc sampler_pair {p clock} {
+proc sampler_pair {p clock tail_fingers} {
     set tail ${p}_tail
     set a [list inp/0.15 ${p}_mid_b inp/0.15 $tail]
     set b [list inn/0.15 ${p}_mid inn/0.15 $tail]
-    set pair [list vss $clock $tail $clock vss $clock $tail]
+    if {$tail_fingers == 8} {
+        set pair [list $tail $clock vss $clock $tail $clock vss $clock $tail]
+    } else {
+        set pair [list vss $clock $tail $clock vss $clock $tail]
+    }
     foreach side {a b b a b a a b} { lappend pair {*}[set $side] }
     lappend pair $clock vss $clock $tail $clock vss
+    if {$tail_fingers == 8} { lappend pair $clock $tail }
     return [list n 2.0 $pair]
 }
 
-set pair_row [list {ptap 0 {vss}} [sampler_pair data clk_d] {ptap 0 {vss}} [sampler_pair edge clk_e] {ptap 0 {vss}}]
-set pair_width [island_width [sampler_pair data clk_d]]
-set data_axis [expr {$side_margin + $tap_length + $island_gap + $pair_width / 2.0}]
-set edge_axis [expr {$data_axis + $pair_width + 2 * $island_gap + $tap_length}]
+set pair_row [list {ptap 0 {vss}} [sampler_pair data clk_d 6] {ptap 0 {vss}} [sampler_pair edge clk_e 8] {ptap 0 {vss}}]
+set data_width [island_width [sampler_pair data clk_d 6]]
+set edge_width [island_width [sampler_pair edge clk_e 8]]
+set data_axis [expr {$side_margin + $tap_length + $island_gap + $data_width / 2.0}]
+set edge_axis [expr {$data_axis + ($data_width + $edge_width) / 2.0 + 2 * $island_gap + $tap_length}]
 
 set rows [list \
+    [concat [trim_row data {5 4 3} $data_axis] [trim_row edge {5 4 3} $edge_axis]] \
+    [concat [trim_row data {2 1 0} $data_axis] [trim_row edge {2 1 0} $edge_axis]] \
     $pair_row \
     [concat [sampler_nmos data d db 2 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
     [concat [sampler_pmos data clk_d d db 2 2 2.0 0 $data_axis] [sampler_pmos edge clk_e e eb 1 2 1.5 0.5 $edge_axis]] \
@@ -249,10 +278,14 @@ set rows [list \
         {ntap 0 {vdd}} \
         {p 3.0 {dn dn_hold dn_nor_stack clk_d_n vdd clk_d_n dn_nor_stack dn_hold dn}}]]
 
-set ports {inp inn clk_d clk_e dnx dbx d db e eb up dn vdd vss}
+set ports {inp inn clk_d clk_e dnx dbx d db e eb up dn}
+foreach p {data edge} {
+    foreach suffix {"" _b} { for {set bit 0} {$bit < 6} {incr bit} { lappend ports ${p}_cap$bit$suffix } }
+}
+lappend ports vdd vss
 # Full-width tracks: the supplies and inputs for abutment, and vdd once more in the pair's drain channel, where
 # it shields the far side of mid_b as vss shields mid.
-set rails {vdd {0 lower} vdd {1 upper} vss {last upper} inp {0 lower} inn {0 lower}}
+set rails {vdd {0 lower} vdd {3 upper} vss {last upper} inp {2 lower} inn {2 lower}}
 set supply_trunks 3
 
 # Sampler nets take trunks mirrored about each axis and slots that pair each net with its complement. The latch
@@ -267,19 +300,21 @@ foreach {p axis port port_b} [list data $data_axis d db edge $edge_axis e eb] {
     }
 }
 foreach {key groups} {
-    "0 lower" {{inp} {clk_d clk_e} {inn}}
-    "1 upper" {{vss} {data_mid edge_mid} {data_tail edge_tail} {data_mid_b edge_mid_b} {vdd}}
-    "1 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one edge_zero edge_one}}
-    "2 upper" {{data_latch edge_latch} {data_latch_b edge_latch_b} {data_mid data_mid_b edge_mid edge_mid_b}
+    "0 lower" {{vdd} {data_mid data_mid_b edge_mid edge_mid_b}}
+    "1 lower" {{data_mid data_mid_b edge_mid edge_mid_b}}
+    "2 lower" {{inp} {clk_d clk_e} {inn}}
+    "3 upper" {{vss} {data_mid edge_mid} {data_tail edge_tail} {data_mid_b edge_mid_b} {vdd}}
+    "3 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one edge_zero edge_one}}
+    "4 upper" {{data_latch edge_latch} {data_latch_b edge_latch_b} {data_mid data_mid_b edge_mid edge_mid_b}
                {data_zero data_one edge_zero edge_one} {d db e eb}}
-    "2 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one} {edge_zero} {edge_one}}
-    "3 upper" {{data_latch_b edge_latch_b} {data_latch edge_latch} {data_mid data_mid_b edge_mid edge_mid_b}
+    "4 lower" {{data_latch data_latch_b edge_latch edge_latch_b} {data_zero data_one} {edge_zero} {edge_one}}
+    "5 upper" {{data_latch_b edge_latch_b} {data_latch edge_latch} {data_mid data_mid_b edge_mid edge_mid_b}
                {data_zero data_one edge_zero edge_one} {d db e eb}}
 } { dict set slot_order $key $groups }
 
 # The pair's drains reach their tracks on different slots, so the nearer stubs run on as far as the farther
 # ones and both see the same length of tail beside them.
-set stub_reach [dict create "1 upper" {data_mid data_mid_b edge_mid edge_mid_b}]
+set stub_reach [dict create "3 upper" {data_mid data_mid_b edge_mid edge_mid_b}]
 
 # PLACEMENT
 # Every gate is contacted above its row and every source or drain below it. Channel r, above row r, holds Metal3

@@ -99,8 +99,13 @@ cw_inp inp 0 40f
 cw_inn inn 0 40f
 
 * SLICES
-xdut inp inn clk_d clk_e next_d next_db d db e eb up dn vdd_dut 0 tatrec_slice
-xnext inp inn clk_x clk_xe vdd vdd next_d next_db next_e next_eb next_up next_dn vdd 0 tatrec_slice
+* Both slices hold their trims at code 0, every line at vdd.
+xdut inp inn clk_d clk_e next_d next_db d db e eb up dn
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd_dut 0 tatrec_slice
+xnext inp inn clk_x clk_xe vdd vdd next_d next_db next_e next_eb next_up next_dn
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 tatrec_slice
 cw_d d 0 20f
 cw_db db 0 20f
 cw_next_d next_d 0 20f

@@ -1,7 +1,8 @@
-TATREC detector slice, sampler offset, regeneration and clock-to-output bench
+TATREC detector slice, sampler offset, trim search, regeneration and clock-to-output bench
 
-* The ramp runs from -30 mV to +30 mV differential over 40 cycles, 1.5 mV a cycle, about shift.
-.param vcm=0.8 ramp_on=1 step_on=0 shift=0
+* The ramp runs over ramp_span differential in ramp_cycles cycles about shift: -30 to +30 mV in 40 cycles,
+* 1.5 mV a cycle, unless the control block moves it. code_data and code_edge are the samplers' trims.
+.param vcm=0.8 ramp_on=1 ramp_span=0.06 ramp_cycles=40 step_on=0 shift=0 code_data=0 code_edge=0
 
 .include spice/slice_fixture.sp
 
@@ -21,8 +22,10 @@ xclock_e clock_e_in clk_e vdd 0 clock_driver
 * INPUT
 * Half of the differential input on each side. The steps are 20 mV and 6 mV either way about shift.
 vcommon common 0 {vcm}
-vramp_p ramp_p common pwl(0 {-0.015*ramp_on} 0.4n {-0.015*ramp_on} 80.4n {0.015*ramp_on})
-vramp_n common ramp_n pwl(0 {-0.015*ramp_on} 0.4n {-0.015*ramp_on} 80.4n {0.015*ramp_on})
+vramp_p ramp_p common pwl(0 {-ramp_span/4*ramp_on} 0.4n {-ramp_span/4*ramp_on}
++ {0.4n+2n*ramp_cycles} {ramp_span/4*ramp_on})
+vramp_n common ramp_n pwl(0 {-ramp_span/4*ramp_on} 0.4n {-ramp_span/4*ramp_on}
++ {0.4n+2n*ramp_cycles} {ramp_span/4*ramp_on})
 vstep_p data_p ramp_p pwl(0 {shift/2+0.01*step_on} 2.4n {shift/2+0.01*step_on} 2.44n {shift/2-0.01*step_on}
 + 4.4n {shift/2-0.01*step_on} 4.44n {shift/2+0.003*step_on} 6.4n {shift/2+0.003*step_on} 6.44n {shift/2-0.003*step_on})
 vstep_n ramp_n data_n pwl(0 {shift/2+0.01*step_on} 2.4n {shift/2+0.01*step_on} 2.44n {shift/2-0.01*step_on}
@@ -32,8 +35,16 @@ rsource_n data_n inn 200
 cw_inp inp 0 40f
 cw_inn inn 0 40f
 
+* TRIMS
+xtrim_data data_cap0 data_cap1 data_cap2 data_cap3 data_cap4 data_cap5 data_cap0_b data_cap1_b data_cap2_b
++ data_cap3_b data_cap4_b data_cap5_b vdd 0 trim_lines code={code_data}
+xtrim_edge edge_cap0 edge_cap1 edge_cap2 edge_cap3 edge_cap4 edge_cap5 edge_cap0_b edge_cap1_b edge_cap2_b
++ edge_cap3_b edge_cap4_b edge_cap5_b vdd 0 trim_lines code={code_edge}
+
 * SLICE
-xdut inp inn clk_d clk_e vdd vdd d db e eb up dn vdd 0 tatrec_slice
+xdut inp inn clk_d clk_e vdd vdd d db e eb up dn data_cap0 data_cap1 data_cap2 data_cap3 data_cap4 data_cap5
++ data_cap0_b data_cap1_b data_cap2_b data_cap3_b data_cap4_b data_cap5_b edge_cap0 edge_cap1 edge_cap2 edge_cap3
++ edge_cap4 edge_cap5 edge_cap0_b edge_cap1_b edge_cap2_b edge_cap3_b edge_cap4_b edge_cap5_b vdd 0 tatrec_slice
 cw_d d 0 20f
 cw_db db 0 20f
 
@@ -111,6 +122,81 @@ foreach sampler data edge
   let index = $index + 1
   set index = $&index
 end
+
+* TRIM SEARCH
+* A successive approximation on both trims together with zero input, one transient a step. Each step reads the
+* decisions of the second cycle, since the first starts from the operating point. A one at code 0 means a
+* threshold below zero, so the search runs toward negative codes; a bit stays set while the decision is
+* still the one at code 0.
+alterparam shift=0
+set directions = ( 1 1 )
+set magnitudes = ( 0 0 )
+set firsts = ( 0 0 )
+set weights = ( 0 32 16 8 4 2 1 )
+set read_delays = ( 0.75e-9 0.95e-9 )
+foreach weight $weights
+  let trial_d = $magnitudes[1] + $weight
+  let trial_e = $magnitudes[2] + $weight
+  let code_d = $directions[1] * trial_d
+  let code_e = $directions[2] * trial_e
+  alterparam code_data=$&code_d
+  alterparam code_edge=$&code_e
+  reset
+  tran 10p 4.2n
+  set index = 1
+  foreach sampler d e
+    let read_time = $first_clock + $period + $read_delays[$index]
+    let decision = v($sampler) - v({$sampler}b)
+    meas tran decided find decision at=$&read_time
+    let one = decided gt 0
+    set one_$sampler = $&one
+    let index = $index + 1
+    set index = $&index
+  end
+  if $weight eq 0
+    let direction_d = 1 - 2 * $one_d
+    let direction_e = 1 - 2 * $one_e
+    set directions = ( $&direction_d $&direction_e )
+    set firsts = ( $one_d $one_e )
+  else
+    let keep_d = 1 - abs($one_d - $firsts[1])
+    let keep_e = 1 - abs($one_e - $firsts[2])
+    let magnitude_d = $magnitudes[1] + $weight * keep_d
+    let magnitude_e = $magnitudes[2] + $weight * keep_e
+    set magnitudes = ( $&magnitude_d $&magnitude_e )
+  end
+end
+let trim_code = $directions[1] * $magnitudes[1]
+let edge_trim_code = $directions[2] * $magnitudes[2]
+echo "trim_code = $&trim_code"
+echo "edge_trim_code = $&edge_trim_code"
+
+* RESIDUAL
+* A short ramp at the codes found, -6 mV to +6 mV in 16 cycles, 0.75 mV a cycle.
+alterparam code_data=$&trim_code
+alterparam code_edge=$&edge_trim_code
+alterparam ramp_on=1
+alterparam ramp_span=0.012
+alterparam ramp_cycles=16
+reset
+tran 10p 35n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let input = v(data_p) - v(data_n)
+foreach sampler d e
+  let decision = v($sampler) - v({$sampler}b)
+  meas tran flip when decision=$&half rise=1
+  let sample_time = $first_clock + floor((flip - $first_clock) / $period) * $period
+  let previous_time = sample_time - $period
+  meas tran input_one find input at=$&sample_time
+  meas tran input_zero find input at=$&previous_time
+  let residual = (input_one + input_zero) / 2
+  set residual_$sampler = $&residual
+end
+let residual_mv = $residual_d * 1e3
+let edge_residual_mv = $residual_e * 1e3
+echo "residual_mv = $&residual_mv"
+echo "edge_residual_mv = $&edge_residual_mv"
 .endc
 
 .end

@@ -262,10 +262,27 @@ def test_clock_that_never_settles_fails():
         lane.clock_wander(edges, edges[0], edges[-1], arrival=3e-9, band=20e-12)
 
 
-# CALIBRATION ZERO
+# CALIBRATION ZERO AND TRIMS
 
-def test_lane_deck_holds_the_zero_off():
+def test_trim_lines_decoded_from_sign_and_magnitude():
+    plus = lane.trim_lines("edge3", 5)
+    assert [plus[f"edge3_cap{bit}"] for bit in range(6)] == [0, 1, 0, 1, 1, 1]
+    assert all(plus[f"edge3_cap{bit}_b"] == 1 for bit in range(6))
+    minus = lane.trim_lines("data0", -34)
+    assert [minus[f"data0_cap{bit}_b"] for bit in range(6)] == [1, 0, 1, 1, 1, 0]
+    assert all(minus[f"data0_cap{bit}"] == 1 for bit in range(6))
+
+
+def test_trim_past_the_range_fails():
+    with pytest.raises(lane.BenchError):
+        lane.trim_lines("data1", 64)
+
+
+def test_lane_deck_holds_the_zero_off_and_every_trim_at_zero():
     lines = lane.control_sources(1.2, (64, 32), boost=3, cp_en=1)
     levels = {line.split()[0][1:]: line.split()[-1] for line in lines if line.startswith("v") and " dc " in line}
     assert levels["cal_zero"] == "0.0000"
-    assert "cal_zero" in lane.lane_instance().split()
+    trims = [name for name in levels if "_cap" in name]
+    assert len(trims) == 120 and all(levels[name] == "1.2000" for name in trims)
+    ports = lane.lane_instance().split()
+    assert all(name in ports for name in trims + ["cal_zero"])

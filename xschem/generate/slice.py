@@ -53,7 +53,7 @@ def valid_gate(s, g, name, ports, sides, sizes, note):
 
 # SAMPLER
 def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1, cross_note=None, keeper=None,
-            cross_p=None):
+            cross_p=None, tail_w="12u", tail_note="tail sized for t_cq at ss"):
     latch, latch_b = f"{prefix}_latch", f"{prefix}_latch_b"
     mid, mid_b, tail = f"{prefix}_mid", f"{prefix}_mid_b", f"{prefix}_tail"
     zero, one = f"{prefix}_zero", f"{prefix}_one"
@@ -80,7 +80,9 @@ def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1,
     nmos(s, g, f"{prefix}_input_p", "16u", mid_b, "inp", tail, l="0.15u", ng=8,
          note="input pair area set for 6 mV offset sigma")
     nmos(s, g, f"{prefix}_input_n", "16u", mid, "inn", tail, l="0.15u", ng=8)
-    nmos(s, g, f"{prefix}_tail", "12u", tail, clock, "vss", ng=2, note="tail sized for t_cq at ss")
+    nmos(s, g, f"{prefix}_tail", tail_w, tail, clock, "vss", ng=2, note=tail_note)
+
+    offset_trim(s, g, prefix, mid, mid_b)
 
     pmos(s, g, f"{prefix}_zero_p", side_p, zero, latch, "vdd", note=side_note)
     nmos(s, g, f"{prefix}_zero_n", "1u", zero, latch, "vss")
@@ -91,6 +93,33 @@ def sampler(s, g, prefix, clock, port, port_b, side_p, side_note, cross_scale=1,
     nmos(s, g, f"{prefix}_out_n", "4u", port, zero, "vss")
     pmos(s, g, f"{prefix}_out_pb", "2u", port_b, one, "vdd")
     nmos(s, g, f"{prefix}_out_nb", "4u", port_b, one, "vss")
+
+
+# OFFSET TRIM
+# Six binary bits of gate capacitance on each pair drain, 0.15 um by 0.4 um a unit. A unit whose line is low has an
+# inverted channel under the pair drain while it integrates; one whose line is high sees only its overlap. The lines
+# are decoded from sign and magnitude outside the slice: a positive code lowers the lines on mid, which then falls
+# later, and the threshold moves down; a negative code lowers those on mid_b. Code 0 leaves every line high.
+TRIM_BITS = 6
+TRIM_FINGERS = [(0.15, 1), (0.3, 1), (0.6, 1), (1.2, 1), (2.4, 1), (4.8, 2)]
+
+
+def offset_trim(s, g, prefix, mid, mid_b):
+    for bit, (w, fingers) in enumerate(TRIM_FINGERS):
+        note = None
+        if bit == 0:
+            note = ("one unit moves the threshold 1 mV at ss_cold and 2 mV at ff_hot, so 63 units reach 40 mV and "
+                    "the step stays under 2.5 mV at every corner")
+        elif bit == 1:
+            note = ("narrow and long: the overlap of the units with their lines high adds to the pair drains on "
+                    "every decision, so t_cq at ss grows 3 % on the extracted slice, where 0.3 um by 0.22 um units "
+                    "cost 8.5 % at tt on the schematic")
+        elif bit == TRIM_BITS - 1:
+            note = "same length as every bit, so the bits keep their binary ratio and the code stays monotonic"
+        nmos(s, g, f"{prefix}_trim{bit}", f"{w:g}u", f"{prefix}_cap{bit}", mid, f"{prefix}_cap{bit}", l="0.4u",
+             ng=fingers, note=note)
+        nmos(s, g, f"{prefix}_trim{bit}_b", f"{w:g}u", f"{prefix}_cap{bit}_b", mid_b, f"{prefix}_cap{bit}_b",
+             l="0.4u", ng=fingers)
 
 
 # PULSE LATCH
@@ -118,11 +147,16 @@ def pulse_latch(s, g, name, branches):
 
 
 # SLICE
+def trim_pins(prefix):
+    return [("ipin", f"{prefix}_cap{bit}") for bit in range(TRIM_BITS)] + \
+        [("ipin", f"{prefix}_cap{bit}_b") for bit in range(TRIM_BITS)]
+
+
 def slice_cell():
     s = Sheet(SCRIPT)
     s.pins((-400, 0), [("ipin", "inp"), ("ipin", "inn"), ("ipin", "clk_d"), ("ipin", "clk_e"), ("ipin", "dnx"),
                        ("ipin", "dbx"), ("opin", "d"), ("opin", "db"), ("opin", "e"), ("opin", "eb"), ("opin", "up"),
-                       ("opin", "dn"), ("iopin", "vdd"), ("iopin", "vss")])
+                       ("opin", "dn")] + trim_pins("data") + trim_pins("edge") + [("iopin", "vdd"), ("iopin", "vss")])
 
     sampler(s, column(s, 0, "data sampler"), "data", "clk_d", "d", "db", "4u",
             "strong pull-up, since the neighbour slice waits for these ports", 2,
@@ -130,7 +164,8 @@ def slice_cell():
     sampler(s, column(s, 1, "edge sampler"), "edge", "clk_e", "e", "eb", "2u",
             "balanced, so both ports stay high while a near-zero sample resolves", 2,
             "cross pairs doubled, so a near-zero sample regenerates sooner from an unchanged balance level. "
-            "The precharge devices are doubled with them", keeper="0.5u", cross_p="1.5u")
+            "The precharge devices are doubled with them", keeper="0.5u", cross_p="1.5u", tail_w="16u",
+            tail_note="16u, not 12u, takes back what the trim's units add to the pair drains before the edge decides")
 
     g = column(s, 2, "valid gating")
     inverter(s, g, "next_zero", "dnx", "next_zero", "4u", "1u")

@@ -1,6 +1,6 @@
-# Slice: the sampler offset trim, first attempts
+# Slice: the sampler offset trim
 
-The trim must move each StrongARM's threshold over at least +-40 mV with a step of at most 2.5 mV at every locked and crossed corner, monotonic, and code 0 must leave the untrimmed offset alone. Five ways of unbalancing the two integrating branches were tried on a scratch copy of the schematic slice, with the sampler deck extended by a trim search and a threshold sweep (nominal runs, no mismatch). None of them is good enough to draw, so the slice is drawn without a trim for now and the trim stays open (offset_calibration in signoff/pending).
+The trim must move each StrongARM's threshold over at least +-40 mV with a step of at most 2.5 mV at every locked and crossed corner, monotonic, and code 0 must leave the untrimmed offset alone. Five ways of unbalancing the two integrating branches were tried on a scratch copy of the schematic slice, with the sampler deck extended by a trim search and a threshold sweep (nominal runs, no mismatch). None of them was good enough to draw. The sixth, switched gate capacitance on the pair drains with the lines decoded outside the slice, is the one drawn (last section).
 
 ## Width beside the input pair
 
@@ -26,6 +26,36 @@ The sweep also showed that the first cycle after the operating point does not tr
 
 Each bit and side has its own gate line, bit and not sign or bit and sign, from a NOR of the inverted bit and the sign in the slice, and each unit is one device from a pair drain to the tail. Nothing of the idle side is switched on, and there is no inner node. With 0.15 um wide units of 2 um and 3 um length at tt the thresholds no longer depended on the ramp's rate (+14.0 and +13.5 mV at code 31 with ramps of 5 and 7.5 mV a cycle) and the two signs were alike (+14.0 and -16.0 mV at +-31), but the code was strongly compressive: codes +-1 moved the threshold by about 3 mV with 3 um units, and +-31 by only 15 mV with either length. The NOR outputs, a 0.6 um PMOS stack, hold the large gates of the upper units against the tail's swing only weakly, which is the first suspect. With NOR PMOS of 4 um (and the sign inverter at 2u/1u) the step at +-1 grew to 5 mV with 3 um units and to 11.5 mV with 6 um units, and +-31 reached 66 to 69 mV and 89 to 91 mV. Longer units trim more, so the channel capacitance that a switched-on unit hangs on its pair drain acts more than its current, and the code is still compressive (13 and 8 steps' worth at 31).
 
-## Next
+## Switched gate capacitance (drawn)
 
-The idle side must be switched off at the gate, not at a shared node, so the decoded lines stay. What is left is to make the code linear: stiff drivers for the upper bits' gate lines, units small enough that their gates do not load those lines, or switched capacitance on the pair drains driven by the same lines. Each needs its threshold sweep at the five corners, with ramps of two rates, before it is drawn.
+The decoded-gate units showed that the capacitance a unit hangs on a pair drain moves the threshold more than its
+current, so the sixth trim is capacitance alone. Each unit is an NMOS whose gate is the pair drain and whose source
+and drain are the bit's line. With the line low, the channel under the pair drain is inverted while the drain
+integrates down from vdd, and the unit adds its full gate capacitance; with the line high the channel is off and
+only the overlap is left. Nothing conducts, there is no inner node, and the lines are static, so nothing carries
+from one decision to the next. Six binary bits sit on each pair drain, sign and magnitude choosing the side.
+
+Steps on the way, each run on a scratch copy of the schematic slice with the threshold-sweep deck (nominal, no
+mismatch):
+
+- Lines from a NAND of bit and side in the slice gave +7.8 mV of offset at code 0 (tt): the two NANDs at code 0
+  hold their lines high through one or two PMOS, so the lines bounce unequally as the pair drains fall. With an
+  inverter on every line the offset at code 0 was the untrimmed -0.19 mV. The decode then moved out of the slice
+  altogether: each sampler takes twelve lines (cap0 to cap5 on mid, cap0_b to cap5_b on mid_b), decoded as the
+  register port decodes sign and magnitude, and driven stiffly from outside.
+- Units of 0.3 um by 0.22 um moved the threshold by 1.0 to 2.0 mV a unit over tt, ss, ff, ss_cold and ff_hot,
+  and 63 units by 49 to 77 mV, but cost 8.5 % of t_cq at 20 mV at tt (196.3 against 180.9 ps) with every line
+  high. The cost is the overlap of the idle units, which follows their width. Units of 0.15 um by 0.32 um trimmed
+  as much (1.0 to 2.0 mV a unit, 52 to 90 mV at code 63) for 4 % of t_cq.
+- On the extracted slice the same units gave only 36.9 mV at code 63 at ss_cold, because the drawn wiring adds
+  about 4 fF to each pair drain (16.3 against 12.4 fF of wire capacitance on edge_mid). At 0.4 um length they give
+  46.6 mV at ss_cold and a 2.0 mV step at ff_hot (extracted, signoff sim of the trim bench at both corners).
+- The edge clock to UP or DN on the extracted slice rose to 834.6 ps at ss, in a case whose edge sample sat
+  0.33 mV from balance. Widening both samplers' tails to 16 um brought ss back to 798.3 ps but put ss_cold at
+  813.1 ps, in a +19.6 mV case that waits for the neighbour's data; widening only the edge sampler's tail gives
+  785.5 ps at ss and 799.4 ps at ss_cold with the 0.4 um units (locked row 800 ps, so 0.6 ps of margin there).
+
+The trim is judged by the trim bench (rows sampler_trim_step and sampler_trim_range at tt, ss and ff in the lane
+configuration and at ss_cold and ff_hot in the PVT configuration) and the search in the sampler bench (row
+sampler_residual on 30 samples at tt). The code is monotonic by construction, since every bit is made of the same
+0.4 um long gate with widths in binary ratio; no full sweep of the 127 codes has been run.
