@@ -304,8 +304,7 @@ Cases of the review of the offset-calibration plan and the crossed-corner lane
 The plan's change for offset calibration and a review of the lane after the crossed-corner work found the cases
 below, numbered as in the review ("Design review of the architecture", sections "Review of the plan's change for
 offset calibration" and "Runs at the review of the crossed-corner lane"). Those of the controller and the model
-(22, 25 and 26) are built with the calibration itself and stand in signoff/pending (offset_calibration,
-sampler_trim).
+(22 and 25) are built with the calibration itself and stand in signoff/pending (offset_calibration).
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +325,9 @@ sampler_trim).
      - serious for the plan's budgets
      - The second cut is held to the delay rows and the untrimmed offset; t_cq and the pulse stay listed budgets.
      - The detector bench on the extracted slice at ss (slice configuration, CI) and ss_cold (PVT configuration,
-       CI), and the sampler deck's time constant and t_cq at every corner it runs. t_cq at ss is 323.9 ps at
-       20 mV (slice_tcq_ss, extracted, nominal sampler run), the pulse 295.9 ps at ss (slice_pulse_ss,
-       extracted, slice configuration run of 0a6741e).
+       CI), and the sampler deck's time constant and t_cq at every corner it runs. With the offset trim drawn,
+       t_cq at ss is 333.5 ps at 20 mV (slice_tcq_ss, extracted, nominal sampler run of ca63ba7), the pulse
+       277.9 ps at ss (slice_pulse_ss, extracted, slice configuration run of ca63ba7).
    * - 24
      - No series gate meets 0.3 dB at ss_cold with the line at 0.7 V.
      - serious for the plan's budget
@@ -344,9 +343,11 @@ sampler_trim).
      - The sampler bench's search, run as the controller runs it, would add 13 minutes or more to CI.
      - serious for the CI aim
      - One clock cycle a step in the deck, a short ramp for the residual, range and step from nominal runs.
-     - Not built: the trim is not drawn yet (doc/notes/slice-offset-trim.md). The deck's search was tried on the
-       schematic and showed that the first cycle after the operating point does not trim, so a step must decide
-       on a later cycle.
+     - The sampler bench searches both samplers' trims in each of its 30 samples, a step a transient deciding
+       on the second cycle, and takes the residual from a ramp of 16 cycles over +-6 mV: row sampler_residual,
+       0.527 mV sigma at tt on the extracted slice (signoff sim of ca63ba7). The trim bench gives the step and
+       range from codes -1, +1, -63 and +63 at tt, ss and ff (lane configuration) and ss_cold and ff_hot (PVT
+       configuration): rows sampler_trim_step and sampler_trim_range, in CI (doc/notes/slice-offset-trim.md).
    * - 27
      - The bandgap settles in a low-current state on about one die in five.
      - serious, stops the lane
@@ -358,6 +359,7 @@ sampler_trim).
      - moderate
      - Keepers in the edge sampler (doc/notes/slice-regeneration-keepers.md), and the detector post script prints
        the edge sampler's input beside each 20 mV case.
-     - The detector bench at ss and ss_cold on the extracted slice (772.2 and 772.8 ps against 800, CI run of 0a6741e), and the
+     - The detector bench at ss and ss_cold on the extracted slice (785.5 and 799.4 ps against 800 with the trim
+       drawn, signoff runs of ca63ba7; 772.2 and 772.8 ps before it, CI run of 0a6741e), and the
        sampler deck's time constant (45.2 ps at ss_cold on the schematic against 60.3 ps, a quarter less against
        the plan's third, listed as slice_regeneration).

@@ -65,9 +65,10 @@ The other pairings within the same ranges are held as well: ss_cold (ss, 1.14 V,
 are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring reaches 586.6 MHz or more at its
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
-ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 772.8 ps at ss_cold against the 800 ps row
-(extracted slice, CI run of 0a6741e, doc/notes/slice-regeneration-keepers.md), and the data sampler's untrimmed offset sigma at ff_hot
-is 5.83 mV against 8 (doc/runs/crossed_sampler.txt).
+ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 799.4 ps at ss_cold against the 800 ps row
+(extracted slice with the offset trim, signoff sim of ca63ba7, doc/notes/slice-offset-trim.md), and the data sampler's
+untrimmed offset sigma at ff_hot is given by doc/runs/crossed_sampler.txt. The offset trim's step is 1.0 mV at ss_cold
+and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
 
 ## Lane ports
 
@@ -79,6 +80,8 @@ is 5.83 mV against 8 (doc/runs/crossed_sampler.txt).
 | boost[1:0] | in | CTLE degeneration capacitance, shared by both stages |
 | cp_en | in | enables the proportional path |
 | ring_en | in | low holds the ring in a fixed state, high releases it |
+| cal_zero | in | high opens the series gates and sets both CTLE gates to the termination's centre tap, for offset calibration |
+| data*i*_cap[5:0], data*i*_cap_b[5:0], edge*i*_cap[5:0], edge*i*_cap_b[5:0], *i* = 0 to 4 | in | offset trim of each sampler, sign and six bits decoded: a low line puts its bit's units on one pair drain, cap for positive codes and cap_b for negative; all high is code 0 |
 | data[9:0], edge[9:0] | out | retimed data and edge samples, bit 0 first in time |
 | clk_word | out | word clock, the ring divided by two (250 MHz in lock) |
 
@@ -173,8 +176,11 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of 0a6741e |
-| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of 0a6741e |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 606 | 785 | 497 | extracted slice, signoff run of ca63ba7 |
+| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, signoff sim of ca63ba7 |
+| Sampler offset left after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, signoff sim of ca63ba7 |
+| Offset trim step, codes -1 and +1, worse sampler (mV, plan) | at most 2.5 | 1.5 | 1.5 | 1.75 | extracted slice, signoff sim of ca63ba7 |
+| Offset trim range either way, codes -63 and +63, worse sampler (mV, plan) | at least 40 | 64.9 | 57.9 | 72.6 | extracted slice, signoff sim of ca63ba7 |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.79 | 3.17 | 4.61 | transistors, extracted slice |
