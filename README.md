@@ -183,19 +183,20 @@ supply tracks and the input lines run the slice's full width, so five slices abu
 
 signoff/tatrec_slice.toml judges the drawn slice alone: DRC with the kit's deck, LVS against the schematic, the
 extraction, and the row slice_delay from the detector deck at tt, ss and ff, with the layout fault
-tests/faults/slice_vote_gate_crossed.patch. In the `.ci/run` of 38e6740 above it printed SIGNOFF PASS, with DRC
-clean, LVS matched (114 devices after parallel fingers merge, 14 ports) and the layout fault caught by LVS:
+tests/faults/slice_vote_gate_crossed.patch. Run by `signoff run signoff/tatrec_slice.toml` on the sources of
+ca63ba7, with both samplers' offset trims drawn, it printed SIGNOFF PASS, with DRC clean, LVS matched (178 devices
+after parallel fingers merge, 38 ports) and the layout fault caught by LVS:
 
 | Figure (extracted slice) | tt | ss | ff |
 |---|---|---|---|
-| edge clock to UP or DN at 20 mV, limit 800 (ps) | 688 | 794 | 492 |
-| UP/DN pulse width at 20 mV (ps) | 303 | 274 | 446 |
-| slice power (uW) | 477 | 425 | 537 |
+| edge clock to UP or DN at 20 mV, limit 800 (ps) | 606 | 785 | 497 |
+| UP/DN pulse width at 20 mV (ps) | 383 | 278 | 440 |
+| slice power (uW) | 556 | 496 | 626 |
 
-The slice measures 36.0 by 57.7 um (2076 um2) and carries 373 fF of extracted wiring capacitance (c only). The
-sampler deck on the extracted slice, run by `signoff sim` at tt and ss from a scratch configuration that adds
-it to the slice's (nominal runs, not part of CI), gives t_cq of 230 ps at tt and 342 ps at ss at 20 mV, and a
-nominal offset of -1.8 mV at tt. doc/plots/slice_layout.png is drawn from the GDS by layout/plot_layout.py
+The slice measures 36.0 by 67.6 um (2424 um2) and carries 418 fF of extracted wiring capacitance (c only). Its top
+two rows hold the trim units, each sampler's mirrored about its own axis. The sampler deck on the extracted slice
+runs in the lane configuration (tt, ss and ff, 30 mismatch samples at tt) and gives t_cq of 234 ps at tt and 333 ps
+at ss at 20 mV (signoff sim of ca63ba7). doc/plots/slice_layout.png is drawn from the GDS by layout/plot_layout.py
 (KLayout, run with $PYTHON_EXE). The notes slice-layout-offset.md, slice-layout-delay.md,
 lane-extracted-operating-point.md and model-pull-in-no-lock.md in doc/notes/ record the failures met on the way.
 

@@ -32,7 +32,7 @@ and checks PRBS7.
 | controller | rtl/ (tatrec_ctrl) | reset, gearbox, sequencer, frequency search, integral path, lock, PRBS7 checker, registers |
 
 Every analog block is transistors on the kit's devices. Leaf cells are xschem schematics, and the levels above them
-are SPICE subcircuits in spice/. One detector slice is drawn (layout/tatrec_slice.tcl, 36.0 by 57.7 um) and every
+are SPICE subcircuits in spice/. One detector slice is drawn (layout/tatrec_slice.tcl, 36.0 by 67.6 um) and every
 bench that holds a slice simulates its extracted netlist.
 
 ![Detector slice layout](plots/slice_layout.png)

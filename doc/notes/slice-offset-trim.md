@@ -57,5 +57,9 @@ mismatch):
 
 The trim is judged by the trim bench (rows sampler_trim_step and sampler_trim_range at tt, ss and ff in the lane
 configuration and at ss_cold and ff_hot in the PVT configuration) and the search in the sampler bench (row
-sampler_residual on 30 samples at tt). The code is monotonic by construction, since every bit is made of the same
-0.4 um long gate with widths in binary ratio; no full sweep of the 127 codes has been run.
+sampler_residual on 30 samples at tt). The code is meant to be monotonic by construction, since every bit is made of the same
+0.4 um long gate with widths in binary ratio. No full sweep of the 127 codes has been run; a scratch run of the
+trim bench at tt on the extracted slice, with ramps of 0.5 mV a cycle at codes 15, 16, 31 and 32 of either sign,
+found the threshold moving the code's way or within one ramp step at each of those carries (data sampler -22.1
+to -23.1 mV from 15 to 16, -40.1 mV at both 31 and 32, +34.4 to +34.9 mV from -31 to -32; edge sampler -40.6 mV
+at both 31 and 32), so a reversal there, if any, is under 0.5 mV.
