@@ -67,7 +67,8 @@ highest code and 307.2 MHz or less at its lowest at every crossing, and its rese
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
 ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 799.4 ps at ss_cold against the 800 ps row
 (extracted slice with the offset trim, signoff sim of ca63ba7, doc/notes/slice-offset-trim.md), and the data sampler's
-untrimmed offset sigma at ff_hot is given by doc/runs/crossed_sampler.txt. The offset trim's step is 1.0 mV at ss_cold
+untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the bench's trim search (extracted slice,
+doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.0 mV at ss_cold
 and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
 
 ## Lane ports
