@@ -271,7 +271,8 @@ flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's
 38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with
 the code-step bench across every boundary, 44.5 minutes alone, and that of 074aaa1, with the crossed-corner
 configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine, and that of babb99c 45.3 minutes
-alone (doc/notes/ci-time.md, listed).
+alone. The run of 34fec48, with the samplers' offset trim, its search in the sampler bench and the trim bench, took
+30.5 minutes and 226 CPU minutes alone (doc/notes/ci-time.md, listed).
 
 ## Layout
 

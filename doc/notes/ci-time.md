@@ -88,3 +88,6 @@ The try before it (bd5beb5) failed in the lane configuration's faults: the patch
 The run of 0a6741e, with the data sampler's doubled cross pairs, was green: 23.7 minutes on 8 cores and 162 CPU minutes (9631 s user, 81 s system). For its last 20 minutes scratch simulations at nice 15 shared the machine. The sampler bench's 30 samples ran for 1678 s in all by the same reckoning, about 28 single-thread minutes, so at most about 17 % of the run's CPU.
 
 The run of ab505cc (the same circuits, the sampler deck's regeneration written as one loop) was green in 29.0 minutes and 200 CPU minutes (11969 s user) with the machine to itself. Why it took a quarter more CPU than 0a6741e was not analysed.
+
+The run of 34fec48 (the samplers' six-bit offset trim, the trim search and residual in every sampler sample, and the trim bench at tt, ss, ff, ss_cold and ff_hot) was green in 30.5 minutes and 226 CPU minutes (13447 s user, 102 s system) on 8 cores with the machine to itself, measured with /usr/bin/time around `.ci/run` on a clean clone with an empty HOME. The sampler bench's 30 samples at tt ran for 3391 s in all by the reckoning above (the sum over their run folders of the time from the first file written to the last), about 57 single-thread minutes, so at most about 25 % of the run's CPU; a sample now adds the seven transients of the trim search and the residual ramp to the offset ramp, the clock-to-output steps and the two held-input transients. The trim bench's three nominal runs in the lane configuration took 423 s by the same reckoning (about 3 %).
+
