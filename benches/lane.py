@@ -107,9 +107,9 @@ def trim_lines(sampler, code):
     set bits on the mid side (cap), a negative one those on the mid_b side (cap_b)."""
     if abs(code) > TRIM_TOP:
         raise BenchError(f"trim code {code} of {sampler} is outside +-{TRIM_TOP}")
-    bits = code_bits("", abs(code), TRIM_BITS)
-    lines = {f"{sampler}_cap{bit}": 1 - (code > 0) * bits[str(bit)] for bit in range(TRIM_BITS)}
-    return lines | {f"{sampler}_cap{bit}_b": 1 - (code < 0) * bits[str(bit)] for bit in range(TRIM_BITS)}
+    used = [abs(code) >> bit & 1 for bit in range(TRIM_BITS)]
+    lines = {f"{sampler}_cap{bit}": 1 - (code > 0) * used[bit] for bit in range(TRIM_BITS)}
+    return lines | {f"{sampler}_cap{bit}_b": 1 - (code < 0) * used[bit] for bit in range(TRIM_BITS)}
 
 
 def control_sources(vdd, code, boost, cp_en, parametric=False, ring_start=RING_START, trims=None):

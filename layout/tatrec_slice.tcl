@@ -186,7 +186,7 @@ proc sampler_nmos {p port port_b cross_fingers axis} {
 # Offset trim units: one island a bit on each pair drain, the gates on mid (left) or mid_b (right) and both
 # ends on the bit's line. Bits 5 to 3 take one row and bits 2 to 0 the next, so that each sampler's units fit
 # within its own width, mirrored about its axis with a tie between the halves.
-proc trim_row {p bits axis} {
+proc trim_row {p port port_b bits axis} {
     set half {}
     foreach bit $bits {
         set w [expr {0.15 * (1 << $bit)}]
@@ -196,26 +196,23 @@ proc trim_row {p bits axis} {
         for {set k 0} {$k < $fingers} {incr k} { lappend sequence ${p}_mid ${p}_cap$bit }
         lappend half [list n $w $sequence 0.40]
     }
-    return [symmetric $axis $half [list {ptap 0 {vss}}] [complement_of $p "" ""]]
+    return [symmetric $axis $half [list {ptap 0 {vss}}] [complement_of $p $port $port_b]]
 }
 
 # The pair runs AA BB BB AA BB AA AA BB between tails, so it keeps its centroid and maps onto itself with inp
 # and inn swapped. The tail device is split to both ends, so its gates flank the pair. The strip has no dummy
 # transistors: the extraction gives a dummy with every terminal on vss the whole vss diffusion as its source,
 # and floating dummy poly leaves a node with only capacitors on it; either stops the lane's operating point.
+# Each end holds half of the tail's fingers, counted outward from the pair's outer tail node.
 proc sampler_pair {p clock tail_fingers} {
     set tail ${p}_tail
     set a [list inp/0.15 ${p}_mid_b inp/0.15 $tail]
     set b [list inn/0.15 ${p}_mid inn/0.15 $tail]
-    if {$tail_fingers == 8} {
-        set pair [list $tail $clock vss $clock $tail $clock vss $clock $tail]
-    } else {
-        set pair [list vss $clock $tail $clock vss $clock $tail]
-    }
+    set end {}
+    for {set k 0} {$k < $tail_fingers / 2} {incr k} { lappend end $clock [expr {$k % 2 ? $tail : "vss"}] }
+    set pair [concat [lreverse $end] [list $tail]]
     foreach side {a b b a b a a b} { lappend pair {*}[set $side] }
-    lappend pair $clock vss $clock $tail $clock vss
-    if {$tail_fingers == 8} { lappend pair $clock $tail }
-    return [list n 2.0 $pair]
+    return [list n 2.0 [concat $pair $end]]
 }
 
 set pair_row [list {ptap 0 {vss}} [sampler_pair data clk_d 6] {ptap 0 {vss}} [sampler_pair edge clk_e 8] {ptap 0 {vss}}]
@@ -225,8 +222,8 @@ set data_axis [expr {$side_margin + $tap_length + $island_gap + $data_width / 2.
 set edge_axis [expr {$data_axis + ($data_width + $edge_width) / 2.0 + 2 * $island_gap + $tap_length}]
 
 set rows [list \
-    [concat [trim_row data {5 4 3} $data_axis] [trim_row edge {5 4 3} $edge_axis]] \
-    [concat [trim_row data {2 1 0} $data_axis] [trim_row edge {2 1 0} $edge_axis]] \
+    [concat [trim_row data d db {5 4 3} $data_axis] [trim_row edge e eb {5 4 3} $edge_axis]] \
+    [concat [trim_row data d db {2 1 0} $data_axis] [trim_row edge e eb {2 1 0} $edge_axis]] \
     $pair_row \
     [concat [sampler_nmos data d db 2 $data_axis] [sampler_nmos edge e eb 2 $edge_axis]] \
     [concat [sampler_pmos data clk_d d db 2 2 2.0 0 $data_axis] [sampler_pmos edge clk_e e eb 1 2 1.5 0.5 $edge_axis]] \

@@ -60,31 +60,106 @@ xprevious_db db vdd 0 neighbour_load
 * Vectors live in the plot of their transient, so figures carried from one run to the next are variables.
 set period = 2e-9
 
-* OFFSET
-* The first cycle that reads a one sets each sampler's offset, taken halfway between its input and the cycle
-* before. The edge sampler decides 200 ps after the data sampler, 0.15 mV later on the ramp.
-tran 10p 82n
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-meas tran first_clock when v(clk_d)=$&half rise=1
-set first_clock = $&first_clock
-let input = v(data_p) - v(data_n)
-foreach sampler d e
-  let decision = v($sampler) - v({$sampler}b)
-  meas tran flip when decision=$&half rise=1
-  let sample_time = $first_clock + floor((flip - $first_clock) / $period) * $period
-  let previous_time = sample_time - $period
-  meas tran input_one find input at=$&sample_time
-  meas tran input_zero find input at=$&previous_time
-  let offset = (input_one + input_zero) / 2
-  set offset_$sampler = $&offset
+* TRIM SEARCH
+* A successive approximation on both trims together with zero input, one transient a step. Each step reads the
+* decisions of the second cycle, since the first starts from the operating point. A one at code 0 means a
+* threshold below zero, so the search runs toward negative codes; a bit stays set while the decision is
+* still the one at code 0.
+alterparam ramp_on=0
+set directions = ( 1 1 )
+set magnitudes = ( 0 0 )
+set firsts = ( 0 0 )
+set weights = ( 0 32 16 8 4 2 1 )
+set read_delays = ( 0.75e-9 0.95e-9 )
+foreach weight $weights
+  let trial_d = $magnitudes[1] + $weight
+  let trial_e = $magnitudes[2] + $weight
+  let code_d = $directions[1] * trial_d
+  let code_e = $directions[2] * trial_e
+  alterparam code_data=$&code_d
+  alterparam code_edge=$&code_e
+  reset
+  tran 10p 4.2n
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  meas tran first_clock when v(clk_d)=$&half rise=1
+  set first_clock = $&first_clock
+  set index = 1
+  foreach sampler d e
+    let read_time = $first_clock + $period + $read_delays[$index]
+    let decision = v($sampler) - v({$sampler}b)
+    meas tran decided find decision at=$&read_time
+    let one = decided gt 0
+    set one_$sampler = $&one
+    let index = $index + 1
+    set index = $&index
+  end
+  if $weight eq 0
+    let direction_d = 1 - 2 * $one_d
+    let direction_e = 1 - 2 * $one_e
+    set directions = ( $&direction_d $&direction_e )
+    set firsts = ( $one_d $one_e )
+  else
+    let keep_d = 1 - abs($one_d - $firsts[1])
+    let keep_e = 1 - abs($one_e - $firsts[2])
+    let magnitude_d = $magnitudes[1] + $weight * keep_d
+    let magnitude_e = $magnitudes[2] + $weight * keep_e
+    set magnitudes = ( $&magnitude_d $&magnitude_e )
+  end
 end
-let offset_mv = $offset_d * 1e3
-let edge_offset_mv = $offset_e * 1e3
-echo "offset_mv = $&offset_mv"
-echo "edge_offset_mv = $&edge_offset_mv"
+let trim_code = $directions[1] * $magnitudes[1]
+let edge_trim_code = $directions[2] * $magnitudes[2]
+echo "trim_code = $&trim_code"
+echo "edge_trim_code = $&edge_trim_code"
+set found_d = $&trim_code
+set found_e = $&edge_trim_code
+
+* THRESHOLDS
+* The first cycle that reads a one sets each sampler's threshold, taken halfway between its input and the cycle
+* before. The edge sampler decides 200 ps after the data sampler, a tenth of a cycle later on the ramp. The
+* offset is the threshold at code 0 on the ramp of -30 to +30 mV in 40 cycles (1.5 mV a cycle), the residual
+* the threshold at the codes found on a ramp of -6 to +6 mV in 16 cycles (0.75 mV a cycle).
+alterparam ramp_on=1
+set data_codes = ( 0 $found_d )
+set edge_codes = ( 0 $found_e )
+set spans = ( 0.06 0.012 )
+set cycles = ( 40 16 )
+set pass = 1
+foreach name offset residual
+  alterparam code_data=$data_codes[$pass]
+  alterparam code_edge=$edge_codes[$pass]
+  alterparam ramp_span=$spans[$pass]
+  alterparam ramp_cycles=$cycles[$pass]
+  reset
+  let stop = 0.4e-9 + $period * ($cycles[$pass] + 0.8)
+  tran 10p $&stop
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  let input = v(data_p) - v(data_n)
+  set labels = ( $name edge_$name )
+  set index = 1
+  foreach sampler d e
+    let decision = v($sampler) - v({$sampler}b)
+    meas tran flip when decision=$&half rise=1
+    let sample_time = $first_clock + floor((flip - $first_clock) / $period) * $period
+    let previous_time = sample_time - $period
+    meas tran input_one find input at=$&sample_time
+    meas tran input_zero find input at=$&previous_time
+    let threshold = (input_one + input_zero) / 2
+    set {$name}_$sampler = $&threshold
+    let threshold_mv = threshold * 1e3
+    echo "$labels[$index]_mv = $&threshold_mv"
+    let index = $index + 1
+    set index = $&index
+  end
+  let pass = $pass + 1
+  set pass = $&pass
+end
 
 * CLOCK TO OUTPUT
+* Both trims back at code 0, so t_cq is the untrimmed sampler's.
+alterparam code_data=0
+alterparam code_edge=0
 alterparam ramp_on=0
 alterparam step_on=1
 alterparam shift=$offset_d
@@ -123,80 +198,6 @@ foreach sampler data edge
   set index = $&index
 end
 
-* TRIM SEARCH
-* A successive approximation on both trims together with zero input, one transient a step. Each step reads the
-* decisions of the second cycle, since the first starts from the operating point. A one at code 0 means a
-* threshold below zero, so the search runs toward negative codes; a bit stays set while the decision is
-* still the one at code 0.
-alterparam shift=0
-set directions = ( 1 1 )
-set magnitudes = ( 0 0 )
-set firsts = ( 0 0 )
-set weights = ( 0 32 16 8 4 2 1 )
-set read_delays = ( 0.75e-9 0.95e-9 )
-foreach weight $weights
-  let trial_d = $magnitudes[1] + $weight
-  let trial_e = $magnitudes[2] + $weight
-  let code_d = $directions[1] * trial_d
-  let code_e = $directions[2] * trial_e
-  alterparam code_data=$&code_d
-  alterparam code_edge=$&code_e
-  reset
-  tran 10p 4.2n
-  set index = 1
-  foreach sampler d e
-    let read_time = $first_clock + $period + $read_delays[$index]
-    let decision = v($sampler) - v({$sampler}b)
-    meas tran decided find decision at=$&read_time
-    let one = decided gt 0
-    set one_$sampler = $&one
-    let index = $index + 1
-    set index = $&index
-  end
-  if $weight eq 0
-    let direction_d = 1 - 2 * $one_d
-    let direction_e = 1 - 2 * $one_e
-    set directions = ( $&direction_d $&direction_e )
-    set firsts = ( $one_d $one_e )
-  else
-    let keep_d = 1 - abs($one_d - $firsts[1])
-    let keep_e = 1 - abs($one_e - $firsts[2])
-    let magnitude_d = $magnitudes[1] + $weight * keep_d
-    let magnitude_e = $magnitudes[2] + $weight * keep_e
-    set magnitudes = ( $&magnitude_d $&magnitude_e )
-  end
-end
-let trim_code = $directions[1] * $magnitudes[1]
-let edge_trim_code = $directions[2] * $magnitudes[2]
-echo "trim_code = $&trim_code"
-echo "edge_trim_code = $&edge_trim_code"
-
-* RESIDUAL
-* A short ramp at the codes found, -6 mV to +6 mV in 16 cycles, 0.75 mV a cycle.
-alterparam code_data=$&trim_code
-alterparam code_edge=$&edge_trim_code
-alterparam ramp_on=1
-alterparam ramp_span=0.012
-alterparam ramp_cycles=16
-reset
-tran 10p 35n
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-let input = v(data_p) - v(data_n)
-foreach sampler d e
-  let decision = v($sampler) - v({$sampler}b)
-  meas tran flip when decision=$&half rise=1
-  let sample_time = $first_clock + floor((flip - $first_clock) / $period) * $period
-  let previous_time = sample_time - $period
-  meas tran input_one find input at=$&sample_time
-  meas tran input_zero find input at=$&previous_time
-  let residual = (input_one + input_zero) / 2
-  set residual_$sampler = $&residual
-end
-let residual_mv = $residual_d * 1e3
-let edge_residual_mv = $residual_e * 1e3
-echo "residual_mv = $&residual_mv"
-echo "edge_residual_mv = $&edge_residual_mv"
 .endc
 
 .end

@@ -286,3 +286,12 @@ def test_lane_deck_holds_the_zero_off_and_every_trim_at_zero():
     assert len(trims) == 120 and all(levels[name] == "1.2000" for name in trims)
     ports = lane.lane_instance().split()
     assert all(name in ports for name in trims + ["cal_zero"])
+
+
+def test_lane_instance_follows_the_lane_subcircuit_ports():
+    text = (lane.ROOT / "spice" / "tatrec_lane.sp").read_text().replace("\n+", " ")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt tatrec_lane "))
+    ports = header.split()[2:]
+    instance = lane.lane_instance().split()[1:-1]
+    assert len(instance) == len(ports)
+    assert [p for p in instance if p != "0"] == [p for p in ports if p != "vss"]

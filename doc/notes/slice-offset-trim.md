@@ -49,8 +49,11 @@ mismatch):
   as much (1.0 to 2.0 mV a unit, 52 to 90 mV at code 63) for 4 % of t_cq.
 - On the extracted slice the same units gave only 36.9 mV at code 63 at ss_cold, because the drawn wiring adds
   about 4 fF to each pair drain (16.3 against 12.4 fF of wire capacitance on edge_mid). At 0.4 um length they give
-  46.6 mV at ss_cold and a 2.0 mV step at ff_hot (extracted, signoff sim of the trim bench at both corners).
-- The edge clock to UP or DN on the extracted slice rose to 834.6 ps at ss, in a case whose edge sample sat
+  46.6 mV at ss_cold and a 2.0 mV step at ff_hot (extracted, `signoff sim` of the trim bench in the PVT
+  configuration on the sources committed as ca63ba7, and the same in its CI run).
+- The figures of this item come from `signoff run signoff/tatrec_slice.toml` and the PVT detector bench on
+  uncommitted intermediate layouts, the last of which was committed as ca63ba7. The edge clock to UP or DN on
+  the extracted slice rose to 834.6 ps at ss, in a case whose edge sample sat
   0.33 mV from balance. Widening both samplers' tails to 16 um brought ss back to 798.3 ps but put ss_cold at
   813.1 ps, in a +19.6 mV case that waits for the neighbour's data; widening only the edge sampler's tail gives
   785.5 ps at ss and 799.4 ps at ss_cold with the 0.4 um units (locked row 800 ps, so 0.6 ps of margin there).
