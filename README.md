@@ -50,8 +50,10 @@ with the controller's RTL running around it in Icarus.
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 598 | 772 | 488 | extracted slice, CI run of 0a6741e |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.34 | | | extracted slice, CI run of 0a6741e |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 606 | 785 | 497 | extracted slice, CI run of 34fec48 |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, CI run of 34fec48 |
+| Sampler offset after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, CI run of 34fec48 |
+| Offset trim step / range either way, worse sampler (mV, plan) | at most 2.5 / at least 40 | 1.5 / 64.9 | 1.5 / 57.9 | 1.75 / 72.6 | extracted slice, CI run of 34fec48 |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
 | Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
@@ -71,9 +73,9 @@ the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/
 The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V, 110 C, bcs) by
 signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
 highest (schematic), and the detector gives no glitch and no unit interval with both UP and DN (extracted slice). The
-edge clock to UP or DN at 20 mV is 563.2 ps at ff_hot and 772.8 ps at ss_cold against 800 (extracted slice, CI run
-of 0a6741e), since the edge sampler gained its keepers and the data sampler its doubled cross pairs
-(doc/notes/slice-regeneration-keepers.md). The lane and the other crossings are in
+edge clock to UP or DN at 20 mV is 570.9 ps at ff_hot and 799.4 ps at ss_cold against 800 (extracted slice, CI run
+of 34fec48, with the offset trim drawn; doc/notes/slice-offset-trim.md), and the offset trim's step is at most 2.0 mV
+and its range at least 46.6 mV either way at those two corners (same run). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:
@@ -174,8 +176,9 @@ the fits in tests/cases/, and prints failures, cases and unknown_outputs. A case
 ## Detector slice layout
 
 layout/tatrec_slice.tcl draws one slice in Magic (`make layout` writes build/layout/tatrec_slice.gds) on the kit's
-Magic technology, with no generator or router beyond the script itself. Devices stand in six rows that follow the
-signal: the two input pairs, the samplers' NMOS, their PMOS, the valid gates, the vote stacks and the output gates.
+Magic technology, with no generator or router beyond the script itself. Devices stand in eight rows that follow the
+signal: two rows of offset trim units, the two input pairs, the samplers' NMOS, their PMOS, the valid gates, the vote
+stacks and the output gates.
 Gates are contacted above each row and sources and drains below it, each terminal reaches its net's Metal3 track in
 the channel by a vertical stub, and Metal4 trunks join a net's tracks. Each sampler is mirror-symmetric about its
 input pair, whose fingers run AA BB BB AA BB AA AA BB on a common tail with the tail device split to both ends. The
