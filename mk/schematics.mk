@@ -1,0 +1,39 @@
+# SCHEMATIC COMPARISON
+# Each drawn leaf cell against the netlist of the schematic it replaced, as committed at SCHEMATIC_ORIGIN (the last
+# commit with the earlier sheets). netgen compares devices, sizes and connections, and the .subckt line must stay
+# the same, as every deck calls the cells by port order. A cell passes only on "Circuits match uniquely" with no
+# property error. `make compare-netlists COMPARE_CELLS=tatrec_ctle` compares one cell.
+
+SCHEMATIC_ORIGIN := 313660f
+COMPARE ?= build/compare
+COMPARE_CELLS ?= $(CELLS)
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+
+.PHONY: compare-netlists
+
+compare-netlists: export PWD := $(CURDIR)/$(COMPARE)
+
+compare-netlists: $(COMPARE_CELLS:%=build/%.sp)
+	@rm -rf $(COMPARE) && mkdir -p $(COMPARE)/old
+	@git archive $(SCHEMATIC_ORIGIN) xschem | tar -x -C $(COMPARE)
+	@failed=""; for cell in $(COMPARE_CELLS); do \
+	    (cd $(COMPARE) && xschem -n -s -q -x --rcfile xschem/xschemrc \
+	        --tcl 'set top_is_subckt 1; set undo_type memory' -o old -N $$cell.sp xschem/$$cell.sch) \
+	        > $(COMPARE)/$$cell.xschem.log 2>&1; \
+	    netgen -batch lvs "$(COMPARE)/old/$$cell.sp $$cell" "build/$$cell.sp $$cell" $(NETGEN_SETUP) \
+	        $(COMPARE)/$$cell.out > $(COMPARE)/$$cell.log 2>&1; \
+	    old_ports=$$(grep -A3 "^\.subckt $$cell " $(COMPARE)/old/$$cell.sp | sed -n '1p;/^+/p' | tr -d '\n+'); \
+	    new_ports=$$(grep -A3 "^\.subckt $$cell " build/$$cell.sp | sed -n '1p;/^+/p' | tr -d '\n+'); \
+	    if ! grep -q "^Final result: Circuits match uniquely" $(COMPARE)/$$cell.out; then \
+	        verdict="netlists differ"; \
+	    elif grep -q "Property errors were found" $(COMPARE)/$$cell.out; then \
+	        verdict="device sizes differ"; \
+	    elif [ -z "$$old_ports" ] || [ "$$old_ports" != "$$new_ports" ]; then \
+	        verdict="port order differs"; \
+	    else \
+	        verdict="match"; \
+	    fi; \
+	    echo "$$cell: $$verdict ($(COMPARE)/$$cell.out)"; \
+	    [ "$$verdict" = match ] || failed="$$failed $$cell"; \
+	done; \
+	[ -z "$$failed" ] || { echo "compare-netlists: no match for$$failed"; exit 1; }
