@@ -8,7 +8,7 @@ CELLS := tatrec_term tatrec_bias tatrec_ctle tatrec_slice tatrec_cp tatrec_idac 
 NETLISTS := $(CELLS:%=build/%.sp)
 XSCHEM_FILES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all venv netlist schematics channel layout layout-plot plots test signoff pending check lane model logic flow clean
+.PHONY: all venv netlist schematic-plot channel layout layout-plot plots test signoff pending check lane model logic flow clean
 
 all: netlist
 
@@ -42,15 +42,16 @@ build/%.sp: xschem/%.sch $(XSCHEM_FILES)
 	! grep -n 'IS MISSING' build/$*.sp.tmp
 	mv build/$*.sp.tmp $@
 
-# SCHEMATICS
-# The leaf cells and two bench decks are written by these scripts, never by hand.
-schematics: venv
-	$(PYTHON) xschem/generate/afe.py
-	$(PYTHON) xschem/generate/clocking.py
-	$(PYTHON) xschem/generate/retimer.py
-	$(PYTHON) xschem/generate/slice.py
-	$(PYTHON) spice/retimer_gen.py
-	$(PYTHON) spice/ring_gen.py
+# SCHEMATIC PLOT
+# xschem writes SVG without a display, and rsvg-convert (librsvg2-bin) renders it.
+schematic-plot: doc/plots/ctle_schematic.png
+
+doc/plots/ctle_schematic.png: export PWD := $(CURDIR)
+
+doc/plots/ctle_schematic.png: xschem/tatrec_ctle.sch
+	@mkdir -p build
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile build/ctle_schematic.svg $<
+	rsvg-convert -b white build/ctle_schematic.svg -o $@
 
 # LAYOUT
 # Magic exits 0 when its script fails, so the GDS is removed first and must be there afterwards.
