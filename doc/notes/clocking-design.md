@@ -83,7 +83,7 @@ spice/ring_fixture.sp holds the ring block as the lane loads it, for every bench
 
 ## Ring bench
 
-spice/ring.sp and spice/ring_codes.sp (both written by spice/ring_gen.py) run the fixture with the slice inputs at 0.8 V common mode and 10 mV apart behind 400 ohm, and every code, enable and pump input behind 200 ohm. The codes are DC, so each run starts from its own operating point with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
+spice/ring.sp and spice/ring_codes.sp run the fixture with the slice inputs at 0.8 V common mode and 10 mV apart behind 400 ohm, and every code, enable and pump input behind 200 ohm. The codes are DC, so each run starts from its own operating point with vbp and ctl settled. Frequency is taken from four periods of ph0 at vdd/2 from its second rising edge. The run fails if any crossing is missing.
 
 spice/ring.sp is the ring bench of the specification's rows (ring_low, ring_high) and gives the end codes and the mid-code figures. spice/ring_codes.sp (bench ringcodes) repeats the mid-code run and adds the recentring steps, the coarse step and the pump, which no row uses. Split this way the ring bench took 7 to 10 minutes a corner, against 24 to 30 minutes for the single deck it replaces, which ran past the ring bench's limit of 20 minutes (both on this machine while other runs shared it).
 
