@@ -1,13 +1,13 @@
 # SCHEMATIC COMPARISON
 # Each drawn leaf cell against the netlist of the schematic it replaced, as committed at SCHEMATIC_ORIGIN (the last
-# commit with the earlier sheets). netgen compares devices, sizes and connections, and the .subckt line must stay
-# the same, as every deck calls the cells by port order. A cell passes only on "Circuits match uniquely" with no
+# commit with the earlier sheets). netgen compares devices, sizes (held exactly, mk/netgen_compare.tcl) and
+# connections, and the .subckt line must stay the same, as every deck calls the cells by port order. A cell passes only on "Circuits match uniquely" with no
 # property error. `make compare-netlists COMPARE_CELLS=tatrec_ctle` compares one cell.
 
 SCHEMATIC_ORIGIN := 313660f
 COMPARE ?= build/compare
 COMPARE_CELLS ?= $(CELLS)
-NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+NETGEN_SETUP := mk/netgen_compare.tcl
 
 .PHONY: compare-netlists
 
