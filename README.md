@@ -22,7 +22,7 @@ Every block of the data path is transistors on the kit's devices: a 100 ohm rppd
 CTLE stages with a 2-bit boost, five detector slices (a data and an edge StrongARM each, with the valid gating and the
 dynamic XOR latches), a charge pump straight into the ring's control node, a 7-bit coarse and 6-bit fine current DAC,
 the five-stage current-starved ring, ten phase buffers, the word-clock divider and the retimer. Leaf cells are xschem
-schematics written by the generators in xschem/generate/, and the levels above them are hand-written SPICE in spice/.
+schematics drawn and kept by hand (doc/notes/schematics.md), and the levels above them are hand-written SPICE in spice/.
 
 The controller (rtl/, SystemVerilog) trains the lane: it searches the coarse code on the training pattern by
 counting data samples between the pattern's rising edges, then runs an integral path on the fine code beside the
@@ -255,7 +255,7 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 | `make logic` | the logic bench |
 | `make check` | pytest, then `signoff run` on signoff/tatrec.toml, signoff/tatrec_slice.toml and signoff/tatrec_pvt.toml side by side, then the open list |
 | `make layout`, `make layout-plot` | the slice's GDS from layout/tatrec_slice.tcl, and its plot |
-| `make schematics` | the generators of the leaf cells and generated decks |
+| `make compare-netlists`, `make schematic-plot` | each leaf cell's netlist against the generated sheet it replaced (netgen), and the CTLE sheet's picture |
 | `make fits` | the model bench at tt, ss and ff, whose fits become tests/cases/fit_CORNER.json |
 | `make ctle-common-mode`, `make lane-common-mode` | the CTLE and the lane at 0.7 and 0.9 V input common mode |
 | `make lane-mismatch-ss`, `make lane-code-offset` | the lane at ss with fixed-seed mismatch, and at tt with the coarse code one LSB off |
@@ -281,8 +281,8 @@ alone. The run of 34fec48, with the samplers' offset trim, its search in the sam
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells, and their generators in xschem/generate/ |
-| spice/ | upper levels, channel model and its generator, bench decks |
+| xschem/ | leaf cells and their sub-cells, drawn schematics and symbols kept by hand |
+| spice/ | upper levels, channel model and its generator, bench decks (plain decks, kept by hand) |
 | rtl/ | the controller, one module a file |
 | tb/ | logic bench, its cases and the Icarus reset test |
 | model/ | the lane model |

@@ -39,4 +39,4 @@ Sizing the gates alone gains little, because each larger device loads the node b
 
 ## Result
 
-The changes are in xschem/generate/slice.py. The full detector bench at ss (`signoff sim signoff/tatrec.toml detector --corner ss`, schematic) now gives detector.clk_to_updn_ps of 683.3 ps, which leaves 117 ps of the specification's 800 ps for extraction, and a 20 mV pulse of 281.6 ps. The figures at every corner are in slice-detector.md.
+The changes were made in the slice's schematic. The full detector bench at ss (`signoff sim signoff/tatrec.toml detector --corner ss`, schematic) now gives detector.clk_to_updn_ps of 683.3 ps, which leaves 117 ps of the specification's 800 ps for extraction, and a 20 mV pulse of 281.6 ps. The figures at every corner are in slice-detector.md.

@@ -1,6 +1,6 @@
 # Detector slice
 
-The slice (xschem/tatrec_slice.sch, written by xschem/generate/slice.py) carries the glitch-free bang-bang detector of "Multiphase CDR with a Glitch-Free Bang-Bang Phase Detector for Display Driver ICs" (section II B) to SG13G2 at 1.2 V. It holds a data and an edge StrongARM, the valid gates (AOI22 gates that are high only while a sampler's two ports differ, where the published design uses NAND gates) and two dynamic latches for UP and DN. Five slices form spice/tatrec_detector.sp, where slice i runs on ph<2i> and ph<2i+1> and takes dnx/dbx from slice (i+1) mod 5. The level above adds wire estimates of 40 fF on each input line and 20 fF on each d/db line.
+The slice (xschem/tatrec_slice.sch, with its StrongARM core and trim bank drawn as sub-cells) carries the glitch-free bang-bang detector of "Multiphase CDR with a Glitch-Free Bang-Bang Phase Detector for Display Driver ICs" (section II B) to SG13G2 at 1.2 V. It holds a data and an edge StrongARM, the valid gates (AOI22 gates that are high only while a sampler's two ports differ, where the published design uses NAND gates) and two dynamic latches for UP and DN. Five slices form spice/tatrec_detector.sp, where slice i runs on ph<2i> and ph<2i+1> and takes dnx/dbx from slice (i+1) mod 5. The level above adds wire estimates of 40 fF on each input line and 20 fF on each d/db line.
 
 ## Ports
 
