@@ -37,3 +37,15 @@ compare-netlists: $(COMPARE_CELLS:%=build/%.sp)
 	    [ "$$verdict" = match ] || failed="$$failed $$cell"; \
 	done; \
 	[ -z "$$failed" ] || { echo "compare-netlists: no match for$$failed"; exit 1; }
+
+# The whole comparison, kept in doc/runs/compare_netlists.txt with the commit it ran on
+.PHONY: compare-netlists-record
+
+compare-netlists-record:
+	@mkdir -p doc/runs
+	status=0; $(MAKE) --no-print-directory compare-netlists COMPARE_CELLS="$(CELLS)" > build/compare_netlists.log 2>&1 \
+	    || status=$$?; \
+	{ echo "commit $$(git rev-parse --short HEAD)"; git status --short xschem mk | sed 's/^/changed /'; \
+	  echo "$$ make compare-netlists"; cat build/compare_netlists.log; echo "exit status $$status"; } \
+	    > doc/runs/compare_netlists.txt; \
+	exit $$status
