@@ -61,7 +61,7 @@ So a word loaded after ph0 of cycle m holds cycle m - 3 in bits 0 to 4 and cycle
 
 ## Bench
 
-spice/retimer.sp drives two copies of the retimer and the divider, one with sampler outputs falling 100 ps after their clock and one with 400 ps. Every ring phase is a 40 ps edge pulse behind 100 ohm. Each sampler line is a PWL source behind 200 ohm that falls for its decision and returns high 40 ps after its clock falls. The bits are PRBS7 over 28 ring cycles, edge bits taken 64 bits further along the same sequence. Every output and clk_word is loaded with an inverter on a separate supply.
+spice/retimer.sp drives two copies of the retimer and the divider, one with sampler outputs falling 100 ps after their clock and one with 400 ps. Every ring phase is a 40 ps edge pulse behind 100 ohm. Each sampler line is a pulse source behind 200 ohm, switched by the sampler's bits, which falls for its decision and returns high 40 ps after its clock falls. The bits are PRBS7 over 28 ring cycles, edge bits taken 64 bits further along the same sequence. Every output and clk_word is loaded with an inverter on a separate supply.
 
 The deck compares every output bit at 2 ns after each clk_word rising edge, from the word holding ring cycle 0 onwards, and quits with an error if any measure finds no event.
 
