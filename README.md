@@ -126,6 +126,7 @@ the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (
 ac of the generated channel). doc/plots/training_tt.png is the training trace of the tt run of `make fits`,
 doc/plots/ctle_eye_tt.png and ctle_eye_ss.png the CTLE output eyes of the tt and ss lane benches of the run above,
 drawn by benches/plot_eye.py, and doc/plots/margin_scan_tt.png the sampling-phase scan of `make margin-scan`.
+doc/plots/ctle_schematic.png is the CTLE stage's sheet as xschem exports it (`make schematic-plot`).
 
 ## Model, lane and logic benches
 
