@@ -91,3 +91,5 @@ The run of ab505cc (the same circuits, the sampler deck's regeneration written a
 
 The run of 34fec48 (the samplers' six-bit offset trim, the trim search and residual in every sampler sample, and the trim bench at tt, ss, ff, ss_cold and ff_hot) was green in 30.5 minutes and 226 CPU minutes (13447 s user, 102 s system) on 8 cores with the machine to itself, measured with /usr/bin/time around `.ci/run` on a clean clone with an empty HOME. The sampler bench's 30 samples at tt ran for 3391 s in all by the reckoning above (the sum over their run folders of the time from the first file written to the last), about 57 single-thread minutes, so at most about 25 % of the run's CPU; a sample now adds the seven transients of the trim search and the residual ramp to the offset ramp, the clock-to-output steps and the two held-input transients. The trim bench's three nominal runs in the lane configuration took 423 s by the same reckoning (about 3 %).
 
+
+The run of b52f832 (every leaf cell drawn by hand, with the ring stage, pump unit, DAC driver and switch, sampler core and trim bank as sub-cells, and the ring and retimer benches as plain decks) was green in 29.6 minutes and 215 CPU minutes (12792 s user, 96 s system) on 8 cores with the machine to itself, measured the same way. Every row gave the figure of the run of 34fec48 (detector 785.5 ps at ss, sampler offset sigma 5.451 mV, residual 0.527 mV, code step 45.9 ps at ss), as the flat cells' netlists are unchanged and the slice is simulated from its layout.

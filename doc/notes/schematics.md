@@ -37,7 +37,7 @@ div2) give netlists identical to the old ones apart from the sch_path line, and 
 The ring, pump, DAC and slice differ in text only by the sub-cell lines, and netgen matches them uniquely.
 
 Device order is kept wherever a flat cell allows it, because a mismatch sample draws each device in element order
-and the offset rows of the CTLE and bias run 30 samples. The ring's stages sit where the old stage devices were, so
+and the CTLE offset and bias start-up rows run 30 samples. The ring's stages sit where the old stage devices were, so
 its order holds. The pump now draws UP0, DN0, UP1 and so on, and the DAC's drivers and switches move into sub-cells,
 so the mismatch samples of the lane deck (make lane-mismatch-ss) draw those blocks differently from before. No CI
 row samples them.
