@@ -34,10 +34,11 @@ netlist: $(NETLISTS) | venv
 build/%.sp: export PWD := $(CURDIR)
 
 # xschem exits 0 on a broken hierarchy and writes a missing symbol as a comment, so both are checked
+XSCHEM_NETLIST := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
 build/%.sp: xschem/%.sch $(XSCHEM_FILES)
 	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o build -N $*.sp.tmp $<
+	$(XSCHEM_NETLIST) -o build -N $*.sp.tmp $<
 	grep -q '^\.subckt $* ' build/$*.sp.tmp
 	! grep -n 'IS MISSING' build/$*.sp.tmp
 	mv build/$*.sp.tmp $@

@@ -1,4 +1,4 @@
-# The kit's LVS setup with sizes held exactly: the kit allows 1 % on w and l, which would pass a mistyped size.
+# The kit's LVS setup with sizes held to 1 ppm, as the kit allows 1 % on w and l, which would pass a mistyped size.
 source $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
 foreach dev {sg13_lv_nmos sg13_lv_pmos rppd rhigh rsil cap_cmim pnpMPA} {

@@ -1,7 +1,8 @@
 import pathlib
-import re
 
 import pytest
+
+from benches.lane import CELLS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHEETS = sorted((ROOT / "xschem").glob("*.sch"))
@@ -12,16 +13,10 @@ DECKS = sorted((ROOT / "spice").glob("*.sp"))
 GENERATED_DECKS = {"tatrec_channel.sp": "spice/channel_gen.py"}
 
 
-def makefile_cells():
-    text = (ROOT / "Makefile").read_text()
-    match = re.search(r"^CELLS := ((?:.*\\\n)*.*)$", text, re.M)
-    return match.group(1).replace("\\\n", " ").split()
-
-
 def test_every_cell_has_a_sheet():
     assert SHEETS
     names = {sheet.stem for sheet in SHEETS}
-    assert set(makefile_cells()) <= names
+    assert set(CELLS) <= names
 
 
 @pytest.mark.parametrize("sheet", SHEETS, ids=lambda path: path.name)
