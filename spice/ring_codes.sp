@@ -3,11 +3,11 @@ TATREC ring recentring steps, coarse step and pump, phases loaded by the clock i
 .include spice/tatrec_clocking.sp
 .include spice/ring_fixture.sp
 .include spice/phase_load_caps.sp
+.include spice/code_sources.sp
 
 * CODES
-* The control block steps coarse and fine, and each bit source follows its bit of the code.
+* The control block steps coarse and fine, and code_bits turns them into the DAC's bits.
 .param coarse=64 fine=32
-.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * CONVERGENCE
 * The steered DAC's operating point can fail to converge at some codes (every gmin and source step fails), so
@@ -20,32 +20,10 @@ vclocking vdd_clocking 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * CODE BITS
-vcoarse0 coarse0_drive 0 {vdd*bit(coarse,1)}
-rcoarse0 coarse0_drive coarse0 200
-vcoarse1 coarse1_drive 0 {vdd*bit(coarse,2)}
-rcoarse1 coarse1_drive coarse1 200
-vcoarse2 coarse2_drive 0 {vdd*bit(coarse,4)}
-rcoarse2 coarse2_drive coarse2 200
-vcoarse3 coarse3_drive 0 {vdd*bit(coarse,8)}
-rcoarse3 coarse3_drive coarse3 200
-vcoarse4 coarse4_drive 0 {vdd*bit(coarse,16)}
-rcoarse4 coarse4_drive coarse4 200
-vcoarse5 coarse5_drive 0 {vdd*bit(coarse,32)}
-rcoarse5 coarse5_drive coarse5 200
-vcoarse6 coarse6_drive 0 {vdd*bit(coarse,64)}
-rcoarse6 coarse6_drive coarse6 200
-vfine0 fine0_drive 0 {vdd*bit(fine,1)}
-rfine0 fine0_drive fine0 200
-vfine1 fine1_drive 0 {vdd*bit(fine,2)}
-rfine1 fine1_drive fine1 200
-vfine2 fine2_drive 0 {vdd*bit(fine,4)}
-rfine2 fine2_drive fine2 200
-vfine3 fine3_drive 0 {vdd*bit(fine,8)}
-rfine3 fine3_drive fine3 200
-vfine4 fine4_drive 0 {vdd*bit(fine,16)}
-rfine4 fine4_drive fine4 200
-vfine5 fine5_drive 0 {vdd*bit(fine,32)}
-rfine5 fine5_drive fine5 200
+vcoarse_code coarse_code 0 {coarse}
+vfine_code fine_code 0 {fine}
+xcodes coarse_code fine_code coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3
++ fine4 fine5 0 code_bits
 
 * ENABLES AND PUMP INPUTS
 * Unit 0 gets one 400 ps pulse at up_at or dn_at and is held on again from up_hold or dn_hold.
