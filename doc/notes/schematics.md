@@ -43,14 +43,20 @@ so the mismatch samples of the lane deck (make lane-mismatch-ss) draw those bloc
 row samples them.
 
 The ring and retimer benches (spice/ring.sp, spice/ring_codes.sp, spice/retimer.sp) were written by generators too.
-They are now plain decks with their runs in control loops. spice/channel_gen.py stays, as the file it writes is the
-channel's fitted ladder, data rather than a bench.
+They are now plain decks with their runs in control loops, and the ring decks take their code bits from the
+code_bits subcircuit that the ring point and DAC sweep decks use. On the schematic at tt (`signoff sim` of the
+ring, ringcodes and retimer benches before and after, at ce23878 for the ring decks) every figure came out the
+same except two. The ring's phase_err_ps went from 1.11388 to 1.11288 ps, with the code bits from behavioural
+sources in place of fixed ones, and the retimer's retimer_setup_ps from 705.48 to 705.51 ps, because the new pulse
+sources add a breakpoint after their last pulse. The retimer's figures at ss and ff were identical. spice/channel_gen.py
+stays, as the file it writes is the channel's fitted ladder, data rather than a bench.
 
 ## Failures on the way
 
 - ngspice 45 does not multiply an instance's m with an inner device's m, it replaces it. A test instance with m=2
   around a source of m=16 simulated as m=2. The DAC switch cell therefore keeps every inner device at m=1, and its
-  ctl current at tt matched the old cell to 4e-8 over 12 codes and through the 63 to 64 carry.
+  ctl current at tt matched the old cell to 4e-8 over 12 codes and through the 63 to 64 carry (schematic, operating
+points and one transient of the old and new DAC netlists in scratch decks, not kept).
 - The kit's netgen setup allows 1 % on w and l, so a 3.56 um switch typed as 3.57 um compared as a match. The
   comparison now loads mk/netgen_compare.tcl, which holds sizes to 1 ppm, and the same change fails it.
 - xschem's SVG export from the project root draws the project's own sub-cells as missing symbols, although the
