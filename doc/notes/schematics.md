@@ -32,7 +32,7 @@ switches sit at the kit's minimum width and do not scale either.
 The sheets replace ones written by Python generators (xschem/generate/, removed), which placed devices on a grid
 with a net label on every pin and no wires. `make compare-netlists` netlists each old sheet from the last commit
 that held them (313660f) and compares it with the new netlist in netgen, with the kit's LVS setup and sizes held
-exactly (mk/netgen_compare.tcl), and also requires the same .subckt line. The flat cells (term, bias, ctle, clkbuf,
+exactly (mk/netgen_compare.tcl), and also requires the same .subckt statement (record doc/runs/compare_netlists.txt, all ten cells match). The flat cells (term, bias, ctle, clkbuf,
 div2) give netlists identical to the old ones apart from the sch_path line, and so do the retimer and its sub-cells.
 The ring, pump, DAC and slice differ in text only by the sub-cell lines, and netgen matches them uniquely.
 
