@@ -93,3 +93,5 @@ The run of 34fec48 (the samplers' six-bit offset trim, the trim search and resid
 
 
 The run of b52f832 (every leaf cell drawn by hand, with the ring stage, pump unit, DAC driver and switch, sampler core and trim bank as sub-cells, and the ring and retimer benches as plain decks) was green in 29.6 minutes and 215 CPU minutes (12792 s user, 96 s system) on 8 cores with the machine to itself, measured the same way. Every row gave the figure of the run of 34fec48 (detector 785.5 ps at ss, sampler offset sigma 5.451 mV, residual 0.527 mV, code step 45.9 ps at ss), as the flat cells' netlists are unchanged and the slice is simulated from its layout.
+
+The run of fa5eb14 (the same cells, the ring decks on the code_bits subcircuit) was green in 25.5 minutes and 187 CPU minutes (11111 s user, 83 s system) by the same measure, with the same rows and figures. Why it took 28 CPU minutes less than the run of b52f832 was not analysed.
