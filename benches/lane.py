@@ -47,6 +47,7 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmi
 COARSE_BITS, FINE_BITS = 7, 6
 TRIM_BITS, TRIM_TOP = 6, 63
 SAMPLERS = [f"{kind}{slice_index}" for slice_index in range(5) for kind in ("data", "edge")]
+DATA_PHASES = [f"ph{2 * slice_index}" for slice_index in range(5)]    # slice k samples its data on ph(2k)
 
 # IN-DECK RING PROBE
 # Each deck draws its own mismatch in element order, so in a mismatch sample the block decks' ring is not the lane
@@ -244,7 +245,7 @@ def lane_deck(settings, code, bits, common_mode, cp_en=1, data_delay=0.0, probe=
     body += [lane_instance()]
     saves = ["v(clk_word)"] + [f"v(data{k})" for k in range(10)] + [f"v(edge{k})" for k in range(10)]
     saves += [f"v(xlane.up{k})" for k in range(5)] + [f"v(xlane.dn{k})" for k in range(5)]
-    saves += ["v(xlane.outp)", "v(xlane.outn)"]
+    saves += ["v(xlane.outp)", "v(xlane.outn)"] + [f"v(xlane.{phase})" for phase in DATA_PHASES]
     written = saves + ["charge"]
     stop = DATA_START + data_delay + len(bits) * UI + 4 * WORD_PERIOD
     includes = [f'.include "{settings["SIGNOFF_HEADER"]}"', f'.include "{settings["SIGNOFF_NETLIST"]}"']
@@ -283,7 +284,7 @@ def probe_results(log):
 
 def lane_result(folder, run="lane"):
     names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
-    names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", "charge"]
+    names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", *DATA_PHASES, "charge"]
     return measure.read_wrdata(Path(folder) / run / "lane.txt", names)
 
 
@@ -316,6 +317,16 @@ def analyse(settings, time, vectors, bits, data_delay=0.0):
         down_votes += measure.pulse_count(time, vectors[f"dn{k}"], vdd / 2, start, stop)
     energy = energy_per_bit(time, vectors["charge"], vdd, start, stop, compared)
 
+    # STALE VOTES
+    # Counted from the third word clock edge to the end of the run, so that pull-in is judged as well as the
+    # compared window. The first two word periods are left out because the ring has only just started there.
+    early_votes = 0
+    for k in range(5):
+        own, neighbour = vectors[DATA_PHASES[k]], vectors[DATA_PHASES[(k + 1) % 5]]
+        for kind in ("up", "dn"):
+            early_votes += measure.early_pulses(time, vectors[f"{kind}{k}"], own, neighbour, vdd / 2,
+                                                word_edges[2], time[-1])
+
     difference = vectors["outp"] - vectors["outn"]
     first_bit = int((start - DATA_START) / UI) - 20
     eye, phase, delay = best_eye(time, difference, bits, first_bit, compared)
@@ -332,7 +343,7 @@ def analyse(settings, time, vectors, bits, data_delay=0.0):
         "window_start_s": start, "window_stop_s": stop, "first_bit": first_bit,
         "errors": errors, "bits": compared, "hold_word": held, "latency_bits": latency,
         "ctle_eye_mv": eye * 1e3, "eye_phase_ps": phase * 1e12, "channel_delay_ui": delay,
-        "energy_pj_bit": energy * 1e12, "up_votes": up_votes, "dn_votes": down_votes,
+        "energy_pj_bit": energy * 1e12, "up_votes": up_votes, "dn_votes": down_votes, "early_votes": early_votes,
         "word_clock_wander_ps": wander * 1e12, "lane_pull_in_bits": pull_in,
         "vote_step_up_ps": response.up_step * 1e12, "vote_step_dn_ps": response.dn_step * 1e12,
         "vote_latency_ns": response.latency * 1e9, "vote_drift_ps_per_word": response.drift * 1e12,

@@ -149,6 +149,32 @@ def pulse_counts(t, v, level, boundaries):
     return np.diff(np.searchsorted(edges, boundaries, side="left"))
 
 
+def early_pulses(t, pulse, own_clock, neighbour_clock, level, t_start, t_stop):
+    """Number of pulses (rising crossings of level (V)) in [t_start, t_stop) (s) that start after a rising edge of
+    own_clock and before the first rising edge of neighbour_clock that follows it."""
+    t, pulse = _trace(t, pulse)
+    _, own_clock = _trace(t, own_clock)
+    _, neighbour_clock = _trace(t, neighbour_clock)
+    _check_window(t, t_start, t_stop)
+    own_edges = crossings(t, own_clock, level, 1)
+    neighbour_edges = crossings(t, neighbour_clock, level, 1)
+    if not own_edges.size or not neighbour_edges.size:
+        raise ValueError(f"a clock never rises through {level:g} V")
+
+    starts = crossings(t, pulse, level, 1)
+    starts = starts[(starts >= t_start) & (starts < t_stop)]
+    own_index = np.searchsorted(own_edges, starts, side="left") - 1
+    if np.any(own_index < 0):
+        first = starts[own_index < 0][0]
+        raise ValueError(f"pulse at {first:g} s has no rising edge of its own clock before it")
+
+    # Where no neighbour edge follows the own edge inside the data, the next one lies past the pulse.
+    own = own_edges[own_index]
+    following = np.searchsorted(neighbour_edges, own, side="right")
+    padded = np.append(neighbour_edges, np.inf)
+    return int(np.count_nonzero(starts < padded[following]))
+
+
 # BIT DECISIONS
 
 def sample_levels(t, v, times):

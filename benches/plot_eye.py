@@ -27,9 +27,7 @@ def eye_width(time, difference, results, bits):
 def main(folder, corner):
     folder = Path(folder)
     results = json.loads((folder / "lane_results.json").read_text())
-    names = ["clk_word"] + [f"data{k}" for k in range(10)] + [f"edge{k}" for k in range(10)]
-    names += [f"up{k}" for k in range(5)] + [f"dn{k}" for k in range(5)] + ["outp", "outn", "charge"]
-    time, vectors = measure.read_wrdata(folder / "lane" / "lane.txt", names)
+    time, vectors = lane.lane_result(folder)
     inside = (time >= results["window_start_s"]) & (time <= results["window_stop_s"])
     origin = lane.DATA_START + results["channel_delay_ui"] * lane.UI + results["eye_phase_ps"] * 1e-12
     phase = ((time[inside] - origin + lane.UI) % (2 * lane.UI)) - lane.UI

@@ -12,11 +12,14 @@ LATENCY_BITS = 7
 FIRST_WORD = 3e-9
 EYE_DELAY_UI = 3
 EYE_AMPLITUDE = 0.15
+RING_PERIOD = 2e-9
+PHASE_STEP = 0.4e-9         # between neighbouring slices' data clocks
 
 
-def synthetic_lane(bits, locked_from_word=10, flip=None, drift=25e-12):
+def synthetic_lane(bits, locked_from_word=10, flip=None, drift=25e-12, stale_slice=None):
     """Waveforms of an ideal lane: words of the sent bits after a fixed latency, a word clock that drifts by drift
-    a word until lock and holds after it, UP votes until lock, then alternation."""
+    a word until lock and holds after it, UP votes until lock, then alternation. Each slice's pulses start 100 ps
+    after its neighbour's data clock, those of stale_slice 100 ps after its own."""
     words = (len(bits) - LATENCY_BITS) // 10 - 2
     time = np.arange(0.0, FIRST_WORD + (words + 2) * lane.WORD_PERIOD, STEP)
     index = np.arange(words + 2)
@@ -39,9 +42,11 @@ def synthetic_lane(bits, locked_from_word=10, flip=None, drift=25e-12):
         vectors[f"edge{k}"] = level.copy()
 
     phase_in_word = (time - FIRST_WORD) % lane.WORD_PERIOD
-    in_pulse = (phase_in_word > 0.5e-9) & (phase_in_word < 0.9e-9)
     word_of_time = np.floor((time - FIRST_WORD) / lane.WORD_PERIOD).astype(int)
     for k in range(5):
+        rise = PHASE_STEP * (k + (0.25 if k == stale_slice else 1.25))
+        in_pulse = (phase_in_word > rise) & (phase_in_word < rise + 0.4e-9)
+        vectors[f"ph{2 * k}"] = np.where((time - FIRST_WORD - PHASE_STEP * k) % RING_PERIOD < RING_PERIOD / 2, VDD, 0.0)
         up = np.zeros_like(time)
         down = np.zeros_like(time)
         early = (word_of_time >= 0) & (word_of_time < locked_from_word)
@@ -79,6 +84,14 @@ def test_clean_lane_has_no_errors(bits):
     assert results["energy_pj_bit"] == pytest.approx(-SUPPLY_CURRENT * VDD * lane.UI * 1e12, rel=1e-3)
     assert results["ctle_eye_mv"] == pytest.approx(2 * EYE_AMPLITUDE * 1e3, rel=1e-3)
     assert results["channel_delay_ui"] == EYE_DELAY_UI
+
+
+@pytest.mark.parametrize("stale_slice", [3, 4])
+def test_stale_votes_are_counted_from_the_third_word(bits, stale_slice):
+    assert lane.analyse({"vdd": VDD}, *synthetic_lane(bits), bits)["early_votes"] == 0
+    # the slice votes UP once a word until word 10, and words 0 and 1 lie before the count starts
+    results = lane.analyse({"vdd": VDD}, *synthetic_lane(bits, stale_slice=stale_slice), bits)
+    assert results["early_votes"] == 8
 
 
 def test_one_flipped_bit_is_one_error(bits):

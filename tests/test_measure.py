@@ -179,6 +179,88 @@ def test_pulse_count_rejects_window_outside_data():
         measure.pulse_count(t, v, 0.6, 3 * NS, 2 * NS)
 
 
+# STALE VOTES
+
+EARLY = [1, 3, 5]           # cycles with a pulse 200 ps after the own data clock, before the neighbour's
+LATE = [2, 4, 6, 7, 8]      # cycles with a pulse 600 ps after it
+
+
+def slice_clocks(stop=20 * NS):
+    """A slice's own data clock at 500 MHz, rising through 0.6 V at 25 ps + 2n ns, and its neighbour's 400 ps later."""
+    t, own = square_wave(2 * NS, 0.5, stop)
+    neighbour = np.interp(t - 400 * PS, t, own, left=0.0)
+    return t, own, neighbour
+
+
+def pulse_train(t, cycles, delay, width=100 * PS, edge=20 * PS):
+    """Pulses rising from 25 ps + delay into each of cycles (of 2 ns)."""
+    v = np.zeros_like(t)
+    for cycle in cycles:
+        start = 2 * NS * cycle + 25 * PS + delay - edge / 2
+        v += 1.2 * (np.clip((t - start) / edge, 0, 1) - np.clip((t - start - width) / edge, 0, 1))
+    return v
+
+
+def test_early_pulses_counts_only_pulses_before_the_neighbour_clock():
+    t, own, neighbour = slice_clocks()
+    pulse = pulse_train(t, EARLY, 200 * PS) + pulse_train(t, LATE, 600 * PS)
+    assert measure.pulse_count(t, pulse, 0.6, 0, t[-1]) == 8
+    assert measure.early_pulses(t, pulse, own, neighbour, 0.6, 0, t[-1]) == 3
+    # with the clocks swapped the late pulses would be the early ones
+    assert measure.early_pulses(t, pulse, neighbour, own, 0.6, 0, t[-1]) == 5
+
+
+def test_early_pulses_none_when_every_pulse_is_late():
+    t, own, neighbour = slice_clocks()
+    pulse = pulse_train(t, LATE, 600 * PS)
+    assert measure.early_pulses(t, pulse, own, neighbour, 0.6, 0, t[-1]) == 0
+
+
+def test_early_pulses_window_is_half_open():
+    t, own, neighbour = slice_clocks()
+    pulse = pulse_train(t, EARLY, 200 * PS) + pulse_train(t, LATE, 600 * PS)
+    edge = measure.crossings(t, pulse, 0.6, 1)[0]
+    assert measure.early_pulses(t, pulse, own, neighbour, 0.6, 0, edge) == 0
+    assert measure.early_pulses(t, pulse, own, neighbour, 0.6, edge, t[-1]) == 3
+
+
+def test_early_pulses_before_the_first_own_clock_edge_fails():
+    t, own, neighbour = slice_clocks()
+    pulse = pulse_train(t, [0], -15 * PS) + pulse_train(t, EARLY, 200 * PS)
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, own, neighbour, 0.6, 0, t[-1])
+    assert measure.early_pulses(t, pulse, own, neighbour, 0.6, 1 * NS, t[-1]) == 3
+
+
+def test_early_pulses_rejects_garbled_input():
+    t, own, neighbour = slice_clocks()
+    pulse = pulse_train(t, EARLY, 200 * PS)
+    broken = neighbour.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse[:-1], own, neighbour, 0.6, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, own[:-1], neighbour, 0.6, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, own, broken, 0.6, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, own, neighbour, 0.6, 0, t[-1] + 1 * NS)
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, own, neighbour, 0.6, 5 * NS, 5 * NS)
+    with pytest.raises(ValueError):
+        measure.early_pulses([], [], [], [], 0.6, 0, 1 * NS)
+
+
+@pytest.mark.parametrize("stuck", ["own", "neighbour"])
+@pytest.mark.parametrize("level", [0.0, 1.2])
+def test_early_pulses_with_a_stuck_clock_fails(stuck, level):
+    t, own, neighbour = slice_clocks()
+    clocks = {"own": own, "neighbour": neighbour, stuck: np.full_like(t, level)}
+    pulse = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        measure.early_pulses(t, pulse, clocks["own"], clocks["neighbour"], 0.6, 0, t[-1])
+
+
 # BIT DECISIONS
 
 def test_sample_levels_on_ramp():
