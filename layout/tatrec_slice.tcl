@@ -254,26 +254,28 @@ set rows [list \
         {ptap 0 {vss}} \
         {n 1.0 {data_zero_valid data_zero_valid_n vss data_valid data_zero_valid_stack data_zero data_zero_valid_n}} \
         {n 1.0 {data_one_valid_n data_one data_one_valid_stack data_valid vss data_one_valid_n data_one_valid}} \
-        {n 0.5 {clk_d_n clk_d vss}} \
+        {n 1.0 {window_n clk_d clock_stack clk_e vss}} \
         {ntap 0 {vdd}} \
-        {p 1.0 {clk_d_n clk_d vdd}} \
-        {p 1.0 {vdd edge_valid up_hold next_valid vdd}} \
+        {p 1.0 {window_n clk_d vdd clk_e window_n}} \
+        {p 1.0 {vdd data_one_valid up_reset_stack data_zero_valid up_hold}} \
+        {p 0.5 {vdd edge_valid up_hold next_valid vdd}} \
         {p 0.15 {vdd up up_hold}} \
         {n 4.0 {up_hold next_valid up_top edge_valid up_branch}} \
         {n 4.0 {vss data_zero_valid up_rise_b edge_one up_rise_a next_one up_branch next_zero up_fall_a edge_zero up_fall_b data_one_valid vss}} \
         {n 4.0 {vss data_zero_valid dn_rise_b edge_zero dn_rise_a next_one dn_branch next_zero dn_fall_a edge_one dn_fall_b data_one_valid vss}} \
         {n 4.0 {dn_branch edge_valid dn_top next_valid dn_hold}} \
         {p 0.15 {dn_hold dn vdd}} \
-        {p 1.0 {vdd next_valid dn_hold edge_valid vdd}} \
+        {p 0.5 {vdd next_valid dn_hold edge_valid vdd}} \
+        {p 1.0 {dn_hold data_zero_valid dn_reset_stack data_one_valid vdd}} \
         {ntap 0 {vdd}}] \
     [list \
         {at 12.0} \
         {ntap 0 {vdd}} \
-        {p 3.0 {up up_hold up_nor_stack clk_d_n vdd clk_d_n up_nor_stack up_hold up}} \
+        {p 3.0 {up up_hold up_nor_stack window_n vdd window_n up_nor_stack up_hold up}} \
         {ptap 0 {vss}} \
-        {n 1.0 {vss up_hold up clk_d_n vss clk_d_n dn dn_hold vss}} \
+        {n 1.0 {vss up_hold up window_n vss window_n dn dn_hold vss}} \
         {ntap 0 {vdd}} \
-        {p 3.0 {dn dn_hold dn_nor_stack clk_d_n vdd clk_d_n dn_nor_stack dn_hold dn}}]]
+        {p 3.0 {dn dn_hold dn_nor_stack window_n vdd window_n dn_nor_stack dn_hold dn}}]]
 
 set ports {inp inn clk_d clk_e dnx dbx d db e eb up dn}
 foreach p {data edge} {

@@ -1,7 +1,16 @@
-TATREC detector slice with its neighbour, glitch and delay bench
+TATREC detector slice with its neighbour in the lane's clock network, glitch and delay bench
 
 * half of the differential input
 .param vcm=0.8 large=0.1 small=0.01
+
+* RING NODES
+* Each phase buffer takes a ring node as the lane's ring gives it at 500 MHz, 300 ps from 10 to 90 % and
+* 1020 ps above half supply at every corner. lead moves the nodes earlier by the buffers' delay, which the
+* control block measures first, so that the data clock rises at 1 ns and every case keeps its place against the
+* edge clock.
+.param lead=0 ring_edge=375p ring_high=1020p
+.param ring_start={1n - lead - ring_edge/2}
+.csparam half={vdd/2}
 
 .include spice/slice_fixture.sp
 
@@ -10,19 +19,25 @@ vsupply_dut vdd_dut 0 {vdd}
 vsupply vdd 0 {vdd}
 
 * CLOCKS
-* Each source drives an inverter stage, so the sources run inverted. The data clock rises at 1 ns plus the stage delay.
-vclock_d clock_d_drive 0 pulse({vdd} 0 0.96n 40p 40p 960p 2n)
-vclock_e clock_e_drive 0 pulse({vdd} 0 1.16n 40p 40p 960p 2n)
-vclock_x clock_x_drive 0 pulse({vdd} 0 1.36n 40p 40p 960p 2n)
-vclock_xe clock_xe_drive 0 pulse({vdd} 0 1.56n 40p 40p 960p 2n)
-rclock_d clock_d_drive clock_d_in 100
-rclock_e clock_e_drive clock_e_in 100
-rclock_x clock_x_drive clock_x_in 100
-rclock_xe clock_xe_drive clock_xe_in 100
-xclock_d clock_d_in clk_d vdd 0 clock_driver
-xclock_e clock_e_in clk_e vdd 0 clock_driver
-xclock_x clock_x_in clk_x vdd 0 clock_driver
-xclock_xe clock_xe_in clk_xe vdd 0 clock_driver
+* Ring nodes 0 to 3 through their starved stages (about 2 kohm at 500 MHz) into the phase buffers, with the
+* lane's 100 um of phase line. The divider takes ph0 as in the clock generator.
+vring0 ring0_drive 0 pulse(0 {vdd} {ring_start} {ring_edge} {ring_edge} {ring_high-ring_edge} 2n)
+vring1 ring1_drive 0 pulse(0 {vdd} {ring_start+0.2n} {ring_edge} {ring_edge} {ring_high-ring_edge} 2n)
+vring2 ring2_drive 0 pulse(0 {vdd} {ring_start+0.4n} {ring_edge} {ring_edge} {ring_high-ring_edge} 2n)
+vring3 ring3_drive 0 pulse(0 {vdd} {ring_start+0.6n} {ring_edge} {ring_edge} {ring_high-ring_edge} 2n)
+rring0 ring0_drive ring0 2k
+rring1 ring1_drive ring1 2k
+rring2 ring2_drive ring2 2k
+rring3 ring3_drive ring3 2k
+xbuf0 ring0 clk_d vdd 0 tatrec_clkbuf
+xbuf1 ring1 clk_e vdd 0 tatrec_clkbuf
+xbuf2 ring2 clk_x vdd 0 tatrec_clkbuf
+xbuf3 ring3 clk_xe vdd 0 tatrec_clkbuf
+cw_clk_d clk_d 0 20f
+cw_clk_e clk_e 0 20f
+cw_clk_x clk_x 0 20f
+cw_clk_xe clk_xe 0 20f
+xdiv clk_d clk_word vdd 0 tatrec_div2
 
 * INPUT
 * Each 2 ns cycle holds one case: a transition swept across the edge clock, none, or a zero plateau over the edge clock.
@@ -119,14 +134,12 @@ rhold_data xdut.data_latch xdut.data_latch_b 1e12
 rhold_next xnext.data_latch xnext.data_latch_b 1e12
 
 * LOADS
-xload_d d vdd 0 retimer_load
-xload_db db vdd 0 retimer_load
-xload_e e vdd 0 retimer_load
-xload_eb eb vdd 0 retimer_load
-xload_next_d next_d vdd 0 retimer_load
-xload_next_db next_db vdd 0 retimer_load
-xload_next_e next_e vdd 0 retimer_load
-xload_next_eb next_eb vdd 0 retimer_load
+* The retimer takes both slices' ports and the four phases. Its other phases are held low and the other
+* slices' ports high, as in precharge, so that only the flops on these phases switch.
+xretimer d db next_d next_db vdd vdd vdd vdd vdd vdd e eb next_e next_eb vdd vdd vdd vdd vdd vdd
++ clk_d clk_e clk_x clk_xe 0 0 0 0 0 0 clk_word
++ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 vdd 0 tatrec_retimer
 xprevious_d d vdd 0 neighbour_load
 xprevious_db db vdd 0 neighbour_load
 xpump_up up 0 pump_load
@@ -135,9 +148,25 @@ xpump_next_up next_up 0 pump_load
 xpump_next_dn next_dn 0 pump_load
 
 .control
+* BUFFER DELAY
+* Vectors live in the plot of their transient, so the delay is carried on as a variable.
+tran 5p 5n 0 10p
+meas tran buffer_delay trig v(ring0) val=$&half rise=2 targ v(clk_d) val=$&half rise=2
+let buffer_delay_ps = buffer_delay * 1e12
+set buffer_delay_ps = $&buffer_delay_ps
+alterparam lead = $&buffer_delay
+reset
+
 * The internal step is capped at 10 ps under the 2 ps print step. Against a 2 ps cap at tt, the delay moved by
 * 0.9 ps and the pulse widths by 1.2 ps, in a quarter of the run time.
 tran 2p 65n 0 10p
+echo "buffer_delay_ps = $buffer_delay_ps"
+
+* CLOCK AS THE SLICE SEES IT
+meas tran data_clock_rise when v(clk_d)=$&half rise=20
+meas tran data_clock_fall when v(clk_d)=$&half fall=20
+let phase_high_ps = (data_clock_fall - data_clock_rise) * 1e12
+echo "phase_high_ps = $&phase_high_ps"
 
 * WAVEFORMS FOR THE POST SCRIPT
 let supply = v(vdd_dut)
