@@ -50,6 +50,11 @@ Runs of `make crossed` on the present netlists with the extracted slice (records
 | UP/DN pulse at 20 mV (ps) | 229 | 400 | 384 | 384 | 271 | 446 | crossed_detector.txt |
 | worst phase step of a running code change (ps, plan at most 40) | 41.3 | 37.3 | 30.9 | 32.3 | 45.8 | 26.2 | crossed_ringstep.txt |
 
+The detector rows above come from the detector deck as it was then, clocked at 50 % duty, which did not show the
+repeated votes of doc/notes/slice-stale-vote.md. The present deck clocks the slices through the lane's phase buffers.
+On the present slice it gives no glitch at ss_cold and ff_hot and 776.0 and 577.3 ps from the edge clock to UP or DN at
+20 mV (signoff sim of 6b8e136), and it was not run at the other four crossings.
+
 The code-step bench's first run at the crossings shared the machine with a CI run at low priority and three
 crossings passed its 30-minute time-out, so the time-out in benches/crossed.toml is now 45 minutes, as in
 signoff/tatrec.toml, and the record is of the second run.

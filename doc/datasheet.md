@@ -32,7 +32,7 @@ and checks PRBS7.
 | controller | rtl/ (tatrec_ctrl) | reset, gearbox, sequencer, frequency search, integral path, lock, PRBS7 checker, registers |
 
 Every analog block is transistors on the kit's devices. Leaf cells are xschem schematics, and the levels above them
-are SPICE subcircuits in spice/. One detector slice is drawn (layout/tatrec_slice.tcl, 36.0 by 67.6 um) and every
+are SPICE subcircuits in spice/. One detector slice is drawn (layout/tatrec_slice.tcl, 36.6 by 68.1 um) and every
 bench that holds a slice simulates its extracted netlist.
 
 ![Detector slice layout](plots/slice_layout.png)
@@ -65,8 +65,8 @@ The other pairings within the same ranges are held as well: ss_cold (ss, 1.14 V,
 are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring reaches 586.6 MHz or more at its
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
-ff_hot (doc/runs/lane_pvt.txt). The edge clock to UP or DN at 20 mV is 799.4 ps at ss_cold against the 800 ps row
-(extracted slice with the offset trim, signoff sim of ca63ba7, doc/notes/slice-offset-trim.md), and the data sampler's
+ff_hot (doc/runs/lane_pvt.txt). The detector gives no glitch at ss_cold and ff_hot, and its edge clock to UP or DN
+at 20 mV is 776.0 and 577.3 ps against the 800 ps row (extracted slice, signoff sim of 6b8e136), and the data sampler's
 untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the bench's trim search (extracted slice,
 doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.0 mV at ss_cold
 and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
@@ -175,9 +175,9 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0, at least 127 bits | 0 (140) | 0 (140) | 0 (140) | transistors, extracted slice |
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 606 | 785 | 497 | extracted slice, signoff run of ca63ba7 |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 6b8e136 |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 6b8e136 |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 6b8e136 |
 | Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, signoff sim of ca63ba7 |
 | Sampler offset left after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, signoff sim of ca63ba7 |
 | Offset trim step, codes -1 and +1, worse sampler (mV, plan) | at most 2.5 | 1.5 | 1.5 | 1.75 | extracted slice, signoff sim of ca63ba7 |
@@ -201,9 +201,9 @@ assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise an
 is a model estimate. A lane run of 140 compared bits proves no error rate, and ngspice's devices are silent in
 transient.
 
-The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in the same CI run: DRC
-clean with the kit's deck, LVS matched (114 devices after parallel fingers merge, 14 ports), and the edge clock to UP
-or DN at 20 mV 607, 795 and 491 ps at tt, ss and ff on the extracted netlist.
+The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in a run on the sources of
+6b8e136: DRC clean with the kit's deck, LVS matched (184 devices after parallel fingers merge), and the edge clock to
+UP or DN at 20 mV 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
 
 ### Rows of the plan
 
@@ -211,7 +211,7 @@ or DN at 20 mV 607, 795 and 491 ps at tt, ss and ff on the extracted netlist.
 |---|---|---|---|---|---|
 | worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.7 | 45.9, missed | 25.3 | schematic |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 | schematic ring, model hold range |
-| edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 607 | 795, missed | 491 | extracted slice |
+| edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 612 | 791, missed | 501 | extracted slice, signoff sim of 6b8e136 |
 | CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.73 | | | schematic |
 
 ## Energy per bit by block
@@ -356,6 +356,7 @@ detection latches directly, clocked by valid signals that mask the precharge sta
 | NAND gates forming DV and EV from each sampler's outputs (II B) | AOI22 gates that are high only while a sampler's two ports differ | at 1.2 V a StrongARM held at its balance point pulls both ports low, which a NAND reads as a decision |
 | StrongARM outputs routed straight to the XOR latches (II B) | two inverters after each latch node, the latches fed by the decided-side signals | at 1.2 V the latch cannot drive the port wiring in time, and the decided-side signals rise only on a decision, so precharge opens no path |
 | XOR-based latches on D, E and the next D (II B) | NMOS domino latches that vote only when D and the next D differ, with the valid signals at the top of the stack | UP and DN exclusive by construction, and two gates less from the last decision to the vote |
+| latches reset between votes by the valid signals (II B) | each vote node also held reset while the slice's own data sample is not valid, and the output gates open only while the data and edge clocks are both high | the phase buffers hold each phase high for 55 to 59 % of the cycle, and at ss the samplers' precharge comes back too late for the EV and DVX reset alone (doc/notes/slice-stale-vote.md) |
 | lock signal dividing the recovered clock (IV) | lock qualified on transitions, the pattern's period and a quiet fine code, lock loss on an idle line, retries and FAIL, registers and a PRBS7 checker | the timing controller must know when to send the training pattern again |
 
 ## Plots

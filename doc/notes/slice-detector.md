@@ -22,7 +22,7 @@ The two samplers differ only in their first inverters. The data sampler has a st
 
 DV, EV and the neighbour's data-valid DVX are each high only while the two ports of their sampler differ, so neither precharge (both ports high) nor a sampler held at its balance point (both ports low) opens a window. DV and EV are AOI22 gates, NOT(d.db + data_zero.data_one), whose second stack reads the decided-side signals one inverter ahead of the ports. DVX is an AOI22 of dnx, dbx and two small high-threshold inverters of them (next_low, next_low_b). DV has 400 ps of slack and is folded into the data decided-side signals by two AND gates (data_zero_valid, data_one_valid).
 
-Each latch is an NMOS domino gate whose node is reset high while DVX or EV is low. From the node down, its stack holds DVX, EV and two branches, each with one decided side from the neighbour, the edge sampler and the DV-qualified data sampler in that order. DVX and EV are the signals that arrive last, so they sit next to the node and the nodes below them are already low when they rise.
+Each latch is an NMOS domino gate whose node is held high while the slice's own data sample is not valid, by a series PMOS pair on data_zero_valid and data_one_valid, and is also reset while DVX or EV is low. The pair clears the node in every cycle before the next decision, whatever the phase lines' duty cycle, and it never fights the stack, which needs one of those two signals high (slice-stale-vote.md). From the node down, its stack holds DVX, EV and two branches, each with one decided side from the neighbour, the edge sampler and the DV-qualified data sampler in that order. DVX and EV are the signals that arrive last, so they sit next to the node and the nodes below them are already low when they rise.
 
 | D | E | DX | Vote |
 |---|---|---|---|
@@ -32,7 +32,7 @@ Each latch is an NMOS domino gate whose node is reset high while DVX or EV is lo
 | 1 | 1 | 0 | DN |
 | D = DX | any | | none |
 
-The output gate is NOR(latch node, inverted clk_d), so each pulse ends shortly after clk_d falls. This is before the data sampler's precharge reaches DV, which always closes the window first because clk_e and the neighbour's clock fall 200 ps and 400 ps later.
+The output gate is NOR(latch node, window_n), where window_n is NAND(clk_d, clk_e). The gate opens once both clocks are high, 200 ps after the data clock and well before any vote, which needs the neighbour's sample 400 ps after the data clock. It closes shortly after clk_d falls, before the data sampler's precharge reaches DV, which always closes the window first because clk_e and the neighbour's clock fall 200 ps and 400 ps later.
 
 A sampler that precharges during a window only pulls its decided-side signals low, which can open no path. An edge sample that resolves late delays EV and the vote with it. A sample that never resolves keeps its valid signal low and gives no vote (slice-metastable-hold.md).
 
@@ -43,28 +43,29 @@ A sampler that precharges during a window only pulls its decided-side signals lo
 - Each vote needs D and DX to differ, so UP and DN are exclusive by construction. A plain XOR pair would fire both when E differs from both data samples.
 - The valid signals enter the latch as two devices at the top of the stack rather than through a combined valid gate, which removes two gates from the path from the last decision to the vote (slice-delay-path.md).
 - The valid gates are AOI22 gates rather than NANDs. At 1.2 V a StrongARM held at its balance point drives both ports low, which a NAND reads as a decision (slice-metastable-hold.md).
-- The output gates take the data clock, so a pulse ends inside its valid window rather than one reset delay after it.
+- The output gates take the data clock, so a pulse ends inside its valid window rather than one reset delay after it. They open on the edge clock and the vote node has its own reset from the data sample's validity, because the lane's phase lines are high for 55 to 59 % of the cycle and leave the samplers too little precharge for the EV and DVX reset alone (slice-stale-vote.md).
 - The input pair is 16 um by 0.15 um and the cross NMOS 3 um by 0.25 um, for the offset budget (slice-offset.md, slice-power.md).
 - The latch precharge devices are 0.8 um wide, so that the latch nodes settle within the low clock phase at ss (slice-precharge-memory.md).
 
 ## Results
 
-All figures are from the schematic with the wire estimates of the benches. The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable. Three hold runs then tie the latch nodes of the edge sampler, the data sampler and the neighbour's data sampler in turn, and every UP or DN pulse in them is counted in detector.false_votes and in detector.glitches.
+The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable. Both slices are clocked as in the lane, through four tatrec_clkbuf buffers driven by ring-like nodes (300 ps from 10 to 90 %, 1020 ps above half supply), with 20 fF of phase wire, the divider on the data clock and the retimer as the load. The control block first measures the buffers' delay and moves the nodes earlier by it, so every case keeps its place against the edge clock. Three hold runs then tie the latch nodes of the edge sampler, the data sampler and the neighbour's data sampler in turn, and every UP or DN pulse in them is counted in detector.false_votes and in detector.glitches.
 
-The detector figures come from `signoff sim signoff/tatrec.toml detector --corner tt` (and ss, ff), one corner at a time. The slice before this round is given for comparison, on the benches as they were before their loads and clock drivers changed (slice-bench-loads.md). Its detector figures at tt and ss are from the same command, and at ff from `signoff run signoff/tatrec.toml` on commit 27c5880. Its offset sigma is from that `signoff run`, and its t_cq from nominal runs of the old sampler deck (scratch, build/work/slice).
+The figures come from `signoff sim` of the detector bench on the extracted slice of 6b8e136, one corner at a time (signoff/tatrec.toml for tt, ss and ff, signoff/tatrec_pvt.toml for ss_cold and ff_hot).
 
-| Figure | tt | ss | ff | before, tt / ss / ff |
-|---|---|---|---|---|
-| detector.glitches | 0 | 0 | 0 | 0 / 0 / 0 |
-| detector.false_votes (held samplers) | 0 | 0 | 0 | 0 / 0 / 0 |
-| detector.both_ui | 0 | 0 | 0 | 0 / 0 / 0 |
-| detector.clk_to_updn_ps (row at most 800) | 535.7 | 683.3 | 441.9 | 599.1 / 790.5 / 491 |
-| detector.updn_width_20mv_ps | 384.4 | 281.6 | 446.8 | 322.5 / 169.6 / 399 |
-| detector.updn_width_200mv_ps (also updn_width_full_ps) | 437.4 | 367.0 | 479.6 | 369 / 274.5 / 430 |
-| votes (UP + DN) out of 28 transitions | 28 | 28 | 28 | 28 / 28 / 28 |
-| detector.power_uw, one slice | 347.9 | 307.6 | 395.8 | 369.4 / 327.3 / 420 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| detector.glitches | 0 | 0 | 0 | 0 | 0 |
+| detector.false_votes (held samplers) | 0 | 0 | 0 | 0 | 0 |
+| detector.both_ui | 0 | 0 | 0 | 0 | 0 |
+| detector.clk_to_updn_ps (row at most 800) | 611.8 | 791.4 | 500.8 | 776.0 | 577.3 |
+| detector.updn_width_20mv_ps | 545.5 | 491.2 | 558.3 | 499.2 | 540.4 |
+| detector.updn_width_200mv_ps (also updn_width_full_ps) | 594.3 | 489.0 | 591.9 | 562.7 | 585.2 |
+| votes (UP + DN) out of 28 transitions | 28 | 28 | 28 | 28 | 28 |
+| detector.phase_high_ps, data clock above half supply | 1140.5 | 1187.1 | 1104.3 | 1185.1 | 1124.1 |
+| detector.power_uw, one slice | 563.7 | 503.8 | 636.4 | 492.7 | 542.7 |
 
-The worst delay at ss is the 20 mV zero plateau, and the ordinary 20 mV cases take 657 to 676 ps there. At the architecture's 1.5 % per pump unit, the 20 mV widths correspond to 4.2 ps of phase per vote at ss, 5.8 ps at tt and 6.7 ps at ff, within the 4 to 8 ps that the loop needs. The pump's own step per unit is measured by the ring bench. The ratio of the ff width to the ss width went from 2.35 to 1.59.
+Every 20 mV vote at ss comes 762 to 791 ps after the edge clock. The pulses are wider than at the 50 % duty of the model bench's detector deck, because each one ends after the data clock falls.
 
 The sampler figures come from `signoff sim signoff/tatrec.toml sampler --corner tt --samples 30` for the offset sigma and from `--samples 0` runs at each corner for t_cq.
 
@@ -80,12 +81,11 @@ The hold runs pass at every corner. Their peak values are in slice-metastable-ho
 
 ## Fault
 
-tests/faults/slice_clock_gate_dropped.patch ties the clock input of both output gates to vss, so each pulse is ended by the valid reset alone. Applied to a copy of the project, the detector bench (`signoff sim signoff/tatrec.toml detector`, one corner at a time) gave 28 glitches at tt, ss and ff (every pulse), with no pulse narrower than 1.03 ns, and detector_glitches failed at each corner. The unpatched slice gives 0 at every corner.
+tests/faults/slice_clock_gate_dropped.patch ties the window input of both output gates to vss, so each pulse is ended by a latch reset alone, and every reset follows a sampler's precharge. Applied to a copy of 6b8e136, the detector bench gave 28 glitches at tt (every pulse, `signoff sim`), so detector_glitches fails. ss and ff were run on the patched slice before the EV and DVX resets went to 0.5u: 28 glitches at ff, and at ss the post script stopped at a pulse still high in an open window at the end of the run, which is no value. The unpatched slice gives 0 at every corner.
 
 ## Open items
 
-- t_cq at ss misses the plan's 200 ps at 20 mV and 300 ps at 6 mV (271.5 and 314.6 ps, slice-regeneration.md).
-- The 20 mV pulse at ss is 281.6 ps against the 300 ps that the architecture assumes (slice-pulse-width.md).
-- Power at tt is 347.9 uW against the 300 uW budget (slice-power.md).
-- DV, EV and DVX still rise part of the way while a held sampler's ports fall, with no false vote at any corner. The extracted slice must repeat the hold runs.
-- detector.clk_to_updn_ps leaves 117 ps of the specification's 800 ps at ss for extraction, and 17 ps under the project's 700 ps row.
+- t_cq at ss misses the plan's 200 ps at 20 mV and 300 ps at 6 mV (slice_tcq_ss in signoff/pending).
+- Power at tt is 563.7 uW on the extracted slice against the 300 uW budget (slice-power.md).
+- DV, EV and DVX still rise part of the way while a held sampler's ports fall, with no false vote at any corner (slice_unresolved_margin).
+- detector.clk_to_updn_ps is 791.4 ps at ss against the specification's 800 ps and the project's 700 ps row.
