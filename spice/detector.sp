@@ -13,6 +13,7 @@ TATREC detector slice with its neighbour in the lane's clock network, glitch and
 .csparam half={vdd/2}
 
 .include spice/slice_fixture.sp
+.include build/tatrec_retimer.sp
 
 * SUPPLIES
 vsupply_dut vdd_dut 0 {vdd}
@@ -134,12 +135,21 @@ rhold_data xdut.data_latch xdut.data_latch_b 1e12
 rhold_next xnext.data_latch xnext.data_latch_b 1e12
 
 * LOADS
-* The retimer takes both slices' ports and the four phases. Its other phases are held low and the other
-* slices' ports high, as in precharge, so that only the flops on these phases switch.
-xretimer d db next_d next_db vdd vdd vdd vdd vdd vdd e eb next_e next_eb vdd vdd vdd vdd vdd vdd
-+ clk_d clk_e clk_x clk_xe 0 0 0 0 0 0 clk_word
-+ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 vdd 0 tatrec_retimer
+* The retimer's own cells as it places them on these nets: an input latch on each port pair, and on each phase
+* the one flop and 10 fF of wire that it puts there (ph0 clocks slice 1's edge, ph1 to ph3 the absent slices 2 and
+* 3, whose data sit at vdd). The whole retimer doubled the run time for the same figures.
+xlatch_d db d held_d vdd 0 tatrec_retimer_latch
+xlatch_e eb e held_e vdd 0 tatrec_retimer_latch
+xlatch_next_d next_db next_d held_next_d vdd 0 tatrec_retimer_latch
+xlatch_next_e next_eb next_e held_next_e vdd 0 tatrec_retimer_latch
+xflop_d held_next_e clk_d first_d vdd 0 tatrec_retimer_flop
+xflop_e vdd clk_e first_e vdd 0 tatrec_retimer_flop
+xflop_x vdd clk_x first_x vdd 0 tatrec_retimer_flop
+xflop_xe vdd clk_xe first_xe vdd 0 tatrec_retimer_flop
+cw_retimer_d clk_d 0 10f
+cw_retimer_e clk_e 0 10f
+cw_retimer_x clk_x 0 10f
+cw_retimer_xe clk_xe 0 10f
 xprevious_d d vdd 0 neighbour_load
 xprevious_db db vdd 0 neighbour_load
 xpump_up up 0 pump_load
@@ -158,8 +168,9 @@ alterparam lead = $&buffer_delay
 reset
 
 * The internal step is capped at 10 ps under the 2 ps print step. Against a 2 ps cap at tt, the delay moved by
-* 0.9 ps and the pulse widths by 1.2 ps, in a quarter of the run time.
-tran 2p 65n 0 10p
+* 0.9 ps and the pulse widths by 1.2 ps, in a quarter of the run time. The run goes on 1 ns past the last
+* case's cycle, so that a late pulse of that case still ends inside the run and can be judged.
+tran 2p 66n 0 10p
 echo "buffer_delay_ps = $buffer_delay_ps"
 
 * CLOCK AS THE SLICE SEES IT
