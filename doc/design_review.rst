@@ -327,7 +327,7 @@ offset calibration" and "Runs at the review of the crossed-corner lane"). Those 
      - The detector bench on the extracted slice at ss (slice configuration, CI) and ss_cold (PVT configuration,
        CI), and the sampler deck's time constant and t_cq at every corner it runs. With the offset trim drawn,
        t_cq at ss is 333.5 ps at 20 mV (slice_tcq_ss, extracted, nominal sampler run of ca63ba7), the pulse
-       491.2 ps at ss with the lane's phase buffers (extracted, signoff sim of 6b8e136).
+       491.5 ps at ss with the lane's phase buffers (extracted, signoff sim of 2c467bf).
    * - 24
      - No series gate meets 0.3 dB at ss_cold with the line at 0.7 V.
      - serious for the plan's budget
@@ -359,8 +359,8 @@ offset calibration" and "Runs at the review of the crossed-corner lane"). Those 
      - moderate
      - Keepers in the edge sampler (doc/notes/slice-regeneration-keepers.md), and the detector post script prints
        the edge sampler's input beside each 20 mV case.
-     - The detector bench at ss and ss_cold on the extracted slice (791.4 and 776.0 ps against 800 with the
-       lane's phase buffers, signoff sim of 6b8e136; 772.2 and 772.8 ps before the trim, CI run of 0a6741e), and the
+     - The detector bench at ss and ss_cold on the extracted slice (791.1 and 776.1 ps against 800 with the
+       lane's phase buffers, signoff sim of 2c467bf; 772.2 and 772.8 ps before the trim, CI run of 0a6741e), and the
        sampler deck's time constant (45.2 ps at ss_cold on the schematic against 60.3 ps, a quarter less against
        the plan's third, listed as slice_regeneration).
    * - 29

@@ -48,9 +48,9 @@ with the controller's RTL running around it in Icarus.
 | PRBS7 bit errors through channel (bits compared) | 0 | 0 (140) | 0 (140) | 0 (140) | extracted slice, schematic blocks |
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | extracted slice, schematic blocks |
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 6b8e136 |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 6b8e136 |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 6b8e136 |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
+| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
 | Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, CI run of 34fec48 |
 | Sampler offset after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, CI run of 34fec48 |
 | Offset trim step / range either way, worse sampler (mV, plan) | at most 2.5 / at least 40 | 1.5 / 64.9 | 1.5 / 57.9 | 1.75 / 72.6 | extracted slice, CI run of 34fec48 |
@@ -74,8 +74,8 @@ The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_
 signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
 highest (schematic), and the offset trim's step is at most 2.0 mV and its range at least 46.6 mV either way at those
 two corners (extracted slice, CI run of 34fec48). The detector gives no glitch and no unit interval with both UP and
-DN there, and the edge clock to UP or DN at 20 mV is 577.3 ps at ff_hot and 776.0 ps at ss_cold against 800
-(extracted slice, signoff sim of 6b8e136). The lane and the other crossings are in
+DN there, and the edge clock to UP or DN at 20 mV is 577.4 ps at ff_hot and 776.1 ps at ss_cold against 800
+(extracted slice, signoff sim of 2c467bf). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:
@@ -84,7 +84,7 @@ Rows of the plan that the configuration adds:
 |---|---|---|---|---|
 | worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.7 | 45.9 (missed, listed) | 25.3 |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 |
-| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps, signoff sim of 6b8e136) | at most 700 | 612 | 791 (missed, listed) | 501 |
+| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps, signoff sim of 2c467bf) | at most 700 | 612 | 791 (missed, listed) | 501 |
 | CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.73 | | |
 
 Other figures of the same run:
@@ -102,8 +102,8 @@ Other figures of the same run:
 | ring at mid-code 64, 32 (MHz) | 523 | 442 | 610 |
 | worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.1 | 1.4 | 2.1 |
 | clock generator power at mid-code (mW) | 2.34 | 1.81 | 3.00 |
-| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice, signoff sim of 6b8e136) | 546 / 594 | 491 / 489 | 558 / 592 |
-| slice power (uW, extracted slice, signoff sim of 6b8e136) | 564 | 504 | 636 |
+| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice, signoff sim of 2c467bf) | 546 / 595 | 491 / 499 | 558 / 592 |
+| slice power (uW, extracted slice, signoff sim of 2c467bf) | 564 | 504 | 637 |
 
 Recorded lane runs (`make` targets, records in doc/runs/; the first two on the schematic slice, before it was drawn):
 
@@ -192,14 +192,14 @@ signoff/tatrec_slice.toml judges the drawn slice alone: DRC with the kit's deck,
 extraction, and the row slice_delay from the detector deck at tt, ss and ff, with the layout fault
 tests/faults/slice_vote_gate_crossed.patch. Run by `signoff run signoff/tatrec_slice.toml` on the sources of
 6b8e136, it printed SIGNOFF PASS, with DRC clean, LVS matched (184 devices after parallel fingers merge) and the
-layout fault caught by LVS. The detector deck clocks the slice through the lane's phase buffers, whose schematics,
-with the divider's and the retimer's, the configuration includes as spice files:
+layout fault caught by LVS. The detector deck clocks the slice through the lane's phase buffers, whose schematics
+and the divider's the configuration includes as spice files:
 
-| Figure (extracted slice, signoff sim of 6b8e136) | tt | ss | ff |
+| Figure (extracted slice, signoff sim of 2c467bf) | tt | ss | ff |
 |---|---|---|---|
 | edge clock to UP or DN at 20 mV, limit 800 (ps) | 612 | 791 | 501 |
 | UP/DN pulse width at 20 mV (ps) | 546 | 491 | 558 |
-| slice power (uW) | 564 | 504 | 636 |
+| slice power (uW) | 564 | 504 | 637 |
 
 The slice measures 36.6 by 68.1 um (2481 um2) and carries 441 fF of extracted wiring capacitance (c only). Its top
 two rows hold the trim units, each sampler's mirrored about its own axis. The sampler deck on the extracted slice

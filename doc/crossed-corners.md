@@ -52,8 +52,8 @@ Runs of `make crossed` on the present netlists with the extracted slice (records
 
 The detector rows above come from the detector deck as it was then, clocked at 50 % duty, which did not show the
 repeated votes of doc/notes/slice-stale-vote.md. The present deck clocks the slices through the lane's phase buffers.
-On the present slice it gives no glitch at ss_cold and ff_hot and 776.0 and 577.3 ps from the edge clock to UP or DN at
-20 mV (signoff sim of 6b8e136), and it was not run at the other four crossings.
+On the present slice it gives no glitch at ss_cold and ff_hot and 776.1 and 577.4 ps from the edge clock to UP or DN at
+20 mV (signoff sim of 2c467bf), and it was not run at the other four crossings.
 
 The code-step bench's first run at the crossings shared the machine with a CI run at low priority and three
 crossings passed its 30-minute time-out, so the time-out in benches/crossed.toml is now 45 minutes, as in

@@ -49,21 +49,21 @@ A sampler that precharges during a window only pulls its decided-side signals lo
 
 ## Results
 
-The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable. Both slices are clocked as in the lane, through four tatrec_clkbuf buffers driven by ring-like nodes (300 ps from 10 to 90 %, 1020 ps above half supply), with 20 fF of phase wire, the divider on the data clock and the retimer as the load. The control block first measures the buffers' delay and moves the nodes earlier by it, so every case keeps its place against the edge clock. Three hold runs then tie the latch nodes of the edge sampler, the data sampler and the neighbour's data sampler in turn, and every UP or DN pulse in them is counted in detector.false_votes and in detector.glitches.
+The detector bench runs one slice with a second slice as its neighbour through 16 cases at 200 mV and 16 at 20 mV: transitions 120, 40 and 12 ps before and after the edge clock in both directions, no transition, and a zero-input plateau across the edge clock that leaves the edge sampler near metastable. Both slices are clocked as in the lane, through four tatrec_clkbuf buffers driven by ring-like nodes (300 ps from 10 to 90 %, 1020 ps above half supply), with 20 fF of phase wire and the divider on the data clock. The retimer's input latches and the flops and wire that it puts on these four phases load them as in the lane. The run ends 1 ns after the last case, so that a late pulse of that case still ends inside it. The control block first measures the buffers' delay and moves the nodes earlier by it, so every case keeps its place against the edge clock. Three hold runs then tie the latch nodes of the edge sampler, the data sampler and the neighbour's data sampler in turn, and every UP or DN pulse in them is counted in detector.false_votes and in detector.glitches.
 
-The figures come from `signoff sim` of the detector bench on the extracted slice of 6b8e136, one corner at a time (signoff/tatrec.toml for tt, ss and ff, signoff/tatrec_pvt.toml for ss_cold and ff_hot).
+The figures come from `signoff sim` of the detector bench on the extracted slice of 2c467bf, one corner at a time (signoff/tatrec.toml for tt, ss and ff, signoff/tatrec_pvt.toml for ss_cold and ff_hot).
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | detector.glitches | 0 | 0 | 0 | 0 | 0 |
 | detector.false_votes (held samplers) | 0 | 0 | 0 | 0 | 0 |
 | detector.both_ui | 0 | 0 | 0 | 0 | 0 |
-| detector.clk_to_updn_ps (row at most 800) | 611.8 | 791.4 | 500.8 | 776.0 | 577.3 |
-| detector.updn_width_20mv_ps | 545.5 | 491.2 | 558.3 | 499.2 | 540.4 |
-| detector.updn_width_200mv_ps (also updn_width_full_ps) | 594.3 | 489.0 | 591.9 | 562.7 | 585.2 |
+| detector.clk_to_updn_ps (row at most 800) | 611.6 | 791.1 | 500.6 | 776.1 | 577.4 |
+| detector.updn_width_20mv_ps | 545.7 | 491.5 | 558.5 | 499.1 | 540.4 |
+| detector.updn_width_200mv_ps (also updn_width_full_ps) | 594.6 | 498.8 | 592.1 | 562.7 | 585.2 |
 | votes (UP + DN) out of 28 transitions | 28 | 28 | 28 | 28 | 28 |
 | detector.phase_high_ps, data clock above half supply | 1140.5 | 1187.1 | 1104.3 | 1185.1 | 1124.1 |
-| detector.power_uw, one slice | 563.7 | 503.8 | 636.4 | 492.7 | 542.7 |
+| detector.power_uw, one slice | 563.8 | 503.8 | 636.7 | 492.7 | 542.8 |
 
 Every 20 mV vote at ss comes 762 to 791 ps after the edge clock. The pulses are wider than at the 50 % duty of the model bench's detector deck, because each one ends after the data clock falls.
 
@@ -81,11 +81,11 @@ The hold runs pass at every corner. Their peak values are in slice-metastable-ho
 
 ## Fault
 
-tests/faults/slice_clock_gate_dropped.patch ties the window input of both output gates to vss, so each pulse is ended by a latch reset alone, and every reset follows a sampler's precharge. Applied to a copy of 6b8e136, the detector bench gave 28 glitches at tt (every pulse, `signoff sim`), so detector_glitches fails. ss and ff were run on the patched slice before the EV and DVX resets went to 0.5u: 28 glitches at ff, and at ss the post script stopped at a pulse still high in an open window at the end of the run, which is no value. The unpatched slice gives 0 at every corner.
+tests/faults/slice_clock_gate_dropped.patch ties the window input of both output gates to vss, so each pulse is ended by a latch reset alone, and every reset follows a sampler's precharge. Applied to a copy of 2c467bf, the detector bench gave 28 glitches at tt, ss and ff (every pulse, `signoff sim`), so detector_glitches fails at each corner. The unpatched slice gives 0 at every corner.
 
 ## Open items
 
 - t_cq at ss misses the plan's 200 ps at 20 mV and 300 ps at 6 mV (slice_tcq_ss in signoff/pending).
-- Power at tt is 563.7 uW on the extracted slice against the 300 uW budget (slice-power.md).
+- Power at tt is 563.8 uW on the extracted slice against the 300 uW budget (slice-power.md).
 - DV, EV and DVX still rise part of the way while a held sampler's ports fall, with no false vote at any corner (slice_unresolved_margin).
-- detector.clk_to_updn_ps is 791.4 ps at ss against the specification's 800 ps and the project's 700 ps row.
+- detector.clk_to_updn_ps is 791.1 ps at ss against the specification's 800 ps and the project's 700 ps row.

@@ -4,9 +4,10 @@
 
 In the transistor lane at ss every vote of a slice came out a second time, about 240 ps after that slice's next data
 clock and before the neighbour had taken its data sample for that cycle. The lane bench's count of pulses that start
-before the neighbour's data clock (lane.early_votes) read 89 at ss on the slice as it was, over about 209 slice
+before the neighbour's data clock (lane.early_votes) read 89 at ss on the slice as it was (signoff sim of c743ee7), over about 209 slice
 cycles, while the bits still compared clean. The detector bench, once its clocks came through the lane's phase
-buffers, gave 27 glitches at ss and 19 at ss_cold, and none at tt, ff and ff_hot.
+buffers, gave 27 glitches at ss and 19 at ss_cold, and none at tt, ff and ff_hot (signoff sim on the slice of
+c743ee7).
 
 ## Cause
 
@@ -63,8 +64,11 @@ Each of the first three was run as the detector deck with the devices added to t
   and close as before. A legitimate vote needs the neighbour's sample 400 ps after the data clock, so no vote is
   delayed.
 - The detector bench now clocks both slices through four tatrec_clkbuf buffers from ring-like nodes, with the
-  lane's phase wire, the divider on the data clock and the real retimer as the load, and the lane bench prints
-  early_votes.
+  lane's phase wire, the divider on the data clock and the retimer's own latches and flops on those nets, and
+  the lane bench prints early_votes. The whole retimer in the deck gave the same figures at twice the run time.
+  The run ends 1 ns after the last case, because with the output gates' clock dropped (the planted fault) a pulse
+  of that case was still high in an open window when a 65 ns run ended at ss, and the post script could not judge
+  it.
 
 A patch that tied off the pair's upper device gave no glitch at ss either, because the later window alone clears
 the old vote in time there. It was not kept as a fault, since the glitch row cannot tell the two apart.
@@ -72,13 +76,17 @@ the old vote in time there. It was not kept as a fault, since the glitch row can
 ## Status
 
 With the slice drawn again (DRC clean, LVS matched), the detector bench gives no glitch and no unit interval with
-both UP and DN at tt, ss, ff, ss_cold and ff_hot, and the edge clock to UP or DN at 20 mV is 611.8, 791.4, 500.8,
-776.0 and 577.3 ps (signoff sim of the detector bench on the extracted slice of 6b8e136). The lane bench at ss on
-the same slice (signoff sim) gives early_votes = 0, where the slice before gave 89, and 35 UP and 37 DN votes over
-the compared bits against 67 and 78 before, with no error in 140 bits in both runs.
+both UP and DN at tt, ss, ff, ss_cold and ff_hot, and the edge clock to UP or DN at 20 mV is 611.6, 791.1, 500.6,
+776.1 and 577.4 ps (signoff sim of the detector bench on the extracted slice of 2c467bf). The longer high phase
+also makes the pulses wider than the model bench's detector deck shows, since that deck still clocks the slice at
+50 % duty.
+
+The lane bench at ss (signoff sim of 6b8e136, the same slice) gives early_votes = 0, where the slice before gave
+89, and 35 UP and 37 DN votes over the compared bits against 67 and 78 before, with no error in 140 bits in both
+runs.
 
 On three fixed-seed mismatch samples at ss with every trim at code 0 (`signoff sim signoff/tatrec.toml detector
---corner ss --samples 3`) the detector gave no glitch and no unit interval with both UP and DN. Its edge clock to UP
-or DN at 20 mV was 803.1 to 816.6 ps there, against 791.4 ps on the nominal slice, since each sampler's untrimmed
-offset takes part of the 20 mV. This stands in signoff/pending. The longer high phase also makes
-the pulses wider than the model bench's detector deck shows, since that deck still clocks the slice at 50 % duty.
+--corner ss --samples 3` on 6b8e136, whose deck held the whole retimer) the detector gave no glitch and no unit
+interval with both UP and DN. Its edge clock to UP or DN at 20 mV was 803.1 to 816.6 ps there, against 791.4 ps on
+the nominal slice in the same deck, since each sampler's untrimmed offset takes part of the 20 mV. This stands in
+signoff/pending.
