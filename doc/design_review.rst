@@ -368,3 +368,8 @@ offset calibration" and "Runs at the review of the crossed-corner lane"). Those 
      - serious
      - Reset from the data sample's validity, output gates opened by both clocks.
      - Detector bench through the lane's buffers, every corner.
+   * - 30
+     - The delay row's "at 20 mV" can be read as the CTLE's output at the detector.
+     - minor
+     - Row named for +-20 mV held at the samplers, and a sentence on slower votes nearer balance.
+     - Detector bench at every locked corner (CI run).

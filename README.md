@@ -50,7 +50,7 @@ with the controller's RTL running around it in Icarus.
 | Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
+| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
 | Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, CI run of 34fec48 |
 | Sampler offset after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, CI run of 34fec48 |
 | Offset trim step / range either way, worse sampler (mV, plan) | at most 2.5 / at least 40 | 1.5 / 64.9 | 1.5 / 57.9 | 1.75 / 72.6 | extracted slice, CI run of 34fec48 |
@@ -74,8 +74,8 @@ The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_
 signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
 highest (schematic), and the offset trim's step is at most 2.0 mV and its range at least 46.6 mV either way at those
 two corners (extracted slice, CI run of 34fec48). The detector gives no glitch and no unit interval with both UP and
-DN there, and the edge clock to UP or DN at 20 mV is 577.4 ps at ff_hot and 776.1 ps at ss_cold against 800
-(extracted slice, signoff sim of 2c467bf). The lane and the other crossings are in
+DN there, and the edge clock to UP or DN with +-20 mV held at the samplers is 577.4 ps at ff_hot and 776.1 ps at
+ss_cold against 800 (extracted slice, signoff sim of 2c467bf). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:
@@ -84,7 +84,7 @@ Rows of the plan that the configuration adds:
 |---|---|---|---|---|
 | worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.7 | 45.9 (missed, listed) | 25.3 |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 |
-| edge clock to UP or DN at 20 mV, the plan's budget before extraction (ps, signoff sim of 2c467bf) | at most 700 | 612 | 791 (missed, listed) | 501 |
+| edge clock to UP or DN, +-20 mV held at the samplers, the plan's budget before extraction (ps, signoff sim of 2c467bf) | at most 700 | 612 | 791 (missed, listed) | 501 |
 | CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.73 | | |
 
 Other figures of the same run:
@@ -197,7 +197,7 @@ and the divider's the configuration includes as spice files:
 
 | Figure (extracted slice, signoff sim of 2c467bf) | tt | ss | ff |
 |---|---|---|---|
-| edge clock to UP or DN at 20 mV, limit 800 (ps) | 612 | 791 | 501 |
+| edge clock to UP or DN, +-20 mV held at the samplers, limit 800 (ps) | 612 | 791 | 501 |
 | UP/DN pulse width at 20 mV (ps) | 546 | 491 | 558 |
 | slice power (uW) | 564 | 504 | 637 |
 

@@ -36,7 +36,8 @@ present netlists, before the model bench's pump windows were lengthened (doc/not
 
 ## Blocks at the six crossings
 
-Runs of `make crossed` on the present netlists with the extracted slice (records doc/runs/crossed_BENCH.txt).
+Runs of `make crossed` with the extracted slice (records doc/runs/crossed_BENCH.txt, whose first lines name the
+commit and the changes on it that each run simulated).
 
 | Bench | ss_cold | ff_hot | tt_wcs | tt_bcs | ss_bcs | ff_wcs | Record |
 |---|---|---|---|---|---|---|---|
@@ -46,14 +47,14 @@ Runs of `make crossed` on the present netlists with the extracted slice (records
 | ring at highest code (MHz, row at least 550, plan 572) | 586.6 | 820.4 | 675.2 | 769.6 | 646.3 | 737.8 | crossed_ring.txt |
 | coarse step near 500 MHz (%, plan at most 1) | 0.49 | 0.89 | 0.61 | 0.80 | 0.50 | 0.77 | crossed_ring.txt |
 | detector glitches / both UP and DN / false votes | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | crossed_detector.txt |
-| edge clock to UP/DN at 20 mV (ps, row 800, plan 700) | 826.8 | 573.2 | 606.8 | 606.8 | 795.1 | 491.5 | crossed_detector.txt |
+| edge clock to UP/DN, +-20 mV held at the samplers (ps, row 800, plan 700) | 826.8 | 573.2 | 606.8 | 606.8 | 795.1 | 491.5 | crossed_detector.txt |
 | UP/DN pulse at 20 mV (ps) | 229 | 400 | 384 | 384 | 271 | 446 | crossed_detector.txt |
 | worst phase step of a running code change (ps, plan at most 40) | 41.3 | 37.3 | 30.9 | 32.3 | 45.8 | 26.2 | crossed_ringstep.txt |
 
 The detector rows above come from the detector deck as it was then, clocked at 50 % duty, which did not show the
-repeated votes of doc/notes/slice-stale-vote.md. The present deck clocks the slices through the lane's phase buffers.
-On the present slice it gives no glitch at ss_cold and ff_hot and 776.1 and 577.4 ps from the edge clock to UP or DN at
-20 mV (signoff sim of 2c467bf), and it was not run at the other four crossings.
+repeated votes of doc/notes/slice-stale-vote.md. The present deck clocks the slices through the lane's phase
+buffers. On the present slice it gives no glitch at ss_cold and ff_hot and 776.1 and 577.4 ps from the edge clock to
+UP or DN with +-20 mV held at the samplers (signoff sim of 2c467bf), and it was not run at the other four crossings.
 
 The code-step bench's first run at the crossings shared the machine with a CI run at low priority and three
 crossings passed its 30-minute time-out, so the time-out in benches/crossed.toml is now 45 minutes, as in

@@ -66,10 +66,10 @@ are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
 ff_hot (doc/runs/lane_pvt.txt). The detector gives no glitch at ss_cold and ff_hot, and its edge clock to UP or DN
-at 20 mV is 776.1 and 577.4 ps against the 800 ps row (extracted slice, signoff sim of 2c467bf), and the data sampler's
-untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the bench's trim search (extracted slice,
-doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.0 mV at ss_cold
-and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
+with +-20 mV held at the samplers is 776.1 and 577.4 ps against the 800 ps row (extracted slice, signoff sim of
+2c467bf), and the data sampler's untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the
+bench's trim search (extracted slice, doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.0 mV at
+ss_cold and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
 
 ## Lane ports
 
@@ -177,7 +177,7 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
 | UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
 | Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Edge clock to UP or DN at 20 mV (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
+| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
 | Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, signoff sim of ca63ba7 |
 | Sampler offset left after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, signoff sim of ca63ba7 |
 | Offset trim step, codes -1 and +1, worse sampler (mV, plan) | at most 2.5 | 1.5 | 1.5 | 1.75 | extracted slice, signoff sim of ca63ba7 |
@@ -194,6 +194,11 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Setup / hold slack, slow corner, 5 % derate (ns) | at least 0 / 0 | 0.014 / 0.274 | | | stock OpenROAD flow, routed |
 | Setup / hold slack, fast corner, 5 % derate (ns) | at least 0 / 0 | 1.134 / 0.106 | | | stock OpenROAD flow, routed |
 
+The detector rows come from the detector bench's +-20 mV levels from 200 ohm, which hold or move away from balance
+while each sample is taken, and a vote takes longer, and at ss can take more than 800 ps, when a sample lies nearer
+balance or is moving towards balance as it is taken (803.1 to 816.6 ps on three untrimmed mismatch samples at ss,
+signoff sim of 6b8e136, listed as detector_delay_mismatch).
+
 Energy, the sampler offset and the logic rows are judged at tt, and the flow runs its own slow and fast corners; the
 ss and ff energy is printed by the same bench. The jitter search stops at 8 UIpp and found no failing amplitude at
 ff (jtol_failure_found = 0), so the ff figure is a floor. It
@@ -203,7 +208,7 @@ transient.
 
 The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in a run on the sources of
 6b8e136: DRC clean with the kit's deck, LVS matched (184 devices after parallel fingers merge), and the edge clock to
-UP or DN at 20 mV 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
+UP or DN with +-20 mV held at the samplers 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
 
 ### Rows of the plan
 
@@ -211,7 +216,7 @@ UP or DN at 20 mV 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
 |---|---|---|---|---|---|
 | worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.7 | 45.9, missed | 25.3 | schematic |
 | loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 | schematic ring, model hold range |
-| edge clock to UP or DN at 20 mV, budget before extraction (ps) | at most 700 | 612 | 791, missed | 501 | extracted slice, signoff sim of 2c467bf |
+| edge clock to UP or DN, +-20 mV held at the samplers, budget before extraction (ps) | at most 700 | 612 | 791, missed | 501 | extracted slice, signoff sim of 2c467bf |
 | CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.73 | | | schematic |
 
 ## Energy per bit by block
