@@ -35,30 +35,29 @@ bench that holds a slice simulates its extracted netlist. The controller goes th
 
 ## Results
 
-The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-074aaa1 on this machine with an empty HOME (the run of babb99c, which mended the model bench's path after a failed
-lock, gave the same figures), at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C),
-unless a line names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted from
-its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
+The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit 3d73314
+on this machine with an empty HOME, at the locked corners (tt 1.2 V 27 C, ss 1.14 V 110 C, ff 1.26 V -20 C), unless
+a line names another run. Transistor figures are from ngspice with the kit's models, on the detector slice extracted
+from its layout (signoff's Magic extraction, capacitance only) and on the schematics of every other block (xschem
 netlists with estimated wire loads). Model figures are from the Python model fitted to that corner's block runs,
 with the controller's RTL running around it in Icarus.
 
 | Row (specification) | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0 | 0 (140) | 0 (140) | 0 (140) | extracted slice, schematic blocks |
-| Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | extracted slice, schematic blocks |
-| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.79 | 3.17 | 4.61 | extracted slice, schematic blocks |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
-| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, CI run of 34fec48 |
-| Sampler offset after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, CI run of 34fec48 |
-| Offset trim step / range either way, worse sampler (mV, plan) | at most 2.5 / at least 40 | 1.5 / 64.9 | 1.5 / 57.9 | 1.75 / 72.6 | extracted slice, CI run of 34fec48 |
+| Eye height at CTLE output (mVppd) | at least 60 | 227 | 225 | 219 | extracted slice, schematic blocks |
+| Energy per bit, termination to retimer (pJ/bit) | at most 12, stretch 7 | 3.98 | 3.34 | 4.83 | extracted slice, schematic blocks |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
+| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice |
+| Sampler offset sigma, 30 mismatch samples (mV) | at most 8 | 4.84 | | | extracted slice |
+| Sampler offset after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.843 | | | extracted slice |
+| Offset trim step / range either way, worse sampler (mV, plan) | at most 2.5 / at least 40 | 1.5 / 64.9 | 1.25 / 57.9 | 1.75 / 70.1 | extracted slice |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
-| Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
+| Lock time from reset on the training pattern (us) | at most 20 | 9.60 | 9.79 | 9.26 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm (UIpp) | at least 0.3 | 6 | 4 | at least 8 (no failure up to the search's top) | model and RTL |
-| Model against transistors, CTLE eye (%) | at most 20 | 5.96 | 5.55 | 7.52 | model and extracted lane |
+| Model against transistors, CTLE eye (%) | at most 20 | 6.41 | 3.66 | 8.62 | model and extracted lane |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 32 / 0 | | | RTL in Icarus |
 | Controller flow: routing violations | 0 | 0 | | | stock OpenROAD flow, routed |
 | Controller flow: setup / hold slack at the slow corner, 5 % derate (ns) | at least 0 / 0 | 0.014 / 0.274 | | | stock OpenROAD flow, routed |
@@ -71,11 +70,11 @@ transmitter edge, no sampler noise and the fitted sampler offsets, and its searc
 the routed controller timed with each corner alone (flow/run_flow.py, doc/notes/flow-timing.md).
 
 The same run judged the crossed corners ss_cold (ss, 1.14 V, -20 C, wcs) and ff_hot (ff, 1.14 V, 110 C, bcs) by
-signoff/tatrec_pvt.toml: the ring reaches 215.8 and 307.2 MHz at its lowest code and 586.6 and 820.4 MHz at its
-highest (schematic), and the offset trim's step is at most 2.0 mV and its range at least 46.6 mV either way at those
-two corners (extracted slice, CI run of 34fec48). The detector gives no glitch and no unit interval with both UP and
+signoff/tatrec_pvt.toml: the ring reaches 215.7 and 306.9 MHz at its lowest code and 586.6 and 820.1 MHz at its
+highest (schematic), and the offset trim's step is at most 2.0 mV and its range at least 45.6 mV either way at those
+two corners (extracted slice). The detector gives no glitch and no unit interval with both UP and
 DN there, and the edge clock to UP or DN with +-20 mV held at the samplers is 577.4 ps at ff_hot and 776.1 ps at
-ss_cold against 800 (extracted slice, signoff sim of 2c467bf). The lane and the other crossings are in
+ss_cold against 800 (extracted slice). The lane and the other crossings are in
 doc/crossed-corners.md.
 
 Rows of the plan that the configuration adds:
@@ -83,27 +82,27 @@ Rows of the plan that the configuration adds:
 | Row (plan) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | worst phase step of a running code change, every coarse boundary both ways (ps) | at most 40 | 32.7 | 45.9 (missed, listed) | 25.3 |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 |
-| edge clock to UP or DN, +-20 mV held at the samplers, the plan's budget before extraction (ps, signoff sim of 2c467bf) | at most 700 | 612 | 791 (missed, listed) | 501 |
-| CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.73 | | |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.030 | 0.075 |
+| edge clock to UP or DN, +-20 mV held at the samplers, the plan's budget before extraction (ps) | at most 700 | 612 | 791 (missed, listed) | 501 |
+| CTLE output offset sigma, 30 samples (mV) | at most 4 | 2.44 | | |
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes the controller found on the model (coarse, fine) | 57, 36 | 87, 34 | 39, 31 |
-| loaded ring at those codes, error from 500 MHz (%) | +0.014 | -0.013 | -0.013 |
+| codes the controller found on the model (coarse, fine) | 57, 36 | 87, 35 | 39, 30 |
+| loaded ring at those codes, error from 500 MHz (%) | +0.014 | +0.017 | -0.076 |
 | first compared word (phase held), latency (bits) | 4, 23 | 4, 23 | 4, 23 |
-| model eye on the lane's bits (mVppd) | 242.6 | 236.4 | 236.8 |
-| word clock wander over the compared words (ps pp, extracted slice) | 59.8 | 40.9 | 61.5 |
-| bang-bang limit cycle, model (ps pp) | 36.9 | 22.9 | 48.4 |
-| phase step per UP / DN pulse fitted to the word clock (ps, extracted slice) | 9.6 / 9.3 | 5.4 / 7.0 | 10.7 / 10.3 |
-| phase step per UP / DN vote at full swing, model (ps) | 7.05 / 6.72 | 4.91 / 4.89 | 8.26 / 7.93 |
+| model eye on the lane's bits (mVppd) | 241.5 | 233.7 | 237.6 |
+| word clock wander over the compared words (ps pp, extracted slice) | 48.3 | 39.1 | 54.1 |
+| bang-bang limit cycle, model (ps pp) | 37.0 | 21.2 | 45.8 |
+| phase step per UP / DN pulse fitted to the word clock (ps, extracted slice) | 8.9 / 8.8 | 6.6 / 7.5 | 9.0 / 9.2 |
+| phase step per UP / DN vote at full swing, model (ps) | 6.89 / 6.57 | 4.68 / 4.66 | 8.14 / 7.75 |
 | ring at mid-code 64, 32 (MHz) | 523 | 442 | 610 |
 | worst phase spacing error at mid-code (ps, phases loaded by capacitors) | 1.1 | 1.4 | 2.1 |
 | clock generator power at mid-code (mW) | 2.34 | 1.81 | 3.00 |
-| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice, signoff sim of 2c467bf) | 546 / 595 | 491 / 499 | 558 / 592 |
-| slice power (uW, extracted slice, signoff sim of 2c467bf) | 564 | 504 | 637 |
+| UP/DN pulse width at 20 mV / 200 mV (ps, extracted slice) | 546 / 595 | 491 / 499 | 558 / 592 |
+| slice power (uW, extracted slice) | 564 | 504 | 637 |
 
 Recorded lane runs (`make` targets, records in doc/runs/; the first two on the schematic slice, before it was drawn):
 
@@ -118,8 +117,8 @@ Recorded lane runs (`make` targets, records in doc/runs/; the first two on the s
 | `make block-power` | ctle, detector, ring and retimer benches at tt | 4.52, 2.39 (five slices), 2.14 and 0.23 mW, 3.71 pJ/bit together against the lane's 3.72 |
 | `make lane-pvt` | ss_cold and ff_hot (the crossed corners of signoff/tatrec_pvt.toml), extracted slice | model locked in 9.67 and 9.47 us at (91, 36) and (37, 39); no error over 140 and 150 bits, CTLE eye 262 and 178 mV, 3.04 and 3.90 pJ/bit |
 
-Every run in the table but the last was made before the DAC reference, the pump and the edge sampler changed for the
-crossed corners, and none was repeated since.
+Every run in the table was made before the slice's vote-node reset, and every one but the last before the DAC
+reference, the pump and the edge sampler changed for the crossed corners. None was repeated since.
 
 The model's own figures (cursors, budgets, hold range, limit cycle) are in doc/model.md, and the recorded runs of
 the make targets are in doc/runs/. The channel model loses 14.0 dB at 1.25 GHz (doc/plots/channel_loss.png, ngspice
@@ -190,12 +189,12 @@ supply tracks and the input lines run the slice's full width, so five slices abu
 
 signoff/tatrec_slice.toml judges the drawn slice alone: DRC with the kit's deck, LVS against the schematic, the
 extraction, and the row slice_delay from the detector deck at tt, ss and ff, with the layout fault
-tests/faults/slice_vote_gate_crossed.patch. Run by `signoff run signoff/tatrec_slice.toml` on the sources of
-6b8e136, it printed SIGNOFF PASS, with DRC clean, LVS matched (184 devices after parallel fingers merge) and the
-layout fault caught by LVS. The detector deck clocks the slice through the lane's phase buffers, whose schematics
-and the divider's the configuration includes as spice files:
+tests/faults/slice_vote_gate_crossed.patch. In the CI run of 3d73314 it printed SIGNOFF PASS, with DRC clean, LVS
+matched (184 devices after parallel fingers merge) and the layout fault caught by LVS. The detector deck clocks the
+slice through the lane's phase buffers, whose schematics and the divider's the configuration includes as spice
+files:
 
-| Figure (extracted slice, signoff sim of 2c467bf) | tt | ss | ff |
+| Figure (extracted slice, CI run of 3d73314) | tt | ss | ff |
 |---|---|---|---|
 | edge clock to UP or DN, +-20 mV held at the samplers, limit 800 (ps) | 612 | 791 | 501 |
 | UP/DN pulse width at 20 mV (ps) | 546 | 491 | 558 |
@@ -273,14 +272,15 @@ runs with build/venv/bin first on PATH, because signoff starts the benches as `p
 | `make block-power` | the block benches at tt whose powers make the datasheet's energy table |
 | `make eye-plot EYE_CORNER=ss EYE_RUN=FOLDER` | the CTLE eye of a lane bench's run folder |
 
-The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs the system packages
-that `make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's
-flow, it took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on
-38e6740 and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with
-the code-step bench across every boundary, 44.5 minutes alone, and that of 074aaa1, with the crossed-corner
-configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine, and that of babb99c 45.3 minutes
-alone. The run of 34fec48, with the samplers' offset trim, its search in the sampler bench and the trim bench, took
-30.5 minutes and 226 CPU minutes alone (doc/notes/ci-time.md, listed).
+The recorded targets write what they printed to doc/runs/, failures too. `.ci/run` installs the system packages that
+`make check` uses and runs it. On clean clones of 5e43b54 and 32c4ac6, the first runs with the controller's flow, it
+took 41.7 and 41.6 minutes on this machine's 8 cores against the plan's 30, after 39.8 and 42.1 minutes on 38e6740
+and 34b8314. The run of fc9387c took 51.0 minutes beside four recorded lane runs, and that of a851bd3, with the
+code-step bench across every boundary, 44.5 minutes alone, and that of 074aaa1, with the crossed-corner
+configuration beside the other two, 47.4 minutes while a code-step sweep at the crossings shared the machine, and
+that of babb99c 45.3 minutes alone. The run of 34fec48, with the samplers' offset trim, its search in the sampler
+bench and the trim bench, took 30.5 minutes and 226 CPU minutes alone, and that of 3d73314, with the detector bench
+clocked through the lane's phase buffers, 32.9 minutes and 243 CPU minutes alone (doc/notes/ci-time.md, listed).
 
 ## Layout
 

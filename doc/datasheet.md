@@ -66,10 +66,10 @@ are run by `make crossed`. The DAC reference is a bandgap over rppd, so the ring
 highest code and 307.2 MHz or less at its lowest at every crossing, and its reset code runs 0.85 to 1.22 times
 500 MHz (schematic, doc/runs/crossed_ring.txt). The lane locked and compared its PRBS7 with no error at ss_cold and
 ff_hot (doc/runs/lane_pvt.txt). The detector gives no glitch at ss_cold and ff_hot, and its edge clock to UP or DN
-with +-20 mV held at the samplers is 776.1 and 577.4 ps against the 800 ps row (extracted slice, signoff sim of
-2c467bf), and the data sampler's untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the
-bench's trim search (extracted slice, doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.0 mV at
-ss_cold and 2.0 mV at ff_hot, its range 46.6 and 83.6 mV either way (extracted slice, signoff sim of ca63ba7).
+with +-20 mV held at the samplers is 776.1 and 577.4 ps against the 800 ps row (extracted slice, CI run of 3d73314),
+and the data sampler's untrimmed offset sigma at ff_hot is 6.37 mV against 8, and 1.02 mV after the bench's trim
+search (extracted slice, doc/runs/crossed_sampler.txt, 30 samples). The offset trim's step is 1.25 mV at ss_cold and
+2.0 mV at ff_hot, its range 45.6 and 83.4 mV either way (extracted slice, CI run of 3d73314).
 
 ## Lane ports
 
@@ -162,9 +162,7 @@ benches/plot_training.py from the tt run of `make fits` (model and RTL).
 ## Results
 
 The figures below come from `signoff run signoff/tatrec.toml` as `.ci/run` ran it on a clean clone of commit
-074aaa1 on this machine, with an empty HOME, unless a line names another run. Against the run of fc9387c the DAC
-reference, the charge pump and the edge sampler have changed for the crossed corners (doc/crossed-corners.md), so
-the codes, the ring's range, the detector's delay and the loop figures moved. Transistor figures are ngspice on the kit's models, with
+3d73314 on this machine, with an empty HOME, unless a line names another run. Transistor figures are ngspice on the kit's models, with
 the detector slice extracted from its layout (Magic, capacitance only) and every other block from its schematic with
 estimated wire loads. Model figures are the Python model fitted to that corner's block runs, with the controller's
 RTL in Icarus around it. The lane runs on the codes that the controller found on the model.
@@ -174,21 +172,21 @@ RTL in Icarus around it. The lane runs on the codes that the controller found on
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel (bits compared) | 0, at least 127 bits | 0 (140) | 0 (140) | 0 (140) | transistors, extracted slice |
-| Eye height at CTLE output (mVppd) | at least 60 | 229 | 224 | 220 | transistors, extracted slice |
-| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice, signoff sim of 2c467bf |
-| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice, signoff sim of 2c467bf |
-| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 5.45 | | | extracted slice, signoff sim of ca63ba7 |
-| Sampler offset left after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.527 | | | extracted slice, signoff sim of ca63ba7 |
-| Offset trim step, codes -1 and +1, worse sampler (mV, plan) | at most 2.5 | 1.5 | 1.5 | 1.75 | extracted slice, signoff sim of ca63ba7 |
-| Offset trim range either way, codes -63 and +63, worse sampler (mV, plan) | at least 40 | 64.9 | 57.9 | 72.6 | extracted slice, signoff sim of ca63ba7 |
+| Eye height at CTLE output (mVppd) | at least 60 | 227 | 225 | 219 | transistors, extracted slice |
+| UP or DN pulses outside a valid window | 0 | 0 | 0 | 0 | extracted slice |
+| Unit intervals with both UP and DN | 0 | 0 | 0 | 0 | extracted slice |
+| Edge clock to UP or DN, +-20 mV held at the samplers (ps) | at most 800 | 612 | 791 | 501 | extracted slice |
+| Sampler offset sigma, 30 fixed-seed mismatch samples (mV) | at most 8 | 4.84 | | | extracted slice |
+| Sampler offset left after the trim search, sigma of 30 samples (mV, plan) | at most 1 | 0.843 | | | extracted slice |
+| Offset trim step, codes -1 and +1, worse sampler (mV, plan) | at most 2.5 | 1.5 | 1.25 | 1.75 | extracted slice |
+| Offset trim range either way, codes -63 and +63, worse sampler (mV, plan) | at least 40 | 64.9 | 57.9 | 70.1 | extracted slice |
 | Ring at lowest code (MHz) | at most 450 | 265 | 231 | 299 | schematic |
 | Ring at highest code (MHz) | at least 550 | 720 | 587 | 857 | schematic |
-| Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.79 | 3.17 | 4.61 | transistors, extracted slice |
-| Energy per bit, stretch (pJ/bit) | at most 7 | 3.79 | | | transistors, extracted slice |
-| Lock from reset on the training pattern (us) | at most 20 | 9.60 | 9.59 | 9.26 | model and RTL |
+| Energy per bit, termination to retimer with clock buffers (pJ/bit) | at most 12 | 3.98 | 3.34 | 4.83 | transistors, extracted slice |
+| Energy per bit, stretch (pJ/bit) | at most 7 | 3.98 | | | transistors, extracted slice |
+| Lock from reset on the training pattern (us) | at most 20 | 9.60 | 9.79 | 9.26 | model and RTL |
 | Jitter tolerance, 1 MHz SJ with 300 ppm, stretch (UIpp) | at least 0.3 | 6 | 4 | at least 8 | model and RTL |
-| Model against transistors, CTLE eye height (%) | at most 20 | 5.96 | 5.55 | 7.52 | model and transistors |
+| Model against transistors, CTLE eye height (%) | at most 20 | 6.41 | 3.66 | 8.62 | model and transistors |
 | Logic bench failures / cases / unknown outputs after reset | 0 / at least 8 / 0 | 0 / 32 / 0 | | | RTL in Icarus |
 | Routing violations of the controller's flow | 0 | 0 | | | stock OpenROAD flow, routed |
 | Setup / hold slack, slow corner, 5 % derate (ns) | at least 0 / 0 | 0.014 / 0.274 | | | stock OpenROAD flow, routed |
@@ -206,18 +204,18 @@ assumes 2 ps rms of random jitter on every transmitter edge, no sampler noise an
 is a model estimate. A lane run of 140 compared bits proves no error rate, and ngspice's devices are silent in
 transient.
 
-The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in a run on the sources of
-6b8e136: DRC clean with the kit's deck, LVS matched (184 devices after parallel fingers merge), and the edge clock to
-UP or DN with +-20 mV held at the samplers 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
+The drawn slice is judged alone by signoff/tatrec_slice.toml, which printed SIGNOFF PASS in the same CI run: DRC
+clean with the kit's deck, LVS matched (184 devices after parallel fingers merge), and the edge clock to UP or DN
+with +-20 mV held at the samplers 612, 791 and 501 ps at tt, ss and ff on the extracted netlist.
 
 ### Rows of the plan
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | worst phase step of a code change while the ring runs, every segment boundary both ways (ps) | at most 40 | 32.7 | 45.9, missed | 25.3 | schematic |
-| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.021 | 0.013 | schematic ring, model hold range |
-| edge clock to UP or DN, +-20 mV held at the samplers, budget before extraction (ps) | at most 700 | 612 | 791, missed | 501 | extracted slice, signoff sim of 2c467bf |
-| CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.73 | | | schematic |
+| loaded ring error at the handed codes, share of the hold range | at most 0.333 | 0.017 | 0.030 | 0.075 | schematic ring, model hold range |
+| edge clock to UP or DN, +-20 mV held at the samplers, budget before extraction (ps) | at most 700 | 612 | 791, missed | 501 | extracted slice |
+| CTLE output offset sigma, two stages, 30 samples (mV) | at most 4 | 2.44 | | | schematic |
 
 ## Energy per bit by block
 
@@ -235,11 +233,12 @@ lies within 0.3 % of the lane's own figure.
 | sum of the blocks | | 9.28 | 3.71 | |
 | whole lane, compared bits | lane, extracted slices | 9.30 | 3.72 | |
 
-The split above is that of the run before the DAC reference, the pump and the edge sampler changed for the crossed
-corners, and `make block-power` was not run again. The lane now gives 3.79 pJ/bit at tt (CI run of 074aaa1), 0.07
-more. By count of devices, the DAC draws its full-scale current at every code and the bandgap's 22.1 uA (20.2 before)
-adds about 66 uW, the pump's replica and mirrors about 25 uW, and the doubled cross pairs and precharge of the edge
-samplers about 2 % of the slices' power (detector bench), together about 0.06 pJ/bit.
+The split above is that of the run before the DAC reference, the pump and the slice changed, and `make block-power`
+was not run again. The lane now gives 3.98 pJ/bit at tt (CI run of 3d73314), 0.26 more. One slice takes 564 uW on
+the present detector bench, which clocks it through the phase buffers, against 477 uW in the split, about 0.17
+pJ/bit for five slices. By count of devices, the DAC draws its full-scale current at every code and the bandgap's
+22.1 uA (20.2 before) adds about 66 uW, and the pump's replica and mirrors about 25 uW, together about 0.04 pJ/bit.
+The rest was not analysed.
 
 The termination draws from the line, not from vdd, since the link is DC-coupled. The two CTLE stages take half of
 the lane's power. The ring bench runs at mid-code (64, 32) with its phases loaded by 44 fF each in place of the
@@ -257,59 +256,67 @@ the same corner, on one PRBS7 period and by peak distortion.
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| inner eye height (mVppd) | 229 | 224 | 220 | transistors, extracted slice |
-| inner eye width (ps) | 290 | 310 | 350 | transistors, extracted slice |
-| PRBS7 eye height / width (mVppd / ps) | 246 / 335 | 239 / 314 | 240 / 350 | model |
-| worst-case eye by peak distortion, height / width (mVppd / ps) | 169 / 275 | 173 / 252 | 159 / 286 | model |
+| inner eye height (mVppd) | 227 | 225 | 219 | transistors, extracted slice |
+| inner eye width (ps) | 290 | 300 | 340 | transistors, extracted slice |
+| PRBS7 eye height / width (mVppd / ps) | 245 / 334 | 237 / 308 | 241 / 348 | model |
+| worst-case eye by peak distortion, height / width (mVppd / ps) | 170 / 273 | 172 / 248 | 160 / 285 | model |
 
 ![CTLE output eye at ss](plots/ctle_eye_ss.png)
 
 ### Voltage budget
 
-What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.73 mV sigma) and
-sampler offset (5.19 mV sigma), 17.6 mV together, both from their 30-sample mismatch benches at tt, with the
-transistor eyes above (CI run of 074aaa1).
+What is left on each side of the eye after the root-sum of the 3 sigma CTLE output offset (2.44 mV sigma) and
+sampler offset (4.84 mV sigma), 16.3 mV together, both from their 30-sample mismatch benches at tt, with the
+transistor eyes above (CI run of 3d73314).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| half the transistor eye (mV) | 114.5 | 112.0 | 110.1 |
-| left to resolve (mV) | 96.9 | 94.4 | 92.5 |
-| left at the specification's 60 mVppd eye (mV) | 12.4 | 12.4 | 12.4 |
+| half the transistor eye (mV) | 113.5 | 112.7 | 109.4 |
+| left to resolve (mV) | 97.2 | 96.5 | 93.1 |
+| left at the specification's 60 mVppd eye (mV) | 13.7 | 13.7 | 13.7 |
 
 ### Timing budget
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| transistor eye width (ps) | 290 | 310 | 350 |
+| transistor eye width (ps) | 290 | 300 | 340 |
 | phase spacing, ring and buffers, both ways (ps) | 20 | 20 | 20 |
 | sampler aperture (ps) | 30 | 30 | 30 |
-| word clock wander over the compared words, transistors with the extracted slice (ps pp, allowance 30) | 59.8 | 40.9 | 61.5 |
-| left after the allowances (ps, 200 needed) | 180 | 219 | 239 |
-| bang-bang limit cycle, model (ps pp), for comparison | 36.9 | 22.9 | 48.4 |
+| word clock wander over the compared words, transistors with the extracted slice (ps pp, allowance 30) | 48.3 | 39.1 | 54.1 |
+| left after the allowances (ps, 200 needed) | 192 | 211 | 236 |
+| bang-bang limit cycle, model (ps pp), for comparison | 37.0 | 21.2 | 45.8 |
 
-Every figure is from the CI run of 074aaa1. The transistor wander is 1.3 to 1.8 times the model's limit cycle,
+Every figure is from the CI run of 3d73314. The transistor wander is 1.2 to 1.8 times the model's limit cycle,
 because the transistor pump moves the clock further per pulse than the model's step per vote, and with it the budget
-is short by 20 ps at tt (doc/notes/lane-clock-wander.md, listed as clock_wander). The open-loop scan
+is short by 8 ps at tt (doc/notes/lane-clock-wander.md, listed as clock_wander). The open-loop scan
 below shows far more sampling margin than the budget asks for.
 
 ### Bang-bang loop
 
-| Figure (model fitted at each corner, lane benches of the CI run of 074aaa1) | tt | ss | ff |
+| Figure (model fitted at each corner, lane benches of the CI run of 3d73314) | tt | ss | ff |
 |---|---|---|---|
-| phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 6.06 / 5.77 | 3.56 / 3.55 | 7.59 / 7.28 |
-| phase step per UP / DN pulse fitted to the word clock, transistor lane with the extracted slice (ps) | 9.6 / 9.3 | 5.4 / 7.0 | 10.7 / 10.3 |
-| hold range, ring fast / slow (%) | 0.84 / 0.88 | 0.59 / 0.59 | 0.99 / 1.03 |
-| handed codes' ring error, share of the hold range | 0.017 | 0.021 | 0.013 |
-| pull-in from the worst of 8 start phases (bits) | 62 | 167 | 46 |
-| limit cycle (ps pp) | 36.9 | 22.9 | 48.4 |
-| word clock wander over the compared words, transistor lane with the extracted slice (ps pp) | 59.8 | 40.9 | 61.5 |
-| integral gain per controller cycle in FINE (limit 0.347) | 0.076 | 0.083 | 0.078 |
+| phase step per vote at 20 mV, UP / DN (ps, plan 4 to 8) | 6.12 / 5.84 | 3.18 / 3.17 | 7.57 / 7.20 |
+| phase step per UP / DN pulse fitted to the word clock, transistor lane with the extracted slice (ps) | 8.9 / 8.8 | 6.6 / 7.5 | 9.0 / 9.2 |
+| hold range, ring fast / slow (%) | 0.81 / 0.86 | 0.56 / 0.56 | 0.97 / 1.02 |
+| handed codes' ring error, share of the hold range | 0.017 | 0.030 | 0.075 |
+| pull-in from the worst of 8 start phases (bits) | 64 | 3113 | 51 |
+| limit cycle (ps pp) | 37.0 | 21.2 | 45.8 |
+| word clock wander over the compared words, transistor lane with the extracted slice (ps pp) | 48.3 | 39.1 | 54.1 |
+| integral gain per controller cycle in FINE (limit 0.347) | 0.076 | 0.093 | 0.079 |
 
 The hold range takes the 300 ppm of the specification at every corner with room to spare. The step per vote falls
-below 4 ps at ss, since it follows the detector's pulse width (271 ps at ss, 446 ps at ff at 20 mV), while the
-pump's share of the control current is now the same at every code (doc/notes/clocking-pump-mirror.md). Both are on the open list (cp_step, model_limit_cycle). The transistor lane's own step per pulse, fitted to
-its word clock, is up to 1.4 times the model's, which is why its wander exceeds the model's limit cycle (listed as
-model_vote_step).
+below 4 ps at ss, since it follows the detector's pulse width (242 ps at ss, 442 ps at ff at 20 mV on the model
+bench's detector deck), while the pump's share of the control current is now the same at every code
+(doc/notes/clocking-pump-mirror.md). Both are on the open list (cp_step, model_limit_cycle). The transistor lane's
+own step per pulse, fitted to its word clock, is up to 1.6 times the model's at full swing, which is why its wander
+exceeds the model's limit cycle (listed as model_vote_step).
+
+At ss one of the eight start phases puts the clock 198 ps from the centre of the data eye, within 2 ps of half a UI.
+There the data samplers sit on the transitions, UP and DN come equally often, and the model's pull-in run, which has
+no jitter and no sampler noise, stays near that point for 3113 bits before it pulls in. The other seven starts come
+within 0.1 UI in at most 77 bits (the model run start by start on the ss fit of the same CI run, a one-off run
+outside the benches). This is the bang-bang loop's hang-up point. The transistor lane released half a UI late pulled
+in within 50 bits (below).
 
 `make lane-start-phase-ss` (doc/runs/lane_start_phase_ss.txt, transistors with the extracted slice) releases the
 ring 200 ps, half a UI, later than the CI lane at ss. The transistor loop pulled the word clock 190 ps and came within 0.1 UI of its settled phase 50 bits
@@ -369,7 +376,7 @@ detection latches directly, clocked by valid signals that mask the precharge sta
 | Plot | Drawn by | From |
 |---|---|---|
 | doc/plots/channel_loss.png | benches/plot_channel.py (`make plots`) | ngspice ac of the channel model (spice/tatrec_channel.sp) |
-| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of 074aaa1, extracted slice |
+| doc/plots/ctle_eye_ss.png, ctle_eye_tt.png | benches/plot_eye.py (`make eye-plot EYE_CORNER=ss EYE_RUN=...`) | the lane bench's waveforms at ss and tt of the clean-clone CI run of 3d73314, extracted slice |
 | doc/plots/margin_scan_tt.png | benches/plot_margin.py (`make margin-plot`) | `make margin-scan`, transistor lane at tt, extracted slice |
 | doc/plots/training_tt.png | benches/plot_training.py (`make training-plot`) | the tt run of `make fits`, model and RTL |
 | doc/plots/slice_layout.png | layout/plot_layout.py (`make layout-plot`) | build/layout/tatrec_slice.gds from layout/tatrec_slice.tcl |

@@ -141,10 +141,12 @@ Model figures of the measured fits tests/cases/fit_tt.json, fit_ss.json and fit_
 ## In CI
 
 The model bench in CI fits the ring and the pump on the ring block with its phases loaded by capacitors in place of
-the slices and retimer (doc/notes/model-ring-phase-load.md). In the clean-clone CI run of commit 0b06ff9 it gave (model figures on fits of
-the schematic's block runs) a phase step per vote at 20 mV of 5.85 / 5.58, 3.71 / 3.51 and 8.04 / 7.05 ps (UP / DN) at tt, ss and ff, a hold
-range of 0.78 / 0.83, 0.55 / 0.59 and 0.95 / 1.08 % (ring fast / slow) and a limit cycle of 36.1, 23.4 and 53.2 ps
-pp. The tables above are from `make fits` on the earlier bench, whose fits the logic bench still uses.
+the slices and retimer (doc/notes/model-ring-phase-load.md), and the detector on the extracted slice. In the
+clean-clone CI run of commit 3d73314 it gave a phase step per vote at 20 mV of 6.12 / 5.84, 3.18 / 3.17 and 7.57 /
+7.20 ps (UP / DN) at tt, ss and ff, a hold range of 0.81 / 0.86, 0.56 / 0.56 and 0.97 / 1.02 % (ring fast / slow)
+and a limit cycle of 37.0, 21.2 and 45.8 ps pp. Its detector deck still clocks the slice at 50 % duty, where the
+lane's phase lines are high for 55 to 59 % of the cycle (model_vote_step in signoff/pending). The tables above are
+from `make fits` on an earlier bench, whose fits the logic bench still uses.
 
 ## Not run
 

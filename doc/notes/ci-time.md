@@ -95,3 +95,7 @@ The run of 34fec48 (the samplers' six-bit offset trim, the trim search and resid
 The run of b52f832 (every leaf cell drawn by hand, with the ring stage, pump unit, DAC driver and switch, sampler core and trim bank as sub-cells, and the ring and retimer benches as plain decks) was green in 29.6 minutes and 215 CPU minutes (12792 s user, 96 s system) on 8 cores with the machine to itself, measured the same way. Every row gave the figure of the run of 34fec48 (detector 785.5 ps at ss, sampler offset sigma 5.451 mV, residual 0.527 mV, code step 45.9 ps at ss), as the flat cells' netlists are unchanged and the slice is simulated from its layout.
 
 The run of fa5eb14 (the same cells, the ring decks on the code_bits subcircuit) was green in 25.5 minutes and 187 CPU minutes (11111 s user, 83 s system) by the same measure, with the same rows and figures. Why it took 28 CPU minutes less than the run of b52f832 was not analysed.
+
+The run of a57c3c0 (the slice with the vote-node reset, and its detector bench clocked through the lane's phase buffers with the whole retimer on the phases) failed in its faults, because the last pulse of the dropped-clock-gate fault at ss was still high when the 65 ns run ended, so the row had no value (doc/notes/slice-stale-vote.md). It took 78.6 minutes and 521 CPU minutes of user time. Why it took twice the CPU of the run after it was not analysed. The commit after it put the retimer's latches and flops alone on the slices' nets.
+
+The run of 3d73314 (that bench, run 1 ns past its last case) was green in 32.9 minutes and 243 CPU minutes (14499 s user, 108 s system) on 8 cores with the machine to itself, measured the same way. Summed over the run folders, each from its first file written to its last, the sampler bench's 30 samples ran for 60 minutes, the detector bench for 67 (24.8 in the lane configuration, 16.8 in the PVT configuration and 25.3 in the slice's), the lanes for 54, the model benches for 30, the trim bench for 23 and the code-step bench for 21, out of about 282 in all. These are wall-clock spans with up to 30 processes on 8 cores, so the shares are rough.
