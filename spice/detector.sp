@@ -137,7 +137,7 @@ rhold_next xnext.data_latch xnext.data_latch_b 1e12
 * LOADS
 * The retimer's own cells as it places them on these nets: an input latch on each port pair, and on each phase
 * the one flop and 10 fF of wire that it puts there (ph0 clocks slice 1's edge, ph1 to ph3 the absent slices 2 and
-* 3, whose data sit at vdd). The whole retimer doubled the run time for the same figures.
+* 3, whose data sit at vdd).
 xlatch_d db d held_d vdd 0 tatrec_retimer_latch
 xlatch_e eb e held_e vdd 0 tatrec_retimer_latch
 xlatch_next_d next_db next_d held_next_d vdd 0 tatrec_retimer_latch

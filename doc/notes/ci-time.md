@@ -96,6 +96,6 @@ The run of b52f832 (every leaf cell drawn by hand, with the ring stage, pump uni
 
 The run of fa5eb14 (the same cells, the ring decks on the code_bits subcircuit) was green in 25.5 minutes and 187 CPU minutes (11111 s user, 83 s system) by the same measure, with the same rows and figures. Why it took 28 CPU minutes less than the run of b52f832 was not analysed.
 
-The run of a57c3c0 (the slice with the vote-node reset, and its detector bench clocked through the lane's phase buffers with the whole retimer on the phases) failed in its faults, because the last pulse of the dropped-clock-gate fault at ss was still high when the 65 ns run ended, so the row had no value (doc/notes/slice-stale-vote.md). It took 78.6 minutes and 521 CPU minutes of user time. Why it took twice the CPU of the run after it was not analysed. The commit after it put the retimer's latches and flops alone on the slices' nets.
+The run of a57c3c0 (the slice with the vote-node reset, and its detector bench clocked through the lane's phase buffers with the whole retimer on the phases) failed in its faults, because the last pulse of the dropped-clock-gate fault at ss was still high when the 65 ns run ended, so the row had no value (doc/notes/slice-stale-vote.md). It took 78.6 minutes and 521 CPU minutes of user time. The commit after it put the retimer's latches and flops alone on the slices' nets, which halved the detector deck's run time (doc/notes/slice-stale-vote.md). The detector bench is about a quarter of the run, so that accounts for only part of the difference, and the rest was not analysed.
 
 The run of 3d73314 (that bench, run 1 ns past its last case) was green in 32.9 minutes and 243 CPU minutes (14499 s user, 108 s system) on 8 cores with the machine to itself, measured the same way. Summed over the run folders, each from its first file written to its last, the sampler bench's 30 samples ran for 60 minutes, the detector bench for 67 (24.8 in the lane configuration, 16.8 in the PVT configuration and 25.3 in the slice's), the lanes for 54, the model benches for 30, the trim bench for 23 and the code-step bench for 21, out of about 282 in all. These are wall-clock spans with up to 30 processes on 8 cores, so the shares are rough.
